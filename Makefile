@@ -1,0 +1,28 @@
+# saffron-loop: set-up, main run, tests and sign-off
+VENV := .venv
+PY := $(VENV)/bin/python
+CONFIG := signoff/saffron.toml
+
+.PHONY: setup sim test signoff clean
+
+# tools on the machine, Python packages in a local venv
+setup: $(VENV)/.done
+$(VENV)/.done:
+	@for tool in ngspice signoff; do command -v $$tool >/dev/null || { echo "missing tool: $$tool"; exit 1; }; done
+	python3 -m venv $(VENV)
+	$(VENV)/bin/pip install --quiet --no-cache-dir numpy scipy numba pytest matplotlib
+	touch $@
+
+# main job: the whole modulator at tt, density printed, bitstream plot written
+sim: setup
+	signoff sim $(CONFIG) mod_dc --corner tt
+	$(PY) tools/plot_mod_dc.py build/signoff/saffron.sim.mod_dc/spec/mod_dc/tt/mod_dc.dat docs/plots/mod_dc_tt.png
+
+test: setup
+	$(PY) -m pytest -q tests
+
+signoff: setup
+	. $(VENV)/bin/activate && signoff run $(CONFIG)
+
+clean:
+	rm -rf build

@@ -1,0 +1,75 @@
+* noise: input-referred noise of both integrators, DAC cells static at mid-code current, outputs held by inductors
+.param ts=15.625n
+
+* supplies
+Vdda vdda 0 {vdd}
+Vddd vddd 0 {vddd}
+
+* bias, trim code 8, reference
+Xbias vdda 0 ibias ibn vcm1 vcm2 bias
+Ibias vdda ibias 10u
+Rbias vdda ibias 10Meg
+Xtrim vdda vddd 0 t0 t1 t2 t3
++ sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14 sel15
++ selb0 selb1 selb2 selb3 selb4 selb5 selb6 selb7 selb8 selb9 selb10 selb11 selb12 selb13 selb14 selb15 trim_ls
+Vt0 t0 0 0
+Vt1 t1 0 0
+Vt2 t2 0 0
+Vt3 t3src 0 {vddd}
+Rt3 t3src t3 1k
+Vref vrefsrc 0 0.8
+Rref vrefsrc vref 1k
+Xvtoi vdda 0 vref rept repb ibn vbd1 vbd2 vbc vcmi vtoi
+
+* input source on VCMI; its 1 kOhm resistors are made noiseless so the figure is the macro's own
+Vsp srcp vcmi dc 0 ac 1
+Vsn srcn vcmi dc 0
+Rsp srcp inp 1k noisy=0
+Rsn srcn inn 1k noisy=0
+Csp inp 0 1p
+Csn inn 0 1p
+
+* integrators as in the top level
+Xint1 vdda 0 inp inn v1p v1n rept repb vcmi vcm1 ibn
++ sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14 sel15
++ selb0 selb1 selb2 selb3 selb4 selb5 selb6 selb7 selb8 selb9 selb10 selb11 selb12 selb13 selb14 selb15 int1_core
+XC1a v1p v1n cap_cmim w=C1W l=C1W
+XC1b v1n v1p cap_cmim w=C1W l=C1W
+Xint2 vdda 0 v1p v1n v2p v2n v1p v1n vcm2 ibn
++ sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14 sel15
++ selb0 selb1 selb2 selb3 selb4 selb5 selb6 selb7 selb8 selb9 selb10 selb11 selb12 selb13 selb14 selb15 int2_core
+XRzp v2p v2zp 0 rppd w=1u l=RZL
+XC2a v2zp v2zn cap_cmim w=C2W l=C2W
+XC2b v2zn v2zp cap_cmim w=C2W l=C2W
+XRzn v2zn v2n 0 rppd w=1u l=RZL
+
+* DACs static with D high: each whole tail on one side
+Xdac1 vdda 0 v1p v1n dhi dlo vbd1 vbc dac1
+Xdac2 vdda 0 v2p v2n dhi dlo vbd2 vbc dac2
+Vdhi dhi 0 {vdd}
+Vdlo dlo 0 0
+
+* comparator as the load of the second integrator, clock held low
+Xcomp vdda 0 v2p v2n clkl d db comparator
+Vclkl clkl 0 0
+
+* DC held by noiseless inductors, open from 1 kHz up
+L1 v1p v1n 1Meg
+L2 v2p v2n 1Meg
+
+.control
+set num_threads=1
+op
+let dc1_mv = 1000*(v(v1p)-v(v1n))
+let dc2_mv = 1000*(v(v2p)-v(v2n))
+echo "dc1_mv = $&dc1_mv"
+echo "dc2_mv = $&dc2_mv"
+ac dec 20 1k 10Meg
+meas ac g1 find vdb(v1p,v1n) at=100k
+echo "gain1_100k_db = $&g1"
+noise v(v2p,v2n) vsp dec 20 1k 1Meg 1
+setplot noise2
+let vn_uvrms = sqrt(inoise_total)*1e6
+echo "vn_uvrms = $&vn_uvrms"
+.endc
+.end

@@ -1,0 +1,114 @@
+* startup: VDDA ramp, settling of the DAC reference current and both output common modes
+.param ts=15.625n
+.param tramp=1u
+.param tstop=10u
+
+* supplies ramp together over 1 us
+Vdda vdda 0 pwl(0 0 {tramp} {vdd})
+Vddd vddd 0 pwl(0 0 {tramp} {vddd})
+
+* bias, trim code 8, reference
+Xbias vdda 0 ibias ibn vcm1 vcm2 bias
+Ibias vdda ibias 10u
+Rbias vdda ibias 10Meg
+Xtrim vdda vddd 0 t0 t1 t2 t3
++ sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14 sel15
++ selb0 selb1 selb2 selb3 selb4 selb5 selb6 selb7 selb8 selb9 selb10 selb11 selb12 selb13 selb14 selb15 trim_ls
+Rt0 t0 0 1k
+Rt1 t1 0 1k
+Rt2 t2 0 1k
+Rt3 vddd t3 1k
+Vref vrefsrc 0 pwl(0 0 {tramp} 0.8)
+Rref vrefsrc vref 1k
+Xvtoi vdda 0 vref rept_v repb ibn vbd1 vbd2 vbc vcmi vtoi
+Vrept rept_v rept 0
+
+* input at zero on VCMI
+Vsp srcp vcmi 0
+Vsn srcn vcmi 0
+Rsp srcp inp 1k
+Rsn srcn inn 1k
+Csp inp 0 1p
+Csn inn 0 1p
+
+* loop as in the top level, DAC1's tail current through an ammeter
+Xint1 vdda 0 inp inn v1p v1n rept repb vcmi vcm1 ibn
++ sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14 sel15
++ selb0 selb1 selb2 selb3 selb4 selb5 selb6 selb7 selb8 selb9 selb10 selb11 selb12 selb13 selb14 selb15 int1_core
+XC1a v1p v1n cap_cmim w=C1W l=C1W
+XC1b v1n v1p cap_cmim w=C1W l=C1W
+Xint2 vdda 0 v1p v1n v2p v2n v1p v1n vcm2 ibn
++ sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14 sel15
++ selb0 selb1 selb2 selb3 selb4 selb5 selb6 selb7 selb8 selb9 selb10 selb11 selb12 selb13 selb14 selb15 int2_core
+XRzp v2p v2zp 0 rppd w=1u l=RZL
+XC2a v2zp v2zn cap_cmim w=C2W l=C2W
+XC2b v2zn v2zp cap_cmim w=C2W l=C2W
+XRzn v2zn v2n 0 rppd w=1u l=RZL
+Xdac1 vdda dac1gnd v1p v1n d db vbd1 vbc dac1
+Vit1 dac1gnd 0 0
+Xdac2 vdda 0 v2p v2n d db vbd2 vbc dac2
+Xclk vdda 0 clk clki clkbi clkbuf
+Vclk clksrc 0 pulse(0 {vdd} {ts} 200p 200p {ts/2-200p} {ts})
+Rclk clksrc clk 50
+Xcomp vdda 0 v2p v2n clki d db comparator
+Xdout vdda 0 d dout dout_buf
+Cdout dout 0 50f
+
+.csparam tstopc={tstop}
+.csparam tsc={ts}
+.csparam t90={0.9*tramp}
+
+.control
+set num_threads=1
+save v(v1p) v(v1n) v(v2p) v(v2n) v(vcm1) v(vcm2) v(rept) v(vref) i(vit1) i(vrept)
+tran 100p 10u uic
+let it1 = -i(vit1)
+let iref = -i(vrept)
+let cm1 = (v(v1p)+v(v1n))/2 - v(vcm1)
+let cm2 = (v(v2p)+v(v2n))/2 - v(vcm2)
+let vrep = v(rept) - v(vref)
+* finals: the last 16 clock periods
+let tfin = tstopc - 16*tsc
+meas tran it1_fin avg it1 from=$&tfin to=$&tstopc
+meas tran iref_fin avg iref from=$&tfin to=$&tstopc
+meas tran cm1_fin avg cm1 from=$&tfin to=$&tstopc
+meas tran cm2_fin avg cm2 from=$&tfin to=$&tstopc
+meas tran vrep_fin avg vrep from=$&tfin to=$&tstopc
+* intended state: VREF across Rrep, I_T1 = 4 I_ref, both CMs at their references
+let reached = 1
+if abs(vrep_fin) > 0.008
+  let reached = 0
+end
+if abs(it1_fin/(4*iref_fin) - 1) > 0.02
+  let reached = 0
+end
+if abs(cm1_fin) > 0.03
+  let reached = 0
+end
+if abs(cm2_fin) > 0.03
+  let reached = 0
+end
+echo "reached = $&reached"
+* settling: the last clock period whose mean is out of tolerance, searched backwards
+let tlast = t90
+let tk = tfin
+while tk > t90
+  let ta = tk - tsc
+  meas tran a1 avg it1 from=$&ta to=$&tk
+  meas tran a2 avg cm1 from=$&ta to=$&tk
+  meas tran a3 avg cm2 from=$&ta to=$&tk
+  if abs(a1/it1_fin - 1) > 0.01 or abs(a2 - cm1_fin) > 0.01 or abs(a3 - cm2_fin) > 0.01
+    let tlast = tk
+    let tk = t90
+  end
+  let tk = tk - tsc
+end
+let settle_us = (tlast - t90)*1e6
+if reached = 0
+  let settle_us = 1000
+end
+echo "settle_us = $&settle_us"
+let it1_ua = it1_fin*1e6
+echo "it1_final_ua = $&it1_ua"
+.endc
+.end
