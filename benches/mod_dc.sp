@@ -2,6 +2,9 @@
 .include circuits/saffron_dsm.spice
 
 .param ts=15.625n
+
+* default tolerance and KLU: 1e-4 doubles the run time; rshunt (1 TOhm on every node) clears a false timestep collapse at IBIAS
+.options reltol=1e-3 rshunt=1e12 klu
 .param vin=0.2
 
 * supplies
@@ -35,13 +38,15 @@ Rt1 t1src t1 1k
 Rt2 t2src t2 1k
 Rt3 t3src t3 1k
 Cdout dout 0 50f
+* latches start toward a one (a hint to the operating point; the first clock edge sets them)
+.nodeset v(xdut.xcomp.q)={vdd} v(xdut.xcomp.qb)=0 v(xdut.xcomp.l)={vdd} v(xdut.xcomp.lb)=0
 .csparam vddc={vdd}
 .csparam vdddc={vddd}
 
 .control
 set num_threads=1
 save v(dout) v(xdut.v1p) v(xdut.v1n) v(xdut.v2p) v(xdut.v2n) i(vdda) i(vddd)
-tran 50p 7.2u 0 100p
+tran 50p 7.2u 0 3n
 let pw = -(i(vdda)*vddc + i(vddd)*vdddc)
 meas tran pavg avg pw from=0 to=7.2u
 let power_mw = pavg*1000

@@ -1,0 +1,74 @@
+* cmfb1_stb: CMFB1 loop gain of int1_core at code 8, Middlebrook voltage injection at both sense gates
+.param c1w=34.8u
+
+* supplies
+Vdda vdda 0 {vdd}
+Vddd vddd 0 {vddd}
+
+* bias, reference and trim code 8
+Xbias vdda 0 ibias ibn vcm1 vcm2 bias
+Ibias vdda ibias 10u
+Rbias vdda ibias 10Meg
+Vref vrefsrc 0 0.8
+Rref vrefsrc vref 1k
+Xvtoi vdda 0 vref rept repb ibn vbd1 vbd2 vbc vcmi vtoi
+Xtrim vdda vddd 0 t0 t1 t2 t3
++ sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14 sel15
++ selb0 selb1 selb2 selb3 selb4 selb5 selb6 selb7 selb8 selb9 selb10 selb11 selb12 selb13 selb14 selb15 trim_ls
+Vt0 t0 0 0
+Vt1 t1 0 0
+Vt2 t2 0 0
+Vt3 t3src 0 {vddd}
+Rt3 t3src t3 1k
+
+* differential input riding on VCMI, 1 kOhm and 1 pF per pin
+Vin vd 0 dc 0
+Esp srcp vcmi vd 0 0.5
+Esn srcn vcmi vd 0 -0.5
+Rsp srcp inp 1k
+Rsn srcn inn 1k
+Cpp inp 0 1p
+Cpn inn 0 1p
+
+Xint1 vdda 0 inp inn outp outn rept repb vcmi vcm1 ibn
++ sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14 sel15
++ selb0 selb1 selb2 selb3 selb4 selb5 selb6 selb7 selb8 selb9 selb10 selb11 selb12 selb13 selb14 selb15 int1_core stbv=1
+
+* floating C1 as two MIM halves (as in the top), 1 MH inductor holding the DC
+XC1a outp outn cap_cmim w={c1w} l={c1w}
+XC1b outn outp cap_cmim w={c1w} l={c1w}
+Lh outp outn 1e6
+
+* DAC1 static, D high: sinks I_T1 from OUTP
+Xdac1 vdda 0 outp outn d db vbd1 vbc dac1
+Vd dsrc 0 {vdd}
+Rd dsrc d 50
+Vdb dbsrc 0 0
+Rdb dbsrc db 50
+
+* next stage: int2 (its input pair on OUTP/OUTN, its resonator into OUTP/OUTN as in the top);
+* v2 held at zero (10 uF) and its DC by 1 MH, so the resonator adds its bias current only
+Xint2 vdda 0 outp outn v2p v2n outp outn vcm2 ibn
++ sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14 sel15
++ selb0 selb1 selb2 selb3 selb4 selb5 selb6 selb7 selb8 selb9 selb10 selb11 selb12 selb13 selb14 selb15 int2_core
+Lh2 v2p v2n 1e6
+Ch2 v2p v2n 10u
+
+.control
+set num_threads=1
+* VSTBP/VSTBN inside int1_core inject 1 V in phase in series with both sense gates (a CM injection);
+* the gate side is a small capacitance, far above the output node impedance, so T = -v(out)/v(gate)
+ac dec 20 10 1g
+let t = -(v(outp) + v(outn))/(v(xint1.gp) + v(xint1.gn))
+let tmag = abs(t)
+let tph = 180/pi*cph(t)
+meas ac ugf_hz find frequency when tmag=1
+meas ac phase_ugf_deg find tph when tmag=1
+let ugf_mhz = ugf_hz/1e6
+let pm_deg = 180 + phase_ugf_deg
+let tdc_db = db(tmag[0])
+echo "pm_deg = $&pm_deg"
+echo "ugf_mhz = $&ugf_mhz"
+echo "tdc_db = $&tdc_db"
+.endc
+.end

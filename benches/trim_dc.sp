@@ -1,0 +1,102 @@
+* trim_dc: trim_ls decodes every code T3..T0 = 0..15 to one-hot SEL/SELB at VDDA levels.
+* supplies
+VDDA vdda 0 {vdd}
+VDDD vddd 0 {vddd}
+* trim inputs at VDDD levels through 1 kOhm, a binary count: code k during [k tc, (k+1) tc]
+.param tc=1u
+VT0 t0s 0 pulse(0 {vddd} {tc} 1n 1n {tc-1n} {2*tc})
+VT1 t1s 0 pulse(0 {vddd} {2*tc} 1n 1n {2*tc-1n} {4*tc})
+VT2 t2s 0 pulse(0 {vddd} {4*tc} 1n 1n {4*tc-1n} {8*tc})
+VT3 t3s 0 pulse(0 {vddd} {8*tc} 1n 1n {8*tc-1n} {16*tc})
+RT0 t0s t0 1k
+RT1 t1s t1 1k
+RT2 t2s t2 1k
+RT3 t3s t3 1k
+* device under test
+XDUT vdda vddd 0 t0 t1 t2 t3 SEL0 SEL1 SEL2 SEL3 SEL4 SEL5 SEL6 SEL7 SEL8 SEL9 SEL10 SEL11 SEL12 SEL13 SEL14 SEL15 SELB0 SELB1 SELB2 SELB3 SELB4 SELB5 SELB6 SELB7 SELB8 SELB9 SELB10 SELB11 SELB12 SELB13 SELB14 SELB15 trim_ls
+* tap-switch gate loads (estimate of the ladders' switch gates, gates only)
+CLS0 SEL0 0 100f
+CLB0 SELB0 0 100f
+CLS1 SEL1 0 100f
+CLB1 SELB1 0 100f
+CLS2 SEL2 0 100f
+CLB2 SELB2 0 100f
+CLS3 SEL3 0 100f
+CLB3 SELB3 0 100f
+CLS4 SEL4 0 100f
+CLB4 SELB4 0 100f
+CLS5 SEL5 0 100f
+CLB5 SELB5 0 100f
+CLS6 SEL6 0 100f
+CLB6 SELB6 0 100f
+CLS7 SEL7 0 100f
+CLB7 SELB7 0 100f
+CLS8 SEL8 0 100f
+CLB8 SELB8 0 100f
+CLS9 SEL9 0 100f
+CLB9 SELB9 0 100f
+CLS10 SEL10 0 100f
+CLB10 SELB10 0 100f
+CLS11 SEL11 0 100f
+CLB11 SELB11 0 100f
+CLS12 SEL12 0 100f
+CLB12 SELB12 0 100f
+CLS13 SEL13 0 100f
+CLB13 SELB13 0 100f
+CLS14 SEL14 0 100f
+CLB14 SELB14 0 100f
+CLS15 SEL15 0 100f
+CLB15 SELB15 0 100f
+
+.csparam vddc={vdd}
+.control
+set num_threads=1
+save v(sel0) v(selb0) v(sel1) v(selb1) v(sel2) v(selb2) v(sel3) v(selb3) v(sel4) v(selb4) v(sel5) v(selb5) v(sel6) v(selb6) v(sel7) v(selb7) v(sel8) v(selb8) v(sel9) v(selb9) v(sel10) v(selb10) v(sel11) v(selb11) v(sel12) v(selb12) v(sel13) v(selb13) v(sel14) v(selb14) v(sel15) v(selb15)
+tran 10n 16u
+linearize
+let errors = 0
+let hmin = 100
+let lmax = -100
+let hi = 0.9*vddc
+let lo = 0.1*vddc
+foreach k 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+  let idx = floor(($k + 0.9)*1e-6/10e-9)
+  foreach n 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+    let vs = v(sel$n)
+    let vb = v(selb$n)
+    let s = vs[idx]
+    let b = vb[idx]
+    if $n = $k
+      if s < hi
+        let errors = errors + 1
+      end
+      if b > lo
+        let errors = errors + 1
+      end
+      if s < hmin
+        let hmin = s
+      end
+      if b > lmax
+        let lmax = b
+      end
+    else
+      if s > lo
+        let errors = errors + 1
+      end
+      if b < hi
+        let errors = errors + 1
+      end
+      if b < hmin
+        let hmin = b
+      end
+      if s > lmax
+        let lmax = s
+      end
+    end
+  end
+end
+echo "sel_errors = $&errors"
+echo "sel_high_min_v = $&hmin"
+echo "sel_low_max_v = $&lmax"
+.endc
+.end

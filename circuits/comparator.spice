@@ -1,0 +1,75 @@
+* comparator: StrongARM latch, NOR SR latch, retiming latch transparent while CLK is low, D/DB drivers
+.subckt comparator VDDA VSSA INP INN CLK D DB
+
+* local clock inverter
+xclkb_n CLKB CLK VSSA VSSA sg13_hv_nmos w=2u l=0.45u  ; CLKB for the retiming latch
+xclkb_p CLKB CLK VDDA VDDA sg13_hv_pmos w=4u l=0.45u  ; twice W for equal edges
+
+* StrongARM tail
+xsa_tail TS CLK VSSA VSSA sg13_hv_nmos w=20u l=0.5u  ; strong: fast integration when CLK rises
+
+* StrongARM input pair
+xsa_inp P1 INP TS VSSA sg13_hv_nmos w=10u l=1u  ; area for offset (sigma about 3 mV)
+xsa_inn P2 INN TS VSSA sg13_hv_nmos w=10u l=1u  ; area for offset (sigma about 3 mV)
+
+* StrongARM cross-coupled latch
+xsa_ln1 SAN SAP P1 VSSA sg13_hv_nmos w=4u l=0.5u  ; regeneration gm
+xsa_ln2 SAP SAN P2 VSSA sg13_hv_nmos w=4u l=0.5u  ; regeneration gm
+xsa_lp1 SAN SAP VDDA VDDA sg13_hv_pmos w=4u l=0.5u  ; restores the high side
+xsa_lp2 SAP SAN VDDA VDDA sg13_hv_pmos w=4u l=0.5u  ; restores the high side
+
+* StrongARM reset switches
+xsa_rs1 SAN CLK VDDA VDDA sg13_hv_pmos w=2u l=0.45u  ; precharge while CLK is low
+xsa_rs2 SAP CLK VDDA VDDA sg13_hv_pmos w=2u l=0.45u  ; precharge while CLK is low
+xsa_rs3 P1 CLK VDDA VDDA sg13_hv_pmos w=2u l=0.45u  ; clears the input-pair drains: no memory
+xsa_rs4 P2 CLK VDDA VDDA sg13_hv_pmos w=2u l=0.45u  ; clears the input-pair drains: no memory
+
+* StrongARM output inverters: equal, state-independent loads on SAN and SAP
+xsa_is_n S SAN VSSA VSSA sg13_hv_nmos w=1u l=0.45u  ; small: light load on the latch node
+xsa_is_p S SAN VDDA VDDA sg13_hv_pmos w=2u l=0.45u  ; twice W for equal edges
+xsa_ir_n R SAP VSSA VSSA sg13_hv_nmos w=1u l=0.45u  ; small: light load on the latch node
+xsa_ir_p R SAP VDDA VDDA sg13_hv_pmos w=2u l=0.45u  ; twice W for equal edges
+
+* NOR SR latch: S high (INP > INN) sets Q; both low during reset: hold
+xsr_q_na Q R VSSA VSSA sg13_hv_nmos w=2u l=0.45u  ; parallel NMOS of NOR(R, QB)
+xsr_q_nb Q QB VSSA VSSA sg13_hv_nmos w=2u l=0.45u  ; parallel NMOS
+xsr_q_pa Q R SRQ1 VDDA sg13_hv_pmos w=4u l=0.45u  ; series PMOS
+xsr_q_pb SRQ1 QB VDDA VDDA sg13_hv_pmos w=4u l=0.45u  ; series PMOS
+xsr_qb_na QB S VSSA VSSA sg13_hv_nmos w=2u l=0.45u  ; parallel NMOS of NOR(S, Q)
+xsr_qb_nb QB Q VSSA VSSA sg13_hv_nmos w=2u l=0.45u  ; parallel NMOS
+xsr_qb_pa QB S SRQB1 VDDA sg13_hv_pmos w=4u l=0.45u  ; series PMOS
+xsr_qb_pb SRQB1 Q VDDA VDDA sg13_hv_pmos w=4u l=0.45u  ; series PMOS
+
+* retiming latch gates: SG = NAND(Q, CLKB), RG = NAND(QB, CLKB)
+xrt_s_na SG Q RTS1 VSSA sg13_hv_nmos w=2u l=0.45u  ; series NMOS
+xrt_s_nb RTS1 CLKB VSSA VSSA sg13_hv_nmos w=2u l=0.45u  ; series NMOS, clocked
+xrt_s_pa SG Q VDDA VDDA sg13_hv_pmos w=2u l=0.45u  ; parallel PMOS
+xrt_s_pb SG CLKB VDDA VDDA sg13_hv_pmos w=2u l=0.45u  ; parallel PMOS
+xrt_r_na RG QB RTR1 VSSA sg13_hv_nmos w=2u l=0.45u  ; series NMOS
+xrt_r_nb RTR1 CLKB VSSA VSSA sg13_hv_nmos w=2u l=0.45u  ; series NMOS, clocked
+xrt_r_pa RG QB VDDA VDDA sg13_hv_pmos w=2u l=0.45u  ; parallel PMOS
+xrt_r_pb RG CLKB VDDA VDDA sg13_hv_pmos w=2u l=0.45u  ; parallel PMOS
+
+* retiming NAND latch: L = NAND(SG, LB), LB = NAND(RG, L); the rising side leads
+xrt_l_na L SG RTL1 VSSA sg13_hv_nmos w=2u l=0.45u  ; series NMOS
+xrt_l_nb RTL1 LB VSSA VSSA sg13_hv_nmos w=2u l=0.45u  ; series NMOS
+xrt_l_pa L SG VDDA VDDA sg13_hv_pmos w=2u l=0.45u  ; parallel PMOS
+xrt_l_pb L LB VDDA VDDA sg13_hv_pmos w=2u l=0.45u  ; parallel PMOS
+xrt_lb_na LB RG RTLB1 VSSA sg13_hv_nmos w=2u l=0.45u  ; series NMOS
+xrt_lb_nb RTLB1 L VSSA VSSA sg13_hv_nmos w=2u l=0.45u  ; series NMOS
+xrt_lb_pa LB RG VDDA VDDA sg13_hv_pmos w=2u l=0.45u  ; parallel PMOS
+xrt_lb_pb LB L VDDA VDDA sg13_hv_pmos w=2u l=0.45u  ; parallel PMOS
+
+* output drivers, first stage
+xdrv_d1n DI L VSSA VSSA sg13_hv_nmos w=2u l=0.45u  ; light load on the latch
+xdrv_d1p DI L VDDA VDDA sg13_hv_pmos w=4u l=0.45u  ; light load on the latch
+xdrv_b1n DBI LB VSSA VSSA sg13_hv_nmos w=2u l=0.45u  ; light load on the latch
+xdrv_b1p DBI LB VDDA VDDA sg13_hv_pmos w=4u l=0.45u  ; light load on the latch
+
+* output drivers, final stage: strong pull-up, weaker pull-down, crossing above mid-rail
+xdrv_d2n D DI VSSA VSSA sg13_hv_nmos w=4u l=0.45u  ; slow fall: D and DB never both low
+xdrv_d2p D DI VDDA VDDA sg13_hv_pmos w=16u l=0.45u  ; fast rise into both DACs and dout_buf
+xdrv_b2n DB DBI VSSA VSSA sg13_hv_nmos w=4u l=0.45u  ; slow fall: D and DB never both low
+xdrv_b2p DB DBI VDDA VDDA sg13_hv_pmos w=16u l=0.45u  ; fast rise into both DACs and dout_buf
+
+.ends comparator
