@@ -3,8 +3,9 @@
 
 .param ts=15.625n
 
-* default tolerance and KLU: 1e-4 doubles the run time; rshunt (1 TOhm on every node) clears a false timestep collapse at IBIAS
-.options reltol=1e-3 rshunt=1e12 klu
+* gear steps of at most 0.5 ns: trapezoidal runs stopped on a collapsed timestep a nanosecond after some clock
+* edges; default tolerance and KLU for run time (1e-4 took four times as long); 1 TOhm on every node
+.options method=gear reltol=1e-3 rshunt=1e12 klu
 .param vin=0.2
 
 * supplies
@@ -46,7 +47,7 @@ Cdout dout 0 50f
 .control
 set num_threads=1
 save v(dout) v(xdut.v1p) v(xdut.v1n) v(xdut.v2p) v(xdut.v2n) i(vdda) i(vddd)
-tran 50p 7.2u 0 3n
+tran 20p 7.2u 0 0.5n
 let pw = -(i(vdda)*vddc + i(vddd)*vdddc)
 meas tran pavg avg pw from=0 to=7.2u
 let power_mw = pavg*1000

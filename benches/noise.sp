@@ -39,8 +39,8 @@ Xint2 vdda 0 v1p v1n v2p v2n v1p v1n vcm2 ibn
 + sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14 sel15
 + selb0 selb1 selb2 selb3 selb4 selb5 selb6 selb7 selb8 selb9 selb10 selb11 selb12 selb13 selb14 selb15 int2_core
 XRzp v2p v2zp 0 rppd w=1u l=25u
-XC2a v2zp v2zn cap_cmim w=16u l=16u
-XC2b v2zn v2zp cap_cmim w=16u l=16u
+XC2a v2zp v2zn cap_cmim w=16.5u l=16.5u
+XC2b v2zn v2zp cap_cmim w=16.5u l=16.5u
 XRzn v2zn v2n 0 rppd w=1u l=25u
 
 * DACs static with D high: each whole tail on one side
@@ -65,11 +65,16 @@ let dc2_mv = 1000*(v(v2p)-v(v2n))
 echo "dc1_mv = $&dc1_mv"
 echo "dc2_mv = $&dc2_mv"
 ac dec 20 1k 10Meg
-meas ac g1 find vdb(v1p,v1n) at=100k
-echo "gain1_100k_db = $&g1"
+* gains from the input pin to each integrator at 100 kHz: the resonator loop holds v1 down there
+let g1db = db(v(v1p)-v(v1n))
+let g2db = db(v(v2p)-v(v2n))
+meas ac gain1_100k_db find g1db at=100k
+meas ac gain2_100k_db find g2db at=100k
 noise v(v2p,v2n) vsp dec 20 1k 1Meg 1
 setplot noise2
-let vn_uvrms = sqrt(inoise_total)*1e6
+* the integrated totals are rms values
+let vn_uvrms = inoise_total*1e6
 echo "vn_uvrms = $&vn_uvrms"
+print all > noise_totals.txt
 .endc
 .end

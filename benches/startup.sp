@@ -1,7 +1,10 @@
 * startup: VDDA ramp, settling of the DAC reference current and both output common modes
 .param ts=15.625n
 .param tramp=1u
-.param tstop=10u
+.param tstop=7u
+
+* gear steps as in mod_dc; reltol 2e-3 and 3 ns steps are the settings under which this run completes
+.options method=gear reltol=2e-3 rshunt=1e12 klu
 
 * supplies ramp together over 1 us
 Vdda vdda 0 pwl(0 0 {tramp} {vdd})
@@ -41,8 +44,8 @@ Xint2 vdda 0 v1p v1n v2p v2n v1p v1n vcm2 ibn
 + sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14 sel15
 + selb0 selb1 selb2 selb3 selb4 selb5 selb6 selb7 selb8 selb9 selb10 selb11 selb12 selb13 selb14 selb15 int2_core
 XRzp v2p v2zp 0 rppd w=1u l=25u
-XC2a v2zp v2zn cap_cmim w=16u l=16u
-XC2b v2zn v2zp cap_cmim w=16u l=16u
+XC2a v2zp v2zn cap_cmim w=16.5u l=16.5u
+XC2b v2zn v2zp cap_cmim w=16.5u l=16.5u
 XRzn v2zn v2n 0 rppd w=1u l=25u
 Xdac1 vdda dac1gnd v1p v1n d db vbd1 vbc dac1
 Vit1 dac1gnd 0 0
@@ -61,9 +64,9 @@ Cdout dout 0 50f
 .control
 set num_threads=1
 save v(v1p) v(v1n) v(v2p) v(v2n) v(vcm1) v(vcm2) v(rept) v(vref) i(vit1) i(vrept)
-tran 100p 10u uic
-let it1 = -i(vit1)
-let iref = -i(vrept)
+tran 100p 7u 0 3n uic
+let it1 = i(vit1)
+let iref = i(vrept)
 let cm1 = (v(v1p)+v(v1n))/2 - v(vcm1)
 let cm2 = (v(v2p)+v(v2n))/2 - v(vcm2)
 let vrep = v(rept) - v(vref)

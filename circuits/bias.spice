@@ -1,11 +1,10 @@
 * Bias block: IBN reference diode from the 10 uA IBIAS pin, VCM1 and VCM2 dividers.
 .subckt bias VDDA VSSA IBIAS IBN VCM1 VCM2
 * reference diode, two units
-XMD1 IBIAS IBIAS VSSA VSSA sg13_hv_nmos w=2u l=4u  ; unit: 5 uA, long L for matching
-XMD2 IBIAS IBIAS VSSA VSSA sg13_hv_nmos w=2u l=4u  ; second unit, separate instance
+XMD IBIAS IBIAS VSSA VSSA sg13_hv_nmos w=4u l=4u ng=2  ; two fingers of the 2u/4u unit, 5 uA each, long L for matching
 * IBN line filter
 XRF IBIAS IBN VSSA rppd w=0.5u l=96u  ; about 50 kOhm, no DC current (gates only)
-XCF IBN VSSA cap_cmim w=30u l=30u  ; 1.35 pF: pole near 2.4 MHz, holds IBN against gate kicks
+XCF VSSA IBN VSSA VSSA sg13_hv_nmos w=20u l=20u  ; gate capacitor, 1.65 pF in inversion: pole near 2 MHz, holds IBN against gate kicks
 * common-mode divider
 * 50 identical segments: 32 top, 3 middle, 15 bottom give 0.36 and 0.30 VDDA
 * unit rppd w=0.5u l=38u, about 19.7 kOhm: 3.4 uA total at 3.3 V

@@ -20,8 +20,8 @@ Xint2 VDDA VSSA V1P V1N V2P V2N V1P V1N VCM2 IBN
 + SEL0 SEL1 SEL2 SEL3 SEL4 SEL5 SEL6 SEL7 SEL8 SEL9 SEL10 SEL11 SEL12 SEL13 SEL14 SEL15
 + SELB0 SELB1 SELB2 SELB3 SELB4 SELB5 SELB6 SELB7 SELB8 SELB9 SELB10 SELB11 SELB12 SELB13 SELB14 SELB15 int2_core
 XRzp V2P V2ZP VSSA rppd w=1u l=25u
-XC2a V2ZP V2ZN cap_cmim w=16u l=16u
-XC2b V2ZN V2ZP cap_cmim w=16u l=16u
+XC2a V2ZP V2ZN cap_cmim w=16.5u l=16.5u
+XC2b V2ZN V2ZP cap_cmim w=16.5u l=16.5u
 XRzn V2ZN V2N VSSA rppd w=1u l=25u
 
 * reference current and feedback DACs

@@ -1,0 +1,75 @@
+# Design notes
+
+Short records of what failed while the first cut was built, with the cause and the fix. Figures name the bench
+and corner; all are schematic runs.
+
+## Input integrator (int1_core)
+
+- **Pair degeneration undersized.** The CMFB1 sense-pair resistors came out at 7.8 kOhm instead of 60 kOhm because
+  the rppd sheet figures for w = 1 um and w = 2 um were mixed up, and the CM loop crossed over near 50 MHz. Fixed
+  with l = 230 um at w = 1 um.
+- **CM loop broken at the wrong point.** Breaking the CMFB1 loop at the load gates (node X) gave a right-half-plane
+  pole, because the Miller capacitors close a local positive loop from X through the outputs and the sense pair
+  back to X. The loop is now broken in series with the two sense gates, where the opened loop is stable; a Tian
+  run in a scratch deck agreed (5.13 MHz and 77.3 deg against 5.20 MHz and 76.4 deg).
+- **Low-gain CMFB rejected.** The load current follows VREF/Rrep and moves by about 7 uA over the trim range, so a
+  diode-loaded CMFB would leave about 0.1 V of output CM error. CMFB1 is a high-gain amplifier with Miller
+  compensation on X.
+- **Outputs held on the bias divider.** Holding OUTP/OUTN on the bias cell's VCM1 node in a DC bench loaded the
+  divider and VCM1 read 2.6 V. Benches hold the outputs on their own source at 0.3 vdd.
+
+## Second integrator and comparator
+
+- **Comparator hysteresis.** A NAND SR latch hung directly on the StrongARM outputs loaded them differently in its
+  two states, and the comparator stuck low for inputs from +10 uV to +10 mV. Equal inverters now buffer SAN and SAP
+  and drive a NOR SR latch.
+- **CMFB2 phase margin.** 54 deg with slow load-gate lines (l = 4 um); 72 deg at l = 2 um. With DAC2 attached the
+  margin fell to 57 deg (the Y diode at 5 uA); 10 uA tails and a 4-unit Y diode with a 1:1 mirror give 66 to 68 deg
+  at every corner (cmfb2_stb).
+- **CM error without DAC2.** A proportional CMFB settles 210 mV high when its loads carry the 5 uA per side that
+  DAC2 would take. The cmfb2_stb bench carries the real DAC2 (and vtoi, int1_core), which brings the error to
+  4.9 mV at tt.
+- **Gm_r low.** The resonator PMOS at 2 uA (w = 10 um) had 1/gm of 37 kOhm, not 25 kOhm, and Gm_r came out at
+  3.35 uS. w = 20 um and Rr = 252 kOhm give 3.54 uS (int2_dc, tt).
+- **comp_edge stopped on a timestep.** tstep 2 ps, tmax 5 ps stopped at the clock breakpoints; gear with tstep 5 ps,
+  tmax 10 ps runs.
+- **uic start in a mismatch sample.** One comp_offset sample failed at t = 0 with uic (an inconsistent start on
+  dout_buf); the deck drops uic and lets .ic act through the operating point.
+- **Probe parameter named pi.** It shadowed ngspice's constant and moved the printed phase margin by 0.7 deg;
+  renamed.
+
+## Reference, DACs and trim
+
+- **IQ 6 % low.** The plain diode at the IQ mirror input ran at Vds 0.68 V against 0.18 V at the sink (14.24 uA
+  instead of 15.13 uA). A cascode on the input side matches the two; the ratio is now 0.7498 (vtoi_dc, tt).
+- **Bias-line kickback.** DAC switching rippled VBC by 13.6 mV and VBD by 2.3 mV peak to peak; 1.9 pF on each
+  line brings this to 2.2 mV and 0.1 mV.
+- **vdd inside .control.** Deck parameters are not visible in .control; they are passed with .csparam.
+
+## Whole loop (mod_dc, startup, noise)
+
+- **Run time.** The first whole-loop transient ran 7.2 us in about 25 minutes at reltol 1e-4. Three changes
+  brought it near 5 minutes: the trim decoder rewritten with 2-bit predecoders (200 to 152 MOS devices; the
+  decoder alone had doubled the run time), repeated DAC and reference units merged into multi-finger devices with
+  their degeneration resistors in parallel (same unit geometry, the same vfs_ratio to five digits), and the
+  default reltol of 1e-3 with KLU in the two long decks.
+- **Operating point.** With .ic on the SR latch and the retiming latch the transient operating point failed to
+  converge (gmin and source stepping both failed), and without any hint the latches settled metastable. The
+  decks give the latches a .nodeset; the first clock edge sets them, 50 cycles before the first counted bit.
+- **Timestep collapse.** Long transients stopped with "timestep too small" 0.8 to 1.1 ns after a rising clock
+  edge, while the SR latch flips, always naming node ibias. ibias is only the first free node in the node list:
+  neither a series resistor at the pin, a MOS instead of a MIM filter capacitor, merged diode units, looser
+  abstol or vntol, damped trapezoidal steps, nor 1 nS on every node (rshunt) removed it; each moved the failure
+  to another cycle. The cause is not found. Gear integration with steps of at most 0.5 ns (mod_dc, reltol 1e-3)
+  and at most 3 ns (startup, reltol 2e-3) are the settings under which the tt runs complete; a run that stops at
+  another corner or sample gives no figure and its row stays pending. The IBN filter capacitor is now a MOS gate
+  capacitor and the IBIAS diode one two-finger device, changes made during this search.
+- **Noise 111 uVrms at tt.** The noise deck holds D high, so the whole DAC1 current and its low-frequency noise land
+  on one side. The V-to-I chain that sets that current dominates the .noise contributions (the PMOS mirror pair
+  about half of the output noise power, then Rrep, the op-amp input pair and the reference-leg resistors), because
+  a reference at I_T1/4 with 0.3 V of degeneration adds about ten times the noise power of R1 for each device in
+  the chain. The split printed by the noise deck at tt: reference 103.9 uV, DAC1 20.8, R1 20.5, loads 17.6, the
+  rest 21.4; without the reference the total would be 40 uV. A filter on the DAC gate line cannot take it out
+  on chip (the in-band kT/C of any such filter, times the tail's Gm R1 of 2.3, stays above 15 uV below about
+  100 pF), so the fix is in the reference itself or in how the row is measured. Not fixed in this first cut; the
+  noise row is pending.
