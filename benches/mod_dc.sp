@@ -39,7 +39,9 @@ Rt1 t1src t1 1k
 Rt2 t2src t2 1k
 Rt3 t3src t3 1k
 Cdout dout 0 50f
-* latches start toward a one (a hint to the operating point; the first clock edge sets them)
+* operating-point hints: latches toward a one, integrator outputs at their references, VCMI and REPT at
+* their design values (the first clock edge sets the latches, 50 cycles before the first counted bit)
+.nodeset v(xdut.v1p)={0.3*vdd} v(xdut.v1n)={0.3*vdd} v(xdut.v2p)={0.36*vdd} v(xdut.v2n)={0.36*vdd} v(vcmi)=1.09 v(xdut.rept)=0.8
 .nodeset v(xdut.xcomp.q)={vdd} v(xdut.xcomp.qb)=0 v(xdut.xcomp.l)={vdd} v(xdut.xcomp.lb)=0
 .csparam vddc={vdd}
 .csparam vdddc={vddd}

@@ -3,7 +3,8 @@
 .param tramp=1u
 .param tstop=7u
 
-* gear steps as in mod_dc; reltol 2e-3 and 3 ns steps are the settings under which this run completes
+* gear steps as in mod_dc; reltol 2e-3 and steps of at most 1.5 ns are the settings under which this run
+* completed at all four corners (3 ns and 1 ns each stopped at some corner)
 .options method=gear reltol=2e-3 rshunt=1e12 klu
 
 * supplies ramp together over 1 us
@@ -64,7 +65,7 @@ Cdout dout 0 50f
 .control
 set num_threads=1
 save v(v1p) v(v1n) v(v2p) v(v2n) v(vcm1) v(vcm2) v(rept) v(vref) i(vit1) i(vrept)
-tran 100p 7u 0 3n uic
+tran 50p 7u 0 1.5n uic
 let it1 = i(vit1)
 let iref = i(vrept)
 let cm1 = (v(v1p)+v(v1n))/2 - v(vcm1)
@@ -77,7 +78,8 @@ meas tran iref_fin avg iref from=$&tfin to=$&tstopc
 meas tran cm1_fin avg cm1 from=$&tfin to=$&tstopc
 meas tran cm2_fin avg cm2 from=$&tfin to=$&tstopc
 meas tran vrep_fin avg vrep from=$&tfin to=$&tstopc
-* intended state: VREF across Rrep, I_T1 = 4 I_ref, both CMs at their references
+* intended state: VREF across Rrep, I_T1 = 4 I_ref, both CMs within 0.1 V of their references (a stuck CM
+* loop sits near a rail; the CMFB static error is up to 40 mV)
 let reached = 1
 if abs(vrep_fin) > 0.008
   let reached = 0
@@ -85,10 +87,10 @@ end
 if abs(it1_fin/(4*iref_fin) - 1) > 0.02
   let reached = 0
 end
-if abs(cm1_fin) > 0.03
+if abs(cm1_fin) > 0.1
   let reached = 0
 end
-if abs(cm2_fin) > 0.03
+if abs(cm2_fin) > 0.1
   let reached = 0
 end
 echo "reached = $&reached"

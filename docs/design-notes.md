@@ -54,15 +54,23 @@ and corner; all are schematic runs.
   their degeneration resistors in parallel (same unit geometry, the same vfs_ratio to five digits), and the
   default reltol of 1e-3 with KLU in the two long decks.
 - **Operating point.** With .ic on the SR latch and the retiming latch the transient operating point failed to
-  converge (gmin and source stepping both failed), and without any hint the latches settled metastable. The
-  decks give the latches a .nodeset; the first clock edge sets them, 50 cycles before the first counted bit.
+  converge (gmin and source stepping both failed), and without any hint the latches settled metastable. With D
+  static the DC solution has both integrators railed, which is what makes it hard. mod_dc gives the latches, the
+  integrator outputs, VCMI and REPT a .nodeset; the first clock edge sets the latches, 50 cycles before the first
+  counted bit. With the latch hints alone two of the five mismatch samples at tt found no operating point; with
+  all the hints the five give 0.6175 to 0.6225.
+- **Start-up dead-state check too tight.** The startup deck first required both output CMs within 30 mV of
+  VCM1 and VCM2 for the intended state, and at ss_hot CMFB2's static error (40 mV) printed the failing figure
+  although the circuit had started. A stuck CM loop sits near a rail, so the check is now 0.1 V; the CMFB static
+  error is a separate matter for the corners.
 - **Timestep collapse.** Long transients stopped with "timestep too small" 0.8 to 1.1 ns after a rising clock
   edge, while the SR latch flips, always naming node ibias. ibias is only the first free node in the node list:
   neither a series resistor at the pin, a MOS instead of a MIM filter capacitor, merged diode units, looser
   abstol or vntol, damped trapezoidal steps, nor 1 nS on every node (rshunt) removed it; each moved the failure
   to another cycle. The cause is not found. Gear integration with steps of at most 0.5 ns (mod_dc, reltol 1e-3)
-  and at most 3 ns (startup, reltol 2e-3) are the settings under which the tt runs complete; a run that stops at
-  another corner or sample gives no figure and its row stays pending. The IBN filter capacitor is now a MOS gate
+  and at most 1.5 ns (startup, reltol 2e-3) are the settings under which the runs completed at all four corners;
+  startup with 3 ns steps stopped at ss_cold and ff_cold, with 1 ns at tt, and with reltol 3e-3 at ss_hot and
+  ff_cold. A run that stops gives no figure and its row stays pending. The IBN filter capacitor is now a MOS gate
   capacitor and the IBIAS diode one two-finger device, changes made during this search.
 - **Noise 111 uVrms at tt.** The noise deck holds D high, so the whole DAC1 current and its low-frequency noise land
   on one side. The V-to-I chain that sets that current dominates the .noise contributions (the PMOS mirror pair
