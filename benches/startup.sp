@@ -84,8 +84,12 @@ let reached = 1
 if abs(vrep_fin) > 0.008
   let reached = 0
 end
-if abs(it1_fin/(4*iref_fin) - 1) > 0.02
+if iref_fin < 1e-6
   let reached = 0
+else
+  if abs(it1_fin/(4*iref_fin) - 1) > 0.02
+    let reached = 0
+  end
 end
 if abs(cm1_fin) > 0.1
   let reached = 0
