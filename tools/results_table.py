@@ -1,0 +1,64 @@
+#!/usr/bin/env python3
+"""Write the README's results table from a finished `signoff run`.
+
+Usage: results_table.py LIMITS_TOML SPEC_DIR RUN_TEXT > table.md
+
+LIMITS_TOML is the locked copy of the specification's rows; SPEC_DIR is the
+spec folder that `signoff run` leaves (table.md and values.csv). Every locked
+row gets one line: its limit, worst figure, corner, netlist, status, and the
+run named by RUN_TEXT. The figures are copied from signoff's own table; this
+script only picks the locked rows and adds the netlist and the run.
+"""
+import csv
+import sys
+import tomllib
+from pathlib import Path
+
+
+def read_signoff_table(path):
+    """Rows of signoff's table.md keyed by their description ('about')."""
+    rows = {}
+    lines = Path(path).read_text().splitlines()
+    header = [c.strip() for c in lines[0].strip("|").split("|")]
+    for line in lines[2:]:
+        if not line.startswith("|"):
+            continue
+        cells = [c.strip() for c in line.strip().strip("|").split("|")]
+        if len(cells) != len(header):
+            raise SystemExit(f"unparsed line in {path}: {line}")
+        rows[cells[0]] = dict(zip(header, cells))
+    return rows
+
+
+def read_netlists(path):
+    nets = {}
+    with open(path, newline="") as f:
+        for rec in csv.DictReader(f):
+            nets.setdefault(rec["row"], set()).add(rec["netlist"])
+    return nets
+
+
+def main():
+    if len(sys.argv) != 4:
+        raise SystemExit(__doc__)
+    limits = tomllib.loads(Path(sys.argv[1]).read_text())
+    spec_dir = Path(sys.argv[2])
+    run = sys.argv[3]
+    table = read_signoff_table(spec_dir / "table.md")
+    nets = read_netlists(spec_dir / "values.csv")
+    print("| Row | Limit | Figure | Unit | Corner | Netlist | Status | Run |")
+    print("|---|---|---|---|---|---|---|---|")
+    for spec in limits["spec"]:
+        about = spec["about"]
+        if about not in table:
+            raise SystemExit(f"row {spec['name']} is missing from signoff's table")
+        t = table[about]
+        figure = t["Worst"] or "-"
+        where = t["Where"] or "-"
+        netlist = ", ".join(sorted(nets.get(spec["name"], []))) or "-"
+        print(f"| {spec['name']} | {t['Limit']} | {figure} | {t['Unit']} | {where} "
+              f"| {netlist} | {t['Status']} | {run} |")
+
+
+if __name__ == "__main__":
+    main()
