@@ -1,5 +1,5 @@
 * cmfb1_stb: CMFB1 loop gain of int1_core at code 8, Middlebrook voltage injection at both sense gates
-.param c1w=34.8u
+.include circuits/saffron_dsm.spice
 
 * supplies
 Vdda vdda 0 {vdd}
@@ -34,9 +34,8 @@ Xint1 vdda 0 inp inn outp outn rept repb vcmi vcm1 ibn
 + sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14 sel15
 + selb0 selb1 selb2 selb3 selb4 selb5 selb6 selb7 selb8 selb9 selb10 selb11 selb12 selb13 selb14 selb15 int1_core stbv=1
 
-* floating C1 as two MIM halves (as in the top), 1 MH inductor holding the DC
-XC1a outp outn cap_cmim w={c1w} l={c1w}
-XC1b outn outp cap_cmim w={c1w} l={c1w}
+* floating C1 as in the top, 1 MH inductor holding the DC
+XC1 outp outn c1_float
 Lh outp outn 1e6
 
 * DAC1 static, D high: sinks I_T1 from OUTP

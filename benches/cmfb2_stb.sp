@@ -1,4 +1,5 @@
 * cmfb2_stb: common-mode loop gain of the second integrator (Tian's probe at the CMFB2 gate line), code 8, in its loop setting
+.include circuits/saffron_dsm.spice
 .param vinj=1 iinj=0
 
 * supplies
@@ -31,8 +32,7 @@ Csn inn 0 1p
 Xint1 vdda 0 inp inn v1p v1n rept repb vcmi vcm1 ibn
 + sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14 sel15
 + selb0 selb1 selb2 selb3 selb4 selb5 selb6 selb7 selb8 selb9 selb10 selb11 selb12 selb13 selb14 selb15 int1_core
-XC1a v1p v1n cap_cmim w=34.8u l=34.8u
-XC1b v1n v1p cap_cmim w=34.8u l=34.8u
+XC1 v1p v1n c1_float
 L1 v1p v1n 1Meg
 
 * DACs static with D high (each whole tail on one side), driven through 50 Ohm
@@ -49,11 +49,8 @@ Xint2 vdda 0 v1p v1n outp outn v1p v1n vcm2 ibn
 + selb0 selb1 selb2 selb3 selb4 selb5 selb6 selb7 selb8 selb9 selb10 selb11 selb12 selb13 selb14 selb15 int2_core
 + stbv={vinj} stbi={iinj}
 
-* C2 = 0.9 pF floating (two halves, anti-parallel) in series with Rz = 13 kOhm split around it
-XRzp outp zp 0 rppd w=1u l=25.03u
-XC2a zp zn cap_cmim w=17.32u l=17.32u
-XC2b zn zp cap_cmim w=17.32u l=17.32u
-XRzn zn outn 0 rppd w=1u l=25.03u
+* C2 with Rz as in the top
+XC2 outp outn 0 c2_rz
 
 * comparator as the load, clock held low (reset)
 Xcomp vdda 0 outp outn clkl dq dqb comparator

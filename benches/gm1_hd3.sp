@@ -1,4 +1,5 @@
 * gm1_hd3: HD3 of the quad Gm1 at 0.8 Vppd, 300 kHz, outputs held at VCM1, C1 and int2 attached, code 8
+.include circuits/saffron_dsm.spice
 
 * supplies
 Vdda vdda 0 {vdd}
@@ -37,9 +38,8 @@ Xint1 vdda 0 inp inn outp outn rept repb vcmi vcm1 ibn
 + sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14 sel15
 + selb0 selb1 selb2 selb3 selb4 selb5 selb6 selb7 selb8 selb9 selb10 selb11 selb12 selb13 selb14 selb15 int1_core
 
-* floating C1 as two MIM halves (as in int1_ac)
-XC1a outp outn cap_cmim w=34.8u l=34.8u
-XC1b outn outp cap_cmim w=34.8u l=34.8u
+* floating C1 as in the top
+XC1 outp outn c1_float
 
 * next stage: int2's input pair on OUTP/OUTN; its resonator current returned to the hold source
 * directly (outside the measured 0 V sources); v2 held at zero (10 uF), its DC by 1 MH

@@ -1,5 +1,5 @@
 * int1_ac: first integrator AC at code 8: C1, DAC1 static, int2 attached, outputs held by a 1 MH inductor
-.param c1w=34.8u
+.include circuits/saffron_dsm.spice
 
 * supplies
 Vdda vdda 0 {vdd}
@@ -34,9 +34,8 @@ Xint1 vdda 0 inp inn outp outn rept repb vcmi vcm1 ibn
 + sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14 sel15
 + selb0 selb1 selb2 selb3 selb4 selb5 selb6 selb7 selb8 selb9 selb10 selb11 selb12 selb13 selb14 selb15 int1_core
 
-* floating C1 as two MIM halves (as in the top), 1 MH inductor holding the DC
-XC1a outp outn cap_cmim w={c1w} l={c1w}
-XC1b outn outp cap_cmim w={c1w} l={c1w}
+* floating C1 as in the top, 1 MH inductor holding the DC
+XC1 outp outn c1_float
 Lh outp outn 1e6
 
 * DAC1 static, D high: sinks I_T1 from OUTP
@@ -54,9 +53,8 @@ Xint2 vdda 0 outp outn v2p v2n outp outn vcm2 ibn
 Lh2 v2p v2n 1e6
 Ch2 v2p v2n 10u
 
-* C1 value at this corner, measured on a separate copy of the two halves
-XCma cm 0 cap_cmim w={c1w} l={c1w}
-XCmb cm 0 cap_cmim w={c1w} l={c1w}
+* C1 value at this corner, measured on a separate copy of it
+XCm cm 0 c1_float
 Vcm cm 0 dc 0 ac 0
 
 .control

@@ -1,4 +1,5 @@
 * startup: VDDA ramp, settling of the DAC reference current and both output common modes
+.include circuits/saffron_dsm.spice
 .param ts=15.625n
 .param tramp=1u
 .param tstop=7u
@@ -39,15 +40,11 @@ Csn inn 0 1p
 Xint1 vdda 0 inp inn v1p v1n rept repb vcmi vcm1 ibn
 + sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14 sel15
 + selb0 selb1 selb2 selb3 selb4 selb5 selb6 selb7 selb8 selb9 selb10 selb11 selb12 selb13 selb14 selb15 int1_core
-XC1a v1p v1n cap_cmim w=34.8u l=34.8u
-XC1b v1n v1p cap_cmim w=34.8u l=34.8u
+XC1 v1p v1n c1_float
 Xint2 vdda 0 v1p v1n v2p v2n v1p v1n vcm2 ibn
 + sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14 sel15
 + selb0 selb1 selb2 selb3 selb4 selb5 selb6 selb7 selb8 selb9 selb10 selb11 selb12 selb13 selb14 selb15 int2_core
-XRzp v2p v2zp 0 rppd w=1u l=25u
-XC2a v2zp v2zn cap_cmim w=16.5u l=16.5u
-XC2b v2zn v2zp cap_cmim w=16.5u l=16.5u
-XRzn v2zn v2n 0 rppd w=1u l=25u
+XC2 v2p v2n 0 c2_rz
 Xdac1 vdda dac1gnd v1p v1n d db vbd1 vbc dac1
 Vit1 dac1gnd 0 0
 Xdac2 vdda 0 v2p v2n d db vbd2 vbc dac2

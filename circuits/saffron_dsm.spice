@@ -1,4 +1,22 @@
 * saffron_dsm: second-order CT delta-sigma modulator, top level
+
+* The loop-filter components, defined once here for the top and for every bench that loads an integrator
+* with them (benches include this file).
+
+* C1 = 3.64 pF floating: two anti-parallel MIM halves, so both outputs see the same plate order
+.subckt c1_float P N
+XC1a P N cap_cmim w=34.8u l=34.8u
+XC1b N P cap_cmim w=34.8u l=34.8u
+.ends c1_float
+
+* C2 = 0.82 pF floating (two anti-parallel halves) with the loop-delay zero Rz = 13 kOhm split around it
+.subckt c2_rz P N VSSA
+XRzp P ZP VSSA rppd w=1u l=25u
+XC2a ZP ZN cap_cmim w=16.5u l=16.5u
+XC2b ZN ZP cap_cmim w=16.5u l=16.5u
+XRzn ZN N VSSA rppd w=1u l=25u
+.ends c2_rz
+
 .subckt saffron_dsm VDDA VSSA VDDD INP INN VCMI VREF IBIAS CLK T0 T1 T2 T3 DOUT
 
 * bias, trim and clock
@@ -12,17 +30,13 @@ Xclk VDDA VSSA CLK CLKI CLKBI clkbuf
 Xint1 VDDA VSSA INP INN V1P V1N REPT REPB VCMI VCM1 IBN
 + SEL0 SEL1 SEL2 SEL3 SEL4 SEL5 SEL6 SEL7 SEL8 SEL9 SEL10 SEL11 SEL12 SEL13 SEL14 SEL15
 + SELB0 SELB1 SELB2 SELB3 SELB4 SELB5 SELB6 SELB7 SELB8 SELB9 SELB10 SELB11 SELB12 SELB13 SELB14 SELB15 int1_core
-XC1a V1P V1N cap_cmim w=34.8u l=34.8u
-XC1b V1N V1P cap_cmim w=34.8u l=34.8u
+XC1 V1P V1N c1_float
 
 * second integrator, C2 with the loop-delay zero Rz split around it
 Xint2 VDDA VSSA V1P V1N V2P V2N V1P V1N VCM2 IBN
 + SEL0 SEL1 SEL2 SEL3 SEL4 SEL5 SEL6 SEL7 SEL8 SEL9 SEL10 SEL11 SEL12 SEL13 SEL14 SEL15
 + SELB0 SELB1 SELB2 SELB3 SELB4 SELB5 SELB6 SELB7 SELB8 SELB9 SELB10 SELB11 SELB12 SELB13 SELB14 SELB15 int2_core
-XRzp V2P V2ZP VSSA rppd w=1u l=25u
-XC2a V2ZP V2ZN cap_cmim w=16.5u l=16.5u
-XC2b V2ZN V2ZP cap_cmim w=16.5u l=16.5u
-XRzn V2ZN V2N VSSA rppd w=1u l=25u
+XC2 V2P V2N VSSA c2_rz
 
 * reference current and feedback DACs
 Xvtoi VDDA VSSA VREF REPT REPB IBN VBD1 VBD2 VBC VCMI vtoi

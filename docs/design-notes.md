@@ -81,3 +81,9 @@ and corner; all are schematic runs.
   on chip (the in-band kT/C of any such filter, times the tail's Gm R1 of 2.3, stays above 15 uV below about
   100 pF), so the fix is in the reference itself or in how the row is measured. Not fixed in this first cut; the
   noise row is pending.
+- **Loop-filter sizes copied into benches.** C1, C2 and Rz were written out again in seven decks, and the
+  cmfb2_stb deck still held an earlier C2 (0.9 pF, Rz halves 25.03 um) after the top moved to 0.82 pF. The
+  components are now the subcircuits c1_float and c2_rz, defined once beside the top level and instantiated by
+  the top and by every bench that uses them. Re-run at tt on the schematic: int1_ac, cmfb1_stb, gm1_hd3 (8
+  samples), noise, startup and mod_dc (5 samples) print the same figures as before; cmfb2_stb's phase margin
+  moved from 66.112 to 66.111 deg.
