@@ -28,9 +28,9 @@ C1 (3.64 pF) and C2 (0.82 pF) and Rz (13 kOhm, split around C2). The benches are
 
 ## Results
 
-Every locked row of the specification, from one run: **CI-1** is `.ci/run` in a fresh clone of commit ae0fbd0
-(the revision before this table was written; it differs only in documents and this table's generator), on
-8 cores (2026-12-23; the sign-off step took 1162 s, the whole CI 19 min 46 s), which ended SIGNOFF OPEN. The
+Every locked row of the specification, from one run: **CI-2** is `.ci/run` in a fresh clone of commit 8a2316c
+(the revision before this table was written; it differs only in documents), on 8 cores (2026-12-23; the
+sign-off step took 1250 s, the whole CI 21 min 16 s), which ended SIGNOFF OPEN. The
 figure is the worst over the four corners (tt; ss_cold and ss_hot at 3.0 V; ff_cold at 3.6 V) or over the
 mismatch samples, as the row asks. Every figure is from schematic netlists: the drawn and extracted first
 integrator core, which the HD3 rows name, is not built yet. The table was written by `tools/results_table.py`
@@ -38,31 +38,31 @@ from that run's sign-off table.
 
 | Row | Limit | Figure | Unit | Corner | Netlist | Status | Run |
 |---|---|---|---|---|---|---|---|
-| hd3_gm1 | at most -58 | -67.9 | dBc | ss_hot | schematic | met on the schematic | CI-1 |
-| hd3_gm1_mismatch | at most -58 | -71.92 | dBc | tt sample 4 | schematic | met on the schematic | CI-1 |
-| hd3_gm1_stretch | at most -66 | -67.9 | dBc | ss_hot | schematic | met on the schematic (stretch) | CI-1 |
-| density_tt | at least 0.61, at most 0.64 | 0.6225 |  | tt | schematic | met on the schematic | CI-1 |
-| density | at least 0.61, at most 0.64 | 0.6175 |  | ss_cold | schematic | met on the schematic | CI-1 |
-| density_mismatch | at least 0.61, at most 0.64 | 0.6175 |  | tt sample 5 | schematic | met on the schematic | CI-1 |
-| power | at most 5 | 1.5522 | mW | tt | schematic | met on the schematic | CI-1 |
-| ugf_trimmed | at most 5 | - | % | - | - | not measured | CI-1 |
-| ugf_untrimmed | no limit | - | % | - | - | not measured (stretch) | CI-1 |
-| sndr | at least 55 | - | dB | - | - | not measured | CI-1 |
-| sndr_stretch | at least 60 | - | dB | - | - | not measured (stretch) | CI-1 |
-| model_agree | at most 0.01 | - |  | - | - | not measured | CI-1 |
-| noise | at most 50 | 126.65 | uVrms | ss_hot | schematic | missed on the schematic | CI-1 |
-| cmfb1_pm | at least 55 | 74.817 | deg | ss_hot | schematic | met on the schematic | CI-1 |
-| cmfb2_pm | at least 55 | 65.818 | deg | ff_cold | schematic | met on the schematic | CI-1 |
-| vtoi_pm | at least 55 | 82.246 | deg | ff_cold | schematic | met on the schematic | CI-1 |
-| startup | at most 10 | 5.8344 | us | ff_cold | schematic | met on the schematic | CI-1 |
-| comp_offset | no limit | 3.0151 | mV | tt, sigma of 16 samples | schematic | measured on the schematic (stretch) | CI-1 |
-| logic_bench | at most 0 | - |  | - | - | not measured | CI-1 |
-| logic_reset | at most 0 | - |  | - | - | not measured | CI-1 |
-| logic_route | at most 0 | - |  | - | - | not measured | CI-1 |
-| logic_setup_slow | at least 0 | - | ns | - | - | not measured | CI-1 |
-| logic_hold_slow | at least 0 | - | ns | - | - | not measured | CI-1 |
-| logic_setup_fast | at least 0 | - | ns | - | - | not measured | CI-1 |
-| logic_hold_fast | at least 0 | - | ns | - | - | not measured | CI-1 |
+| hd3_gm1 | at most -58 | -67.9 | dBc | ss_hot | schematic | met on the schematic | CI-2 |
+| hd3_gm1_mismatch | at most -58 | -71.92 | dBc | tt sample 4 | schematic | met on the schematic | CI-2 |
+| hd3_gm1_stretch | at most -66 | -67.9 | dBc | ss_hot | schematic | met on the schematic (stretch) | CI-2 |
+| density_tt | at least 0.61, at most 0.64 | 0.6225 |  | tt | schematic | met on the schematic | CI-2 |
+| density | at least 0.61, at most 0.64 | 0.6175 |  | ss_cold | schematic | met on the schematic | CI-2 |
+| density_mismatch | at least 0.61, at most 0.64 | 0.6175 |  | tt sample 5 | schematic | met on the schematic | CI-2 |
+| power | at most 5 | 1.5522 | mW | tt | schematic | met on the schematic | CI-2 |
+| ugf_trimmed | at most 5 | - | % | - | - | not measured | CI-2 |
+| ugf_untrimmed | no limit | - | % | - | - | not measured (stretch) | CI-2 |
+| sndr | at least 55 | - | dB | - | - | not measured | CI-2 |
+| sndr_stretch | at least 60 | - | dB | - | - | not measured (stretch) | CI-2 |
+| model_agree | at most 0.01 | - |  | - | - | not measured | CI-2 |
+| noise | at most 50 | 126.65 | uVrms | ss_hot | schematic | missed on the schematic | CI-2 |
+| cmfb1_pm | at least 55 | 74.817 | deg | ss_hot | schematic | met on the schematic | CI-2 |
+| cmfb2_pm | at least 55 | 65.817 | deg | ff_cold | schematic | met on the schematic | CI-2 |
+| vtoi_pm | at least 55 | 82.246 | deg | ff_cold | schematic | met on the schematic | CI-2 |
+| startup | at most 10 | 5.8344 | us | ff_cold | schematic | met on the schematic | CI-2 |
+| comp_offset | no limit | 3.0151 | mV | tt, sigma of 16 samples | schematic | measured on the schematic (stretch) | CI-2 |
+| logic_bench | at most 0 | - |  | - | - | not measured | CI-2 |
+| logic_reset | at most 0 | - |  | - | - | not measured | CI-2 |
+| logic_route | at most 0 | - |  | - | - | not measured | CI-2 |
+| logic_setup_slow | at least 0 | - | ns | - | - | not measured | CI-2 |
+| logic_hold_slow | at least 0 | - | ns | - | - | not measured | CI-2 |
+| logic_setup_fast | at least 0 | - | ns | - | - | not measured | CI-2 |
+| logic_hold_fast | at least 0 | - | ns | - | - | not measured | CI-2 |
 
 Not met: the noise row (126.6 uVrms at ss_hot against 50; the reference chain that sets DAC1's current gives
 most of it). Not measured because not built yet: the trim procedure (ugf rows), the model (sndr, model_agree)

@@ -1,7 +1,7 @@
 # Review findings and the runs that show them
 
 Each finding of the project's Design review table has a test or run here. Figures are from the full
-sign-off run CI-1 named in the README (schematic netlists, all four corners unless a corner is named); the README's
+sign-off run CI-2 named in the README (schematic netlists, all four corners unless a corner is named); the README's
 table names the same run.
 
 | ID | test or run | figure | status |
@@ -20,7 +20,7 @@ table names the same run.
 | C2 | model test of SQNR with and without Gm_r; model_sndr | - | not built yet |
 | C3 | procedure test on ss_hot and ff_cold model bitstreams | - | not built yet |
 | C4 | density_mismatch (5 samples at tt) | 0.6175 to 0.6225 over the 5 samples | met |
-| C5 | wall time of the sign-off run | sign-off step 1162 s, whole CI 19 min 46 s on 8 cores (CI-1) | met (aim 30 min, limit 60 min) |
+| C5 | wall time of the sign-off run | sign-off step 1250 s, whole CI 21 min 16 s on 8 cores (CI-2) | met (aim 30 min, limit 60 min) |
 | R1 | int1_dc row quad_headroom; vtoi_dc row dac1_compliance | P1 margin 60 mV at ss_cold; DAC1 loses 0.08 % at 0.7 V (ss_cold) | met |
 | R2 | int1_dc iq at every corner; modulator at codes 0 and 15 at the extreme corners | I_q 54.1 to 67.1 uA at code 8 over the corners; I_q R1 = 0.600 V at codes 0, 7, 9 and 15 (tt, from int1_dc run by hand at those codes, not a committed bench) | modulator runs not made yet |
 | R3 | startup: reached and settle_us | reached = 1 at all four corners; settle 2.12 to 5.83 us (worst ff_cold) | met |
