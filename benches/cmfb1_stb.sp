@@ -58,16 +58,8 @@ set num_threads=1
 * VSTBP/VSTBN inside int1_core inject 1 V in phase in series with both sense gates (a CM injection);
 * the gate side is a small capacitance, far above the output node impedance, so T = -v(out)/v(gate)
 ac dec 20 10 1g
-let t = -(v(outp) + v(outn))/(v(xint1.gp) + v(xint1.gn))
-let tmag = abs(t)
-let tph = 180/pi*cph(t)
-meas ac ugf_hz find frequency when tmag=1
-meas ac phase_ugf_deg find tph when tmag=1
-let ugf_mhz = ugf_hz/1e6
-let pm_deg = 180 + phase_ugf_deg
-let tdc_db = db(tmag[0])
-echo "pm_deg = $&pm_deg"
-echo "ugf_mhz = $&ugf_mhz"
-echo "tdc_db = $&tdc_db"
+let vret = v(outp) + v(outn)
+let vinj = v(xint1.gp) + v(xint1.gn)
+wrdata stb.dat vret vinj
 .endc
 .end

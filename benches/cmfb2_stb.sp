@@ -72,26 +72,12 @@ alterparam vinj=0
 alterparam iinj=1
 reset
 ac dec 40 10k 10G
-let va1 = ac1.v(xint2.y)
-let vb1 = ac1.v(xint2.yl)
-let ix = -ac2.i(v.xint2.vstb)
-let tv = -va1/vb1
-let ti = (1 - ix)/ix
-let tl = (tv*ti - 1)/(tv + ti + 2)
-let tmag = abs(tl)
-let tph = 180/pi*cph(tl)
-let f = frequency
-meas ac ugf when tmag=1 fall=1
-let ugf_mhz = ugf/1e6
-meas ac phu find tph at=$&ugf
-let pm_deg = 180 + phu
-let g0 = tmag[0]
-let dc_gain_db = 20*log10(g0)
+let vret = ac1.v(xint2.y)
+let vinj = ac1.v(xint2.yl)
+let iprobe = i(v.xint2.vstb)
+wrdata stb.dat vret vinj iprobe
 let vcm_out_v = $vcmo
 let vcm_err_mv = 1000*($vcmo - $vcmr)
-echo "pm_deg = $&pm_deg"
-echo "ugf_mhz = $&ugf_mhz"
-echo "cm_loop_gain_db = $&dc_gain_db"
 echo "vcm_out_v = $&vcm_out_v"
 echo "vcm_err_mv = $&vcm_err_mv"
 .endc

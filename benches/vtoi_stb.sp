@@ -54,23 +54,10 @@ alterparam pv=0
 alterparam pi=1
 reset
 ac dec 20 10 1g
-* Tian: loop_sign near +1 is negative feedback; tv from run 1, ti from run 2, probe between op-amp output (oa) and pass gate (gp)
-let tv = -ac1.v(xvtoi.oa)/ac1.v(xvtoi.gp)
-setplot ac2
-let ix = -i(v.xvtoi.vstb)
-let ti = (1 - ix)/ix
-let t = (tv*ti - 1)/(tv + ti + 2)
-let tdb = db(t)
-let tph = 180*cph(t)/pi
-meas ac ugf_hz when tdb=0
-meas ac phase_at_ugf_deg find tph when tdb=0
-let ugf_mhz = ugf_hz/1e6
-let pm_deg = 180 + phase_at_ugf_deg
-let dc_gain_db = tdb[0]
-let loop_sign = real(t[0])/abs(real(t[0]))
-echo "dc_gain_db = $&dc_gain_db"
-echo "loop_sign = $&loop_sign"
-echo "ugf_mhz = $&ugf_mhz"
-echo "pm_deg = $&pm_deg"
+* probe between the op-amp output (oa) and the pass gate (gp): voltage run 1, current run 2
+let vret = ac1.v(xvtoi.oa)
+let vinj = ac1.v(xvtoi.gp)
+let iprobe = i(v.xvtoi.vstb)
+wrdata stb.dat vret vinj iprobe
 .endc
 .end

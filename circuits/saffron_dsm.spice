@@ -1,22 +1,5 @@
 * saffron_dsm: second-order CT delta-sigma modulator, top level
 
-* The loop-filter components, defined once here for the top and for every bench that loads an integrator
-* with them (benches include this file).
-
-* C1 = 3.64 pF floating: two anti-parallel MIM halves, so both outputs see the same plate order
-.subckt c1_float P N
-XC1a P N cap_cmim w=34.8u l=34.8u
-XC1b N P cap_cmim w=34.8u l=34.8u
-.ends c1_float
-
-* C2 = 0.82 pF floating (two anti-parallel halves) with the loop-delay zero Rz = 13 kOhm split around it
-.subckt c2_rz P N VSSA
-XRzp P ZP VSSA rppd w=1u l=25u
-XC2a ZP ZN cap_cmim w=16.5u l=16.5u
-XC2b ZN ZP cap_cmim w=16.5u l=16.5u
-XRzn ZN N VSSA rppd w=1u l=25u
-.ends c2_rz
-
 .subckt saffron_dsm VDDA VSSA VDDD INP INN VCMI VREF IBIAS CLK T0 T1 T2 T3 DOUT
 
 * bias, trim and clock
