@@ -15,8 +15,8 @@ $(VENV)/.done:
 
 # main job: the whole modulator at tt, density printed, bitstream plot written
 sim: setup
-	signoff sim $(CONFIG) mod_dc --corner tt
-	$(PY) tools/plot_mod_dc.py build/signoff/saffron.sim.mod_dc/spec/mod_dc/tt/mod_dc.dat docs/plots/mod_dc_tt.png
+	signoff sim $(CONFIG) mod_dc --corner tt --samples 0
+	$(PY) tools/plot_mod_dc.py build/signoff/saffron.sim.mod_dc/spec/mod_dc/tt/mod_dc.dat doc/plots/mod_dc_tt.png
 
 test: setup
 	$(PY) -m pytest -q tests

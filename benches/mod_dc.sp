@@ -39,19 +39,22 @@ Rt1 t1src t1 1k
 Rt2 t2src t2 1k
 Rt3 t3src t3 1k
 Cdout dout 0 50f
-* operating-point hints: latches toward a one, integrator outputs at their references, VCMI and REPT at
-* their design values (the first clock edge sets the latches, 50 cycles before the first counted bit)
-.nodeset v(xdut.v1p)={0.3*vdd} v(xdut.v1n)={0.3*vdd} v(xdut.v2p)={0.36*vdd} v(xdut.v2n)={0.36*vdd} v(vcmi)=1.09 v(xdut.rept)=0.8
-.nodeset v(xdut.xcomp.q)={vdd} v(xdut.xcomp.qb)=0 v(xdut.xcomp.l)={vdd} v(xdut.xcomp.lb)=0
+* loop start: the operating point is solved with both integrators at their references and both latches
+* holding a one (D high, DB low), which is a consistent state while CLK is low; 100 cycles settle before
+* the first counted bit
+.ic v(xdut.v1p)={0.3*vdd} v(xdut.v1n)={0.3*vdd} v(xdut.v2p)={0.36*vdd} v(xdut.v2n)={0.36*vdd}
+.ic v(xdut.xcomp.q)={vdd} v(xdut.xcomp.qb)=0 v(xdut.xcomp.l)={vdd} v(xdut.xcomp.lb)=0
+.ic v(xdut.xcomp.di)=0 v(xdut.xcomp.dbi)={vdd} v(xdut.d)={vdd} v(xdut.db)=0
 .csparam vddc={vdd}
 .csparam vdddc={vddd}
 
 .control
 set num_threads=1
 save v(dout) v(xdut.v1p) v(xdut.v1n) v(xdut.v2p) v(xdut.v2n) i(vdda) i(vddd)
-tran 20p 7.2u 0 0.5n
+tran 20p 7.95u 0 0.5n
+* power over the 400 counted cycles
 let pw = -(i(vdda)*vddc + i(vddd)*vdddc)
-meas tran pavg avg pw from=0 to=7.2u
+meas tran pavg avg pw from=1.5625u to=7.8125u
 let power_mw = pavg*1000
 echo "power_mw = $&power_mw"
 wrdata mod_dc.dat v(dout) v(xdut.v1p) v(xdut.v1n) v(xdut.v2p) v(xdut.v2n)

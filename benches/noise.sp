@@ -57,10 +57,21 @@ L2 v2p v2n 1Meg
 .control
 set num_threads=1
 op
-let dc1_mv = 1000*(v(v1p)-v(v1n))
-let dc2_mv = 1000*(v(v2p)-v(v2n))
-echo "dc1_mv = $&dc1_mv"
-echo "dc2_mv = $&dc2_mv"
+* operating point that the noise is taken at: both CMs at their references, every signal device saturated
+let cm1_err_mv = 1000*((v(v1p)+v(v1n))/2 - v(vcm1))
+let cm2_err_mv = 1000*((v(v2p)+v(v2n))/2 - v(vcm2))
+let mp1 = v(xint1.a) - v(v1p) - @n.xint1.xp1.nsg13_hv_pmos[vdss]
+let mp2 = v(xint1.b) - v(v1n) - @n.xint1.xp2.nsg13_hv_pmos[vdss]
+let mp3 = v(xint1.c) - v(xint1.b) - @n.xint1.xp3.nsg13_hv_pmos[vdss]
+let mp4 = v(xint1.d) - v(xint1.a) - @n.xint1.xp4.nsg13_hv_pmos[vdss]
+let ml1 = v(v1p) - v(xint1.sp) - @n.xint1.xml1.nsg13_hv_nmos[vdss]
+let ml2 = v(v1n) - v(xint1.sn) - @n.xint1.xml2.nsg13_hv_nmos[vdss]
+let mg1 = v(xint2.sp) - v(v2n) - @n.xint2.xin_p.nsg13_hv_pmos[vdss]
+let mg2 = v(xint2.sn) - v(v2p) - @n.xint2.xin_n.nsg13_hv_pmos[vdss]
+let sat_margin_v = min(min(min(mp1, mp2), min(mp3, mp4)), min(min(ml1, ml2), min(mg1, mg2)))
+echo "cm1_err_mv = $&cm1_err_mv"
+echo "cm2_err_mv = $&cm2_err_mv"
+echo "sat_margin_v = $&sat_margin_v"
 ac dec 20 1k 10Meg
 * gains from the input pin to each integrator at 100 kHz: the resonator loop holds v1 down there
 let g1db = db(v(v1p)-v(v1n))

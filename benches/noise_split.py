@@ -1,4 +1,4 @@
-"""Input-referred noise by contributor, from the integrated .noise totals that the noise deck prints."""
+"""Input-referred noise by contributor, from the per-device input-referred totals of the noise deck."""
 import os
 import re
 import sys
@@ -6,34 +6,44 @@ import sys
 # contributor groups, by the device path inside the deck
 GROUPS = (
     ("r1", re.compile(r"^xint1\.xr1[cd]\d+\.")),
+    ("quad", re.compile(r"^xint1\.xp[1-4]\.")),
     ("loads", re.compile(r"^xint1\.(xml\d|xrl\d)\.")),
     ("dac1", re.compile(r"^xdac1\.")),
-    ("reference", re.compile(r"^(xvtoi|xbias|xint1\.xrrep\d+)\.")),
+    ("reference", re.compile(r"^(xvtoi|xbias)\.|^xint1\.(xrrep|xsrep)\d+\.")),
+    ("int2", re.compile(r"^(xint2|xdac2|xc2)\.")),
 )
-DEVICE_TOTAL = re.compile(r"^onoise_total_n\.(\S+\.(?:nr1|nsg13_hv_nmos|nsg13_hv_pmos))\s*=\s*(\S+)$")
-TOTALS = re.compile(r"^(onoise_total|inoise_total)\s*=\s*(\S+)$")
+# a device's own total; its components carry a suffix after the model name
+DEVICE_TOTAL = re.compile(r"^inoise_total_n\.(\S+)\.(?:nr1|nsg13_hv_nmos|nsg13_hv_pmos)\s*=\s*(\S+)$")
+TOTAL = re.compile(r"^inoise_total\s*=\s*(\S+)$")
 
 
 def split(lines):
-    """Input-referred rms of each group and of the rest, in the unit of inoise_total."""
-    totals, parts = {}, {name: 0.0 for name, _ in GROUPS}
+    """Input-referred rms of each group, of the devices in no group ('rest'), and of what is not a kit device
+    ('other': the bench's plain resistors), in the unit of inoise_total. The groups add in power to the total."""
+    total, parts = None, {name: 0.0 for name, _ in GROUPS}
     parts["rest"] = 0.0
     for line in lines:
         line = line.strip()
-        match = TOTALS.match(line)
+        match = TOTAL.match(line)
         if match:
-            totals[match.group(1)] = float(match.group(2))
+            total = float(match.group(1))
             continue
         match = DEVICE_TOTAL.match(line)
         if not match:
             continue
-        path, value = match.group(1), float(match.group(2))
+        path, value = match.group(1) + ".", float(match.group(2))
         group = next((name for name, pattern in GROUPS if pattern.match(path)), "rest")
         parts[group] += value ** 2
-    if set(totals) != {"onoise_total", "inoise_total"} or totals["onoise_total"] <= 0:
-        raise ValueError("no onoise_total and inoise_total in the noise summary")
-    scale = totals["inoise_total"] / totals["onoise_total"]
-    return {name: scale * power ** 0.5 for name, power in parts.items()}
+    if total is None or total <= 0:
+        raise ValueError("no inoise_total in the noise summary")
+    devices = sum(parts.values())
+    if devices <= 0:
+        raise ValueError("no per-device input-referred totals in the noise summary")
+    if devices > total ** 2 * (1 + 1e-6):
+        raise ValueError("the device totals add to more than inoise_total")
+    result = {name: power ** 0.5 for name, power in parts.items()}
+    result["other"] = (total ** 2 - devices) ** 0.5 if total ** 2 > devices else 0.0
+    return result
 
 
 def main():

@@ -2,19 +2,19 @@
 .include circuits/saffron_dsm.spice
 .param ts=15.625n
 .param tramp=1u
-.param tstop=7u
+.param tvddd=0
 
 * gear steps as in mod_dc; reltol 2e-3 and steps of at most 1.5 ns are the settings under which this run
 * completed at all four corners (3 ns and 1 ns each stopped at some corner)
 .options method=gear reltol=2e-3 rshunt=1e12 klu
 
-* supplies ramp together over 1 us
+* supplies, bias current and reference ramp together; VDDD may start late
 Vdda vdda 0 pwl(0 0 {tramp} {vdd})
-Vddd vddd 0 pwl(0 0 {tramp} {vddd})
+Vddd vddd 0 pwl(0 0 {tvddd} 0 {tvddd+tramp} {vddd})
 
 * bias, trim code 8, reference
 Xbias vdda 0 ibias ibn vcm1 vcm2 bias
-Ibias vdda ibias 10u
+Ibias vdda ibias pwl(0 0 {tramp} 10u)
 Rbias vdda ibias 10Meg
 Xtrim vdda vddd 0 t0 t1 t2 t3
 + sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14 sel15
@@ -55,66 +55,16 @@ Xcomp vdda 0 v2p v2n clki d db comparator
 Xdout vdda 0 d dout dout_buf
 Cdout dout 0 50f
 
-.csparam tstopc={tstop}
-.csparam tsc={ts}
-.csparam t90={0.9*tramp}
-
 .control
 set num_threads=1
-save v(v1p) v(v1n) v(v2p) v(v2n) v(vcm1) v(vcm2) v(rept) v(vref) i(vit1) i(vrept)
-tran 50p 7u 0 1.5n uic
+save v(vdda) v(v1p) v(v1n) v(v2p) v(v2n) v(vcm1) v(vcm2) v(rept) v(vref) i(vit1) i(vrept)
+tran 50p 20u 0 1.5n uic
+let vsupply = v(vdda)
 let it1 = i(vit1)
 let iref = i(vrept)
 let cm1 = (v(v1p)+v(v1n))/2 - v(vcm1)
 let cm2 = (v(v2p)+v(v2n))/2 - v(vcm2)
 let vrep = v(rept) - v(vref)
-* finals: the last 16 clock periods
-let tfin = tstopc - 16*tsc
-meas tran it1_fin avg it1 from=$&tfin to=$&tstopc
-meas tran iref_fin avg iref from=$&tfin to=$&tstopc
-meas tran cm1_fin avg cm1 from=$&tfin to=$&tstopc
-meas tran cm2_fin avg cm2 from=$&tfin to=$&tstopc
-meas tran vrep_fin avg vrep from=$&tfin to=$&tstopc
-* intended state: VREF across Rrep, I_T1 = 4 I_ref, both CMs within 0.1 V of their references (a stuck CM
-* loop sits near a rail; the CMFB static error is up to 40 mV)
-let reached = 1
-if abs(vrep_fin) > 0.008
-  let reached = 0
-end
-if iref_fin < 1e-6
-  let reached = 0
-else
-  if abs(it1_fin/(4*iref_fin) - 1) > 0.02
-    let reached = 0
-  end
-end
-if abs(cm1_fin) > 0.1
-  let reached = 0
-end
-if abs(cm2_fin) > 0.1
-  let reached = 0
-end
-echo "reached = $&reached"
-* settling: the last clock period whose mean is out of tolerance, searched backwards
-let tlast = t90
-let tk = tfin
-while tk > t90
-  let ta = tk - tsc
-  meas tran a1 avg it1 from=$&ta to=$&tk
-  meas tran a2 avg cm1 from=$&ta to=$&tk
-  meas tran a3 avg cm2 from=$&ta to=$&tk
-  if abs(a1/it1_fin - 1) > 0.01 or abs(a2 - cm1_fin) > 0.01 or abs(a3 - cm2_fin) > 0.01
-    let tlast = tk
-    let tk = t90
-  end
-  let tk = tk - tsc
-end
-let settle_us = (tlast - t90)*1e6
-if reached = 0
-  let settle_us = 1000
-end
-echo "settle_us = $&settle_us"
-let it1_ua = it1_fin*1e6
-echo "it1_final_ua = $&it1_ua"
+wrdata startup.dat vsupply it1 iref cm1 cm2 vrep
 .endc
 .end

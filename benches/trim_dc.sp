@@ -1,7 +1,8 @@
-* trim_dc: trim_ls decodes every code T3..T0 = 0..15 to one-hot SEL/SELB at VDDA levels.
+* trim_dc: trim_ls decodes every code T3..T0 = 0..15 to one-hot SEL/SELB at VDDA levels, and code 8 without VDDD
 * supplies
 VDDA vdda 0 {vdd}
-VDDD vddd 0 {vddd}
+* VDDD falls away after the count, while every pin is at 0 V (code 16 of the count)
+VDDD vddd 0 pwl(0 {vddd} 16u {vddd} 16.1u 0)
 * trim inputs at VDDD levels through 1 kOhm, a binary count: code k during [k tc, (k+1) tc]
 .param tc=1u
 VT0 t0s 0 pulse(0 {vddd} {tc} 1n 1n {tc-1n} {2*tc})
@@ -14,45 +15,21 @@ RT2 t2s t2 1k
 RT3 t3s t3 1k
 * device under test
 XDUT vdda vddd 0 t0 t1 t2 t3 SEL0 SEL1 SEL2 SEL3 SEL4 SEL5 SEL6 SEL7 SEL8 SEL9 SEL10 SEL11 SEL12 SEL13 SEL14 SEL15 SELB0 SELB1 SELB2 SELB3 SELB4 SELB5 SELB6 SELB7 SELB8 SELB9 SELB10 SELB11 SELB12 SELB13 SELB14 SELB15 trim_ls
-* tap-switch gate loads (estimate of the ladders' switch gates, gates only)
-CLS0 SEL0 0 100f
-CLB0 SELB0 0 100f
-CLS1 SEL1 0 100f
-CLB1 SELB1 0 100f
-CLS2 SEL2 0 100f
-CLB2 SELB2 0 100f
-CLS3 SEL3 0 100f
-CLB3 SELB3 0 100f
-CLS4 SEL4 0 100f
-CLB4 SELB4 0 100f
-CLS5 SEL5 0 100f
-CLB5 SELB5 0 100f
-CLS6 SEL6 0 100f
-CLB6 SELB6 0 100f
-CLS7 SEL7 0 100f
-CLB7 SELB7 0 100f
-CLS8 SEL8 0 100f
-CLB8 SELB8 0 100f
-CLS9 SEL9 0 100f
-CLB9 SELB9 0 100f
-CLS10 SEL10 0 100f
-CLB10 SELB10 0 100f
-CLS11 SEL11 0 100f
-CLB11 SELB11 0 100f
-CLS12 SEL12 0 100f
-CLB12 SELB12 0 100f
-CLS13 SEL13 0 100f
-CLB13 SELB13 0 100f
-CLS14 SEL14 0 100f
-CLB14 SELB14 0 100f
-CLS15 SEL15 0 100f
-CLB15 SELB15 0 100f
+* loads: the tap-switch gates of both integrators, with their other pins held
+Vhold hold 0 1
+Vrep rept 0 0.8
+Xint1 vdda 0 hold hold hold hold rept 0 hold hold 0
++ SEL0 SEL1 SEL2 SEL3 SEL4 SEL5 SEL6 SEL7 SEL8 SEL9 SEL10 SEL11 SEL12 SEL13 SEL14 SEL15
++ SELB0 SELB1 SELB2 SELB3 SELB4 SELB5 SELB6 SELB7 SELB8 SELB9 SELB10 SELB11 SELB12 SELB13 SELB14 SELB15 int1_core
+Xint2 vdda 0 hold hold hold hold hold hold hold 0
++ SEL0 SEL1 SEL2 SEL3 SEL4 SEL5 SEL6 SEL7 SEL8 SEL9 SEL10 SEL11 SEL12 SEL13 SEL14 SEL15
++ SELB0 SELB1 SELB2 SELB3 SELB4 SELB5 SELB6 SELB7 SELB8 SELB9 SELB10 SELB11 SELB12 SELB13 SELB14 SELB15 int2_core
 
 .csparam vddc={vdd}
 .control
 set num_threads=1
 save v(sel0) v(selb0) v(sel1) v(selb1) v(sel2) v(selb2) v(sel3) v(selb3) v(sel4) v(selb4) v(sel5) v(selb5) v(sel6) v(selb6) v(sel7) v(selb7) v(sel8) v(selb8) v(sel9) v(selb9) v(sel10) v(selb10) v(sel11) v(selb11) v(sel12) v(selb12) v(sel13) v(selb13) v(sel14) v(selb14) v(sel15) v(selb15)
-tran 10n 16u
+tran 10n 17u
 linearize
 let errors = 0
 let hmin = 100
@@ -95,7 +72,26 @@ foreach k 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
     end
   end
 end
+* without VDDD: code 8 alone
+let absent_errors = 0
+let idx = floor(16.9e-6/10e-9)
+foreach n 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+  let vs = v(sel$n)
+  let vb = v(selb$n)
+  let s = vs[idx]
+  let b = vb[idx]
+  if $n = 8
+    if s < hi or b > lo
+      let absent_errors = absent_errors + 1
+    end
+  else
+    if s > lo or b < hi
+      let absent_errors = absent_errors + 1
+    end
+  end
+end
 echo "sel_errors = $&errors"
+echo "vddd_absent_errors = $&absent_errors"
 echo "sel_high_min_v = $&hmin"
 echo "sel_low_max_v = $&lmax"
 .endc

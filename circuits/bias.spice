@@ -61,4 +61,8 @@ XRD50 NB14 VSSA VSSA rppd w=0.5u l=38u
 * reference filters
 XCV1 VCM1 VSSA cap_cmim w=20u l=20u  ; 0.6 pF: about 1 MHz pole with the 0.2 MOhm divider
 XCV2 VCM2 VSSA cap_cmim w=20u l=20u  ; 0.6 pF: same pole on VCM2
+* wire estimates: IBN, VCM1 and VCM2 run to every block
+CW_IBN IBN VSSA 40f
+CW_VCM1 VCM1 VSSA 30f
+CW_VCM2 VCM2 VSSA 30f
 .ends bias

@@ -35,6 +35,20 @@ XMLNB3 X3 TL3 VSSA VSSA sg13_hv_nmos w=10u l=0.45u
 XMLP3 XB3 X3 VDDA VDDA sg13_hv_pmos w=0.3u l=4u
 XMLPB3 X3 XB3 VDDA VDDA sg13_hv_pmos w=0.3u l=4u
 
+* VDDD detector: with VDDD absent the level shifters would float, so FORCE takes code 8 from VDDA alone
+XMDN PRESB VDDD VSSA VSSA sg13_hv_nmos w=2u l=0.45u  ; on from about 0.8 V of VDDD at -40 C
+XMDP PRESB VSSA VDDA VDDA sg13_hv_pmos w=0.3u l=20u  ; weak pull-up, about 1 uA: PRESB high only without VDDD
+XMF1N PRES PRESB VSSA VSSA sg13_hv_nmos w=1u l=0.45u  ; restores the ratioed level
+XMF1P PRES PRESB VDDA VDDA sg13_hv_pmos w=1u l=2u  ; long: low trip point for the ratioed PRESB
+XMF2N FORCE PRES VSSA VSSA sg13_hv_nmos w=1u l=0.45u
+XMF2P FORCE PRES VDDA VDDA sg13_hv_pmos w=2u l=0.45u
+
+* code 8 forced: T3 high, T2..T0 low
+XMFB3 XB3 FORCE VSSA VSSA sg13_hv_nmos w=10u l=0.45u  ; as XMLN3: pulls XB3 low
+XMFX2 X2 FORCE VSSA VSSA sg13_hv_nmos w=10u l=0.45u  ; as XMLNB2: pulls X2 low
+XMFX1 X1 FORCE VSSA VSSA sg13_hv_nmos w=10u l=0.45u
+XMFX0 X0 FORCE VSSA VSSA sg13_hv_nmos w=10u l=0.45u
+
 * predecode, bits 0 and 1: PLi high for the pair value i
 XMPL0P1 PL0P X0 VDDA VDDA sg13_hv_pmos w=2u l=0.45u  ; series pull-up, static: minimum size
 XMPL0P2 PL0 X1 PL0P VDDA sg13_hv_pmos w=2u l=0.45u

@@ -9,6 +9,9 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
 import density  # noqa: E402
 
 SCRIPT = Path(density.__file__)
+FIRST = density.SETTLE_CYCLES
+LAST = density.SETTLE_CYCLES + density.COUNT_CYCLES
+CYCLES = LAST + 10
 
 
 def nrz(bits, vdd=3.3, period=density.PERIOD, points=16):
@@ -19,31 +22,65 @@ def nrz(bits, vdd=3.3, period=density.PERIOD, points=16):
     return time, vdd * level
 
 
+def five_in_eight():
+    bits = np.zeros(CYCLES, dtype=int)
+    for k in range(5):
+        bits[FIRST:LAST][k::8] = 1
+    return bits
+
+
 def test_known_density():
-    bits = np.zeros(460, dtype=int)
-    bits[50:450][::8] = 1
-    bits[50:450][1::8] = 1
-    bits[50:450][2::8] = 1
-    bits[50:450][3::8] = 1
-    bits[50:450][4::8] = 1
-    time, dout = nrz(bits)
+    time, dout = nrz(five_in_eight())
     assert density.bit_density(time, dout, 1.65) == pytest.approx(0.625)
 
 
+def test_known_transition_density():
+    # 11111000: two changes in every eight bits
+    time, dout = nrz(five_in_eight())
+    assert density.transition_density(time, dout, 1.65) == pytest.approx(2 / 8, abs=1 / 400)
+    alternating = np.zeros(CYCLES, dtype=int)
+    alternating[::2] = 1
+    time, dout = nrz(alternating)
+    assert density.transition_density(time, dout, 1.65) == 1.0
+
+
 def test_settling_bits_are_not_counted():
-    bits = np.ones(460, dtype=int)
-    bits[50:450] = 0
+    bits = np.ones(CYCLES, dtype=int)
+    bits[FIRST:LAST] = 0
     time, dout = nrz(bits)
     assert density.bit_density(time, dout, 1.65) == 0.0
-    bits = 1 - bits
-    time, dout = nrz(bits)
+    time, dout = nrz(1 - bits)
     assert density.bit_density(time, dout, 1.65) == 1.0
 
 
 def test_short_run_fails():
-    time, dout = nrz(np.ones(300, dtype=int))
+    time, dout = nrz(np.ones(LAST - 50, dtype=int))
     with pytest.raises(ValueError):
         density.bit_density(time, dout, 1.65)
+
+
+def integrator_outputs(time, cm1_step=0.0, v1_rail=False):
+    """Settled outputs with a clock-rate ripple; optionally a CM1 still moving after the settling cycles."""
+    ripple = 0.05 * np.sin(2 * np.pi * time / density.PERIOD)
+    cm1 = 0.99 + cm1_step * np.clip((time - FIRST * density.PERIOD) / (100 * density.PERIOD), 0, 1)
+    v1 = np.where(v1_rail, 2.5, 0.2) + ripple
+    return cm1 + v1 / 2, cm1 - v1 / 2, 1.19 + ripple, 1.19 - ripple
+
+
+def test_loop_start_of_a_settled_loop():
+    time = np.linspace(0, CYCLES * density.PERIOD, CYCLES * 64)
+    cm1, cm2, v1 = density.loop_start(time, *integrator_outputs(time))
+    assert cm1 == pytest.approx(0, abs=1e-4)
+    assert cm2 == pytest.approx(0, abs=1e-4)
+    assert v1 == pytest.approx(0.25, abs=0.002)
+
+
+def test_loop_start_sees_a_moving_common_mode_and_a_railed_integrator():
+    time = np.linspace(0, CYCLES * density.PERIOD, CYCLES * 64)
+    cm1, _, _ = density.loop_start(time, *integrator_outputs(time, cm1_step=0.03))
+    assert cm1 == pytest.approx(0.03, rel=0.01)
+    _, _, v1 = density.loop_start(time, *integrator_outputs(time, v1_rail=True))
+    assert v1 > 2.5
 
 
 def test_script_fails_on_missing_or_garbled_file(tmp_path):
@@ -56,11 +93,18 @@ def test_script_fails_on_missing_or_garbled_file(tmp_path):
 
 
 def test_script_reads_a_run(tmp_path):
-    bits = np.zeros(460, dtype=int)
-    bits[50:450][:250] = 1
+    bits = np.zeros(CYCLES, dtype=int)
+    bits[FIRST:LAST][:250] = 1
     time, dout = nrz(bits)
-    np.savetxt(tmp_path / "mod_dc.dat", np.column_stack([time, dout, time, dout]))
+    outputs = integrator_outputs(time)
+    columns = [time, dout]
+    for values in outputs:
+        columns += [time, values]
+    np.savetxt(tmp_path / "mod_dc.dat", np.column_stack(columns))
     env = {"SIGNOFF_DIR": str(tmp_path), "SIGNOFF_VDD": "3.3", "PATH": "/usr/bin:/bin"}
     run = subprocess.run([sys.executable, SCRIPT], env=env, capture_output=True, text=True)
-    assert run.returncode == 0
-    assert run.stdout.strip() == "density = 0.6250"
+    assert run.returncode == 0, run.stderr
+    figures = dict(line.split(" = ") for line in run.stdout.splitlines())
+    assert figures["density"] == "0.6250"
+    assert float(figures["transitions"]) == pytest.approx(1 / 400 * 1, abs=1e-9)
+    assert float(figures["start_cm1_mv"]) < 0.1

@@ -77,7 +77,7 @@ Both commands set up a fresh machine themselves (a Python venv with numpy, scipy
 ngspice 45, the IHP SG13G2 kit under `$PDK_ROOT` and the `signoff` command must be on the machine.
 
 ```
-make sim     # the whole modulator at tt: prints the density, writes docs/plots/mod_dc_tt.png
+make sim     # the whole modulator at tt: prints the density, writes doc/plots/mod_dc_tt.png
 make test    # the tests of the project's measurement code
 ```
 
@@ -86,4 +86,4 @@ signoff/saffron.toml` runs every bench at the four corners and in the mismatch s
 to the specification's rows. Only a last line of SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything
 that failed is listed in `signoff/pending`, which CI (`.ci/run`) prints.
 
-![mod_dc at tt](docs/plots/mod_dc_tt.png)
+![mod_dc at tt](doc/plots/mod_dc_tt.png)
