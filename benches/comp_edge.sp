@@ -30,11 +30,15 @@ Rsn srcn inn 1k
 Csp inp 0 1p
 Csn inn 0 1p
 
-* comparator, loaded by both DACs' switch gates (tails off, outputs held at their common modes),
-* dout_buf and the top level's wire estimates
+* comparator, loaded by dac_drive (which drives both DACs' switch gates, tails off, outputs held at their
+* common modes), dout_buf and the top level's wire estimates; VBH from a divider at its usual level
 Xcomp vdda 0 inp inn clk d db comparator
-Xdac1 vdda 0 h1 h1 d db voff voff dac1
-Xdac2 vdda 0 h2 h2 d db voff voff dac2
+Xdrv vdda 0 d db vbh g1p g1n g2p g2n dac_drive
+Rbh1 vdda vbh 50k
+Rbh2 vbh 0 100k
+Cbh vbh 0 2p
+Xdac1 vdda 0 h1 h1 g1p g1n voff dac1
+Xdac2 vdda 0 h2 h2 g2p g2n voff dac2
 Vh1 h1 0 {0.3*vdd}
 Vh2 h2 0 {0.36*vdd}
 Voff voff 0 0

@@ -1,22 +1,40 @@
-* int2_dc: Gm2, Gm_r and their signs at tt with the outputs held, code 8
-.param vd=0 v2d=0
+* int2_dc: Gm2, Gm_r, output conductance, C2 and Rz at code 8 and at the code the trim picks, outputs held
+.param vd=0 v2d=0 c0=0 c1=0 c2=0 c3=1
 
 * supplies
 Vdda vdda 0 {vdd}
 Vddd vddd 0 {vddd}
 
-* bias and trim code 8
+* bias and trim (code from the c0..c3 bits)
 Xbias vdda 0 ibias ibn vcm1 vcm2 bias
 Ibias vdda ibias 10u
 Rbias vdda ibias 10Meg
 Xtrim vdda vddd 0 t0 t1 t2 t3
 + sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14 sel15
 + selb0 selb1 selb2 selb3 selb4 selb5 selb6 selb7 selb8 selb9 selb10 selb11 selb12 selb13 selb14 selb15 trim_ls
-Vt0 t0 0 0
-Vt1 t1 0 0
-Vt2 t2 0 0
-Vt3 t3src 0 {vddd}
+Vt0 t0src 0 {c0*vddd}
+Vt1 t1src 0 {c1*vddd}
+Vt2 t2src 0 {c2*vddd}
+Vt3 t3src 0 {c3*vddd}
+Rt0 t0src t0 1k
+Rt1 t1src t1 1k
+Rt2 t2src t2 1k
 Rt3 t3src t3 1k
+
+* reference chain for DAC2: vtoi on int1's Rrep, int1 outputs held at 0.3 vdd
+Vref vrefsrc 0 0.8
+Rref vrefsrc vref 1k
+Xvtoi vdda 0 vref rept repb ibn vbd1 vbd2 vbc vcmi vbh vtoi
+Vip ipsrc vcmi 0
+Rip ipsrc i1p 1k
+Rin ipsrc i1n 1k
+Xint1 vdda 0 i1p i1n v1p v1n rept repb vcmi vcm1 ibn
++ sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14 sel15
++ selb0 selb1 selb2 selb3 selb4 selb5 selb6 selb7 selb8 selb9 selb10 selb11 selb12 selb13 selb14 selb15
++ v1p v1n int1_core
+Vh1 hold1 0 {0.3*vdd}
+Vo1p hold1 v1p 0
+Vo1n hold1 v1n 0
 
 * differential input about VCM1 through 1 kOhm per pin
 Vsp srcp vcm1 {vd/2}
@@ -28,7 +46,6 @@ Rsn srcn inn 1k
 Vh2 hold2 0 {0.36*vdd}
 Vhp hold2 outp {-v2d/2}
 Vhn hold2 outn {v2d/2}
-Vh1 hold1 0 {0.3*vdd}
 Vrp hold1 resp 0
 Vrn hold1 resn 0
 
@@ -36,16 +53,39 @@ Xint2 vdda 0 inp inn outp outn resp resn vcm2 ibn
 + sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14 sel15
 + selb0 selb1 selb2 selb3 selb4 selb5 selb6 selb7 selb8 selb9 selb10 selb11 selb12 selb13 selb14 selb15 int2_core
 
+* DAC2 on the held outputs, D high through 50 Ohm
+Xdrv vdda 0 d db vbh g1p g1n g2p g2n dac_drive
+Xdac2 vdda 0 outp outn g2p g2n vbd2 dac2
+Vd dsrc 0 {vdd}
+Rd dsrc d 50
+Vdb dbsrc 0 0
+Rdb dbsrc db 50
+
+* C2 with Rz, driven alone for its impedance at 1 MHz
+XC2 cz 0 0 c2_rz
+Iz 0 cz dc 0 ac 1
+Rzdc cz 0 1G
+
+* temperature as a node voltage, to pick the trim code below
+Btemp tnode 0 v=temper
+
 .control
 set num_threads=1
-* zero input: bias point, pair current and the R2 actually in circuit (ladder plus tap switch)
+
+* zero input at code 8: pair currents, R2 of the ladder alone (tap 8, switch excluded), I_T2
 op
-let ipp = @n.xint2.xin_p.nsg13_hv_pmos[ids]
-let ipn = @n.xint2.xin_n.nsg13_hv_pmos[ids]
-let i2_ua = 1e6*(ipp + ipn)/2
-let r2_act = (v(xint2.t) - v(xint2.sp))/ipp
-set i2s = $&i2_ua
+let iside = @n.xint2.xin_p.nsg13_hv_pmos[ids] + @n.xint2.xsen_p.nsg13_hv_pmos[ids]
+let r2_act = (v(xint2.lp8) - v(xint2.sp))/iside
+let i2_ua = 1e6*@n.xint2.xin_p.nsg13_hv_pmos[ids]
+let it2_ua = 1e6*(@n.xdac2.xsp.nsg13_hv_nmos[ids] + @n.xdac2.xsn.nsg13_hv_nmos[ids])
 set r2s = $&r2_act
+set i2s = $&i2_ua
+set it2s = $&it2_ua
+let corner_temp = v(tnode)
+let corner_vdd = v(vdda)
+set tc = $&corner_temp
+set vc = $&corner_vdd
+
 * Gm2: central difference over vd = +-10 mV, outputs held
 alterparam vd=10m
 reset
@@ -57,40 +97,114 @@ reset
 op
 let dp_n = i(vhn) - i(vhp)
 let gm2 = ($dpp - dp_n)/0.02
-let i2_ua = $i2s
-let r2_act = $r2s
-let gm2_us = 1e6*abs(gm2)
-let gm2_sign = gm2/abs(gm2)
-let gm2_r2 = abs(gm2)*r2_act
-set gm2s = $&gm2_us
-set gm2r2s = $&gm2_r2
-set gm2sg = $&gm2_sign
-set r2k = $&r2_act
-* Gm_r: v2 = +-10 mV on the held outputs, RESP/RESN held at 0.3 vdd
+set gm2v = $&gm2
+
+* Gm_r and the output conductance: v2 = +-10 mV on the held outputs
 alterparam vd=0
 alterparam v2d=10m
 reset
 op
 let dr_p = i(vrn) - i(vrp)
+let do_p = i(vhn) - i(vhp)
 set drp = $&dr_p
+set dop = $&do_p
 alterparam v2d=-10m
 reset
 op
 let dr_n = i(vrn) - i(vrp)
+let do_n = i(vhn) - i(vhp)
 let gmr = -($drp - dr_n)/0.02
-let gmr_us = 1e6*abs(gmr)
-let gmr_sign = gmr/abs(gmr)
-let r2_kohm = $r2k/1000
-let gm2_us = $gm2s
-let gm2_r2 = $gm2r2s
-let gm2_sign = $gm2sg
+let gout = ($dop - do_n)/0.02
+set gmrv = $&gmr
+set goutv = $&gout
+
+* C2 and Rz from the impedance of the lone instance
+alterparam v2d=0
+reset
+ac lin 1 1meg 1meg
+let zc = v(cz)
+let c2_pf = 1e12/(2*pi*1e6*abs(imag(zc)))
+let rz_kohm = real(zc)/1000
+set c2s = $&c2_pf
+set rzs = $&rz_kohm
+
+* code the trim picks at this corner: 13 at 3.6 V, 8 at 3.3 V, 2 hot and 3 cold at 3.0 V
+let code = 8
+if $vc > 3.5
+  let code = 13
+  alterparam c0=1
+  alterparam c1=0
+  alterparam c2=1
+  alterparam c3=1
+end
+if $vc < 3.1
+  if $tc > 0
+    let code = 2
+    alterparam c0=0
+    alterparam c1=1
+    alterparam c2=0
+    alterparam c3=0
+  else
+    let code = 3
+    alterparam c0=1
+    alterparam c1=1
+    alterparam c2=0
+    alterparam c3=0
+  end
+end
+set cd = $&code
+reset
+op
+let itrim = @n.xint2.xin_p.nsg13_hv_pmos[ids] + @n.xint2.xsen_p.nsg13_hv_pmos[ids]
+let r2_trim = (v(xint2.lp$cd) - v(xint2.sp))/itrim
+let sel_ok = v(sel$cd)/v(vdda)
+set r2ts = $&r2_trim
+set selok = $&sel_ok
+alterparam vd=10m
+reset
+op
+let dt_p = i(vhn) - i(vhp)
+set dtp = $&dt_p
+alterparam vd=-10m
+reset
+op
+let dt_n = i(vhn) - i(vhp)
+let gm2_trim = ($dtp - dt_n)/0.02
+
+* figures
+let gm2_us = 1e6*abs($gm2v)
+let gm2_sign = $gm2v/abs($gm2v)
+let gm2_r2 = abs($gm2v)*$r2s
+let r2_kohm = $r2s/1000
+let gmr_us = 1e6*abs($gmrv)
+let gmr_sign = $gmrv/abs($gmrv)
+let int2_gain_db = db(-$gm2v/$goutv)
+let w2ts = abs($gm2v)*15.625e-9/(2*$c2s*1e-12)
+let rz_gm2 = $rzs*1000*abs($gm2v)
+let vfs2_ratio = $it2s*1e-6/(abs($gm2v)*0.8)
+let it2_ua = $it2s
 let i2_ua = $i2s
+let c2_pf = $c2s
+let rz_kohm = $rzs
+let trim_code = $cd
+let gm2_r2_trim = abs(gm2_trim)*$r2ts
+let trim_sel = $selok
 echo "gm2_us = $&gm2_us"
 echo "gm2_r2 = $&gm2_r2"
 echo "gm2_sign = $&gm2_sign"
+echo "int2_gain_db = $&int2_gain_db"
 echo "gmr_us = $&gmr_us"
 echo "gmr_sign = $&gmr_sign"
+echo "w2ts = $&w2ts"
+echo "rz_gm2 = $&rz_gm2"
+echo "vfs2_ratio = $&vfs2_ratio"
+echo "it2_ua = $&it2_ua"
 echo "i2_ua = $&i2_ua"
 echo "r2_kohm = $&r2_kohm"
+echo "c2_pf = $&c2_pf"
+echo "rz_kohm = $&rz_kohm"
+echo "trim_code = $&trim_code"
+echo "trim_sel = $&trim_sel"
+echo "gm2_r2_trim = $&gm2_r2_trim"
 .endc
 .end

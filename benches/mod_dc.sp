@@ -5,7 +5,7 @@
 
 * gear steps of at most 0.5 ns: trapezoidal runs stopped on a collapsed timestep a nanosecond after some clock
 * edges; default tolerance and KLU for run time (1e-4 took four times as long); 1 TOhm on every node
-.options method=gear reltol=1e-3 rshunt=1e12 klu
+.options method=gear reltol=1e-3 rshunt=1e12 klu trtol=1
 .param vin=0.2
 
 * supplies

@@ -20,7 +20,7 @@ Vt3 t3src 0 {vddd}
 Rt3 t3src t3 1k
 Vref vrefsrc 0 0.8
 Rref vrefsrc vref 1k
-Xvtoi vdda 0 vref rept repb ibn vbd1 vbd2 vbc vcmi vtoi
+Xvtoi vdda 0 vref rept repb ibn vbd1 vbd2 vbc vcmi vbh vtoi
 
 * input source on VCMI; its 1 kOhm resistors are made noiseless so the figure is the macro's own
 Vsp srcp vcmi dc 0 ac 1
@@ -33,7 +33,8 @@ Csn inn 0 1p
 * integrators as in the top level
 Xint1 vdda 0 inp inn v1p v1n rept repb vcmi vcm1 ibn
 + sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14 sel15
-+ selb0 selb1 selb2 selb3 selb4 selb5 selb6 selb7 selb8 selb9 selb10 selb11 selb12 selb13 selb14 selb15 int1_core
++ selb0 selb1 selb2 selb3 selb4 selb5 selb6 selb7 selb8 selb9 selb10 selb11 selb12 selb13 selb14 selb15
++ v1p v1n int1_core
 XC1 v1p v1n c1_float
 Xint2 vdda 0 v1p v1n v2p v2n v1p v1n vcm2 ibn
 + sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14 sel15
@@ -41,8 +42,9 @@ Xint2 vdda 0 v1p v1n v2p v2n v1p v1n vcm2 ibn
 XC2 v2p v2n 0 c2_rz
 
 * DACs static with D high: each whole tail on one side
-Xdac1 vdda 0 v1p v1n dhi dlo vbd1 vbc dac1
-Xdac2 vdda 0 v2p v2n dhi dlo vbd2 vbc dac2
+Xdrv vdda 0 dhi dlo vbh g1p g1n g2p g2n dac_drive
+Xdac1 vdda 0 v1p v1n g1p g1n vbd1 dac1
+Xdac2 vdda 0 v2p v2n g2p g2n vbd2 dac2
 Vdhi dhi 0 {vdd}
 Vdlo dlo 0 0
 

@@ -22,12 +22,13 @@ XTRIM vdda vddd 0 t0 t1 t2 t3
 VREFS vrefs 0 0.8
 RREF vrefs vref 1k
 * device under test; REPT current read by a 0 V ammeter
-XVTOI vdda 0 vref rept repb ibn vbd1 vbd2 vbc iq vtoi
+XVTOI vdda 0 vref rept repb ibn vbd1 vbd2 vbc iq vbh vtoi
 VIREF rept reptl 0
 * int1_core carries the replica ladder Rrep; its outputs, inputs and VCMI are held at their levels
 XINT1 vdda 0 inp inn o1p o1n reptl repb vcmi vcm1 ibn
 + sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14 sel15
-+ selb0 selb1 selb2 selb3 selb4 selb5 selb6 selb7 selb8 selb9 selb10 selb11 selb12 selb13 selb14 selb15 int1_core
++ selb0 selb1 selb2 selb3 selb4 selb5 selb6 selb7 selb8 selb9 selb10 selb11 selb12 selb13 selb14 selb15
++ o1p o1n int1_core
 VVCMI vcmi 0 0.8
 RINP vcmi inp 1k
 RINN vcmi inn 1k
@@ -35,11 +36,14 @@ VO1PI o1p 0 {0.3*vdd}
 VO1NI o1n 0 {0.3*vdd}
 * IQ sink held at 0.8 V
 VIQ iq 0 0.8
-* both DACs, switches static (D high: tail from OUTP), outputs held at 0.3 vdd
-VD d 0 {vdd}
-VDB db 0 0
-XDAC1 vdda 0 d1p d1n d db vbd1 vbc dac1
-XDAC2 vdda 0 d2p d2n d db vbd2 vbc dac2
+* switch drive and both DACs, switches static (D high: tail from OUTP), outputs held at 0.3 vdd
+VD ds 0 {vdd}
+VDB dbs 0 0
+RD ds d 100
+RDB dbs db 100
+XDRV vdda 0 d db vbh g1p g1n g2p g2n dac_drive
+XDAC1 vdda 0 d1p d1n g1p g1n vbd1 dac1
+XDAC2 vdda 0 d2p d2n g2p g2n vbd2 dac2
 VD1P d1p 0 {0.3*vdd}
 VD1N d1n 0 {0.3*vdd}
 VD2P d2p 0 {0.3*vdd}

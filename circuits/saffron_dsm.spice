@@ -12,7 +12,8 @@ Xclk VDDA VSSA CLK CLKI CLKBI clkbuf
 * first integrator (Caprio quad), resonator fed back into its outputs
 Xint1 VDDA VSSA INP INN V1P V1N REPT REPB VCMI VCM1 IBN
 + SEL0 SEL1 SEL2 SEL3 SEL4 SEL5 SEL6 SEL7 SEL8 SEL9 SEL10 SEL11 SEL12 SEL13 SEL14 SEL15
-+ SELB0 SELB1 SELB2 SELB3 SELB4 SELB5 SELB6 SELB7 SELB8 SELB9 SELB10 SELB11 SELB12 SELB13 SELB14 SELB15 int1_core
++ SELB0 SELB1 SELB2 SELB3 SELB4 SELB5 SELB6 SELB7 SELB8 SELB9 SELB10 SELB11 SELB12 SELB13 SELB14 SELB15
++ V1P V1N int1_core
 XC1 V1P V1N c1_float
 
 * second integrator, C2 with the loop-delay zero Rz split around it
@@ -22,9 +23,10 @@ Xint2 VDDA VSSA V1P V1N V2P V2N V1P V1N VCM2 IBN
 XC2 V2P V2N VSSA c2_rz
 
 * reference current and feedback DACs
-Xvtoi VDDA VSSA VREF REPT REPB IBN VBD1 VBD2 VBC VCMI vtoi
-Xdac1 VDDA VSSA V1P V1N D DB VBD1 VBC dac1
-Xdac2 VDDA VSSA V2P V2N D DB VBD2 VBC dac2
+Xvtoi VDDA VSSA VREF REPT REPB IBN VBD1 VBD2 VBC VCMI VBH vtoi
+Xdrv VDDA VSSA D DB VBH G1P G1N G2P G2N dac_drive
+Xdac1 VDDA VSSA V1P V1N G1P G1N VBD1 dac1
+Xdac2 VDDA VSSA V2P V2N G2P G2N VBD2 dac2
 
 * quantizer and output
 Xcomp VDDA VSSA V2P V2N CLKI D DB comparator
@@ -38,4 +40,5 @@ Cw_v2n V2N VSSA 10f
 Cw_d D VSSA 20f
 Cw_db DB VSSA 20f
 Cw_clk CLKI VSSA 10f
+Cw_vbh VBH VSSA 10f
 .ends saffron_dsm

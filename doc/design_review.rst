@@ -2,122 +2,362 @@ Design review
 =============
 
 The plan was reviewed before any circuit work by reviewers who had no part in it and got only the
-requirements and the plan. They worked concrete cases through it at the worst corner and reported
-only faults they could show. The table keeps each failing case, its severity, the fix and the test or
-run that covers it. A second reading of the plan added cases R1 to R4.
+requirements and the plan. They worked concrete cases through it at the worst corner and reported only
+faults they could show. The first cut on transistors was reviewed again as netlists and waveforms
+(D1 to D13), its revision plan once by hand (E1 to E5), and the revision as built here with its numbers
+once more by a fresh reviewer with single-device spot checks (F1 to F7). Each row keeps the failing case,
+its severity, the fix and the test or run that covers it, with its status. Figures name their run: CI-2 is
+the fresh-clone sign-off run of the first cut that the README names; "tt run" is one ``signoff sim`` of the
+bench at tt on the schematic.
+
+First round: the plan
+---------------------
 
 .. list-table::
    :header-rows: 1
-   :widths: 6 44 8 26 16
+   :widths: 5 36 7 22 16 14
 
    * - ID
      - Failing case
      - Severity
      - Fix
      - Covered by
+     - Status
    * - A1
      - An NMOS quad on the substrate passes 1/alpha through each follower, so Gm1 = 0.70/R1 and
        V_FS = 1.14 V; the density at +0.25 FS reads 0.586.
      - high
      - PMOS quad, each device in its own n-well with bulk to source.
-     - int1_dc (gm1_r1), mod_dc
+     - int1_dc (row gm1_r1), mod_dc
+     - met: Gm1 R1 0.9943 to 0.9956 (CI-2)
    * - A2
      - A static DAC on open-loop integrators rails both of them in the noise deck, and .noise divides
        by a collapsed gain.
      - medium
      - 1 MH inductors hold the DC; D held high.
-     - noise (dc1_mv, dc2_mv, gain1_100k_db)
+     - noise (rows noise_cm1, noise_cm2, noise_sat; see D12)
+     - met at tt: CM errors 6.2 and 4.9 mV, least saturation margin 0.30 V
    * - A3
      - A floating C1 sees half the differential current, so sized as Gm1/C1 the loop is 2x slow and
        out of the trim's reach.
      - high
      - w1 = Gm1/(2 C1), w2 = Gm2/(2 C2); each CM loop compensated on its own node.
-     - int1_ac (fu1_mhz), cmfb1_stb, cmfb2_stb
+     - int1_ac (row fu1_tt), cmfb1_stb, cmfb2_stb
+     - met: f_u1 2.048 MHz at tt (CI-2)
    * - A4
      - Loads carrying the DAC's common-mode current add 31 uV of noise.
      - medium
      - DAC tails on the rail opposite the quad's degeneration.
-     - noise (contributions)
+     - noise (split by group)
+     - printed; the noise row is not met yet (D2)
    * - A5
      - The quad's output sign is the reverse of a plain pair's; wired alike, the loop reads 0.375 or
        latches.
      - high
      - One polarity convention: OUTP rises with INP, D = 1 sinks from OUTP.
-     - int1_dc (gm1_sign), int2_dc (gm2_sign), mod_dc
+     - rows gm1_sign, gm2_sign, gmr_sign; density rows
+     - met (CI-2)
    * - B1
      - Same cause as A1: f_u1 31 % low, beyond the trim's reach.
      - high
      - As A1 and A3.
-     - int1_ac, trim_ugf (not built yet)
+     - int1_ac, trim_ugf
+     - int1_ac met; trim_ugf not built yet
    * - B2
      - StrongARM metastability moves the NRZ edge by tau ln(1/v2) and caps SNR near 50 dB.
      - high
      - Retiming D latch transparent while CLK is low; Rz compensates the fixed delay.
-     - comp_edge (edge_spread_ps)
+     - comp_edge (row edge_spread)
+     - met: 2.88 to 4.10 ps (CI-2)
    * - B3
      - A tail-less quad at one fixed input CM is nearly off at ss_cold and saturates its loads at
        ss_hot.
      - high
      - A replica half quad makes VCMI; every source rides on it.
-     - int1_dc (iq_ua, vcmi_v) at every corner
+     - int1_dc (row iq) at every corner
+     - met: 54.1 to 67.1 uA (CI-2)
    * - B4
      - The bitstream carries w1 Ts V_FS/V_FS2 and the loop delay, not w1 alone.
      - medium
      - Fixed delay, Gm1 R1 = 1, V_FS2 = I_T2/Gm2, NTF family frozen at typical values.
-     - trim_ugf and procedure tests (not built yet)
+     - trim_ugf and procedure tests
+     - not built yet
    * - B5
      - The procedure calls an end code trimmed on a part out of range.
      - medium
      - A clear error beyond 3 % or when every code is refused.
-     - procedure tests (not built yet)
+     - procedure tests
+     - not built yet
    * - C1
      - R1, DAC and load noise reach 53 to 75 uV.
      - high
      - R1 about 10 kOhm, degenerated DAC tail, DAC on the opposite rail.
-     - noise
+     - noise row with its split
+     - not met (D2, D3)
    * - C2
      - NTF (1 - z^-1)^2 at OSR 32 gives 54.5 dB SQNR, below the 55 dB row.
      - high
      - Resonator Gm_r from v2 into C1.
-     - model tests (not built yet)
+     - model tests
+     - not built yet
    * - C3
      - Trim fit scatter and delay error read as 8 to 11 % in a.
      - medium
      - One shared delay, a tied across codes, 2^16 bits a capture.
-     - procedure tests (not built yet)
+     - procedure tests
+     - not built yet
    * - C4
      - The density budget left out load mismatch and the Gm1 R1 deficit.
      - medium
      - Loads of 300 um2 or degenerated; Gm1 R1 = 1.
      - density_mismatch
+     - met: 0.6175 to 0.6225 in 5 samples (CI-2)
    * - C5
      - CI time exceeded 200 core-minutes.
      - medium
      - mod_dc from a preset operating point; faults on short benches.
      - README results (wall time of the run)
+     - met in CI-2 (21 min); to be re-measured
    * - R1
      - At ss_cold and 3.0 V with VCMI near 0.4 V, the quad's drains must stay below about 1.0 V while DAC1
        needs at least 0.8 V under v1's low peaks; the HD3, Gm and DAC benches hold the outputs at VCM1 and
        do not see it.
      - high
-     - VCM1 = 0.3 VDDA, wide quad devices for a low Vsg, DAC1 degenerated by 0.3 V; the margins are printed
-       at the swing peaks at every corner. The swing dependence in the model comes with the model.
-     - int1_dc (p1_sat_margin_v), vtoi_dc (dac1_drop_pct)
+     - VCM1 = 0.3 VDDA, wide quad devices for a low Vsg, DAC1 degenerated; the margins are printed at the
+       swing peaks at every corner.
+     - int1_dc (row quad_headroom), vtoi_dc (row dac1_compliance)
+     - met: 60 mV at ss_cold, 0.08 % (CI-2)
    * - R2
      - A quad current fixed from IBIAS while I_T1 follows VREF/Rrep(code) leaves the loads with no current at
        code 0 on a fast die, and pulls VCMI near ground at code 15 and ss_cold.
      - high
-     - The VCMI replica's current comes from vtoi (0.75 I_ref), so I_q R1 and I_q/I_T1 are constant over code.
-     - int1_dc (iq_ua); modulator at codes 0 and 15 at the extreme corners (not run yet)
+     - The VCMI replica's current comes from vtoi (0.75 I_ref).
+     - int1_dc (row iq); modulator at codes 0 and 15 at the extreme corners
+     - row met; the modulator runs at codes 0 and 15 are not made yet
    * - R3
      - The start-up bench times settling against the final values, so a circuit that settles in a dead state
        passes.
      - medium
-     - Settling is also checked against the intended state (VREF across Rrep, I_T1 = 4 I_ref, both CMs at
-       their references); a run that misses it prints a failing figure.
+     - Settling is also checked against the intended state; a run that misses it prints a failing figure.
      - startup (reached, settle_us)
+     - met in CI-2; the bench is rebuilt under D6
    * - R4
      - A signed unity-gain error passes max = 5 however slow the trimmed loop is.
      - medium
-     - The trimmed error is 100 abs(f_u1/f_design - 1); only the untrimmed figure keeps its sign.
-     - trim_ugf (not built yet)
+     - The trimmed error is 100 abs(f_u1/f_design - 1).
+     - trim_ugf
+     - not built yet
+
+Second round: the first cut on transistors
+------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 36 7 22 16 14
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - D1
+     - DAC switches driven rail to rail, D/DB crossing at 3.16 V: both in triode at every transition, a
+       1 kOhm path OUTP-OUTN, 0.48 pC/V per transition, a 15 uS leak across C1 (int1 DC gain about 16 dB).
+     - high
+     - Low-swing switch drive; the conducting switch saturated and serving as the tail's cascode.
+     - dac_charge (charge exchanged per transition with the outputs 0.37 V apart)
+     - STATUS_D1
+   * - D2
+     - Noise 126.6 uV at ss_hot, 117.7 uV of it the unfiltered reference chain.
+     - high
+     - One filtered gate node for both DAC tails with a start-up and code-change bypass; degenerated mirror.
+     - noise (row noise, split by group)
+     - STATUS_D2
+   * - D3
+     - Without the reference chain, 46.6 uV at ss_hot: a pass with 7 % margin at best.
+     - high
+     - R1 halved with I_T1, I_q and C1 scaled; int2 scaled too.
+     - noise split at every corner
+     - STATUS_D3
+   * - D4
+     - DAC1 tail and reference leg in triode at ss_hot (Vds 0.144 V, Vdsat 0.20 V).
+     - high
+     - The switch as cascode; stack sized at code 2.
+     - dac_headroom (tail, switch and reference-leg margins at codes 2, 8, 13)
+     - STATUS_D4
+   * - D5
+     - VDDD absent: level shifters rest with both outputs high, every ladder open, the bias dead.
+     - high
+     - A VDDD detector in trim_ls forces code 8 from VDDA alone.
+     - trim_dc (row trim_vddd_absent), startup_vddd (row startup_vddd_late)
+     - STATUS_D5
+   * - D6
+     - The start-up bench stopped at 7 us and searched back from 6.75 us, so it could never print over
+       5.85 us; IBIAS ideal from t = 0.
+     - medium
+     - 20 us run, 8-cycle windows, a trend check on the last quarter, a failing figure when not settled,
+       IBIAS ramped with VDDA.
+     - startup; benches/settle.py with known-answer tests
+     - STATUS_D6
+   * - D7
+     - mod_dc's operating point fell back to ngspice's transient solution (SR latch metastable, D = DB).
+     - medium
+     - Both latches and both integrators start from consistent initial conditions; 100 settling cycles.
+     - mod_dc (rows mod_start_cm1, mod_start_cm2, mod_start_v1)
+     - STATUS_D7
+   * - D8
+     - The whole loop with a tone stopped on 'timestep too small' after 797 cycles with KLU.
+     - high
+     - Find the cause; the loop must run 4096 cycles at tt and ss_hot.
+     - tone run (make target)
+     - STATUS_D8
+   * - D9
+     - The quad's own cross-coupled P3/P4 loop had no stability figure.
+     - medium
+     - Show it.
+     - quad_stb (Gm1 transfer peaking up to 100 MHz)
+     - STATUS_D9
+   * - D10
+     - The crossings of the specification's ranges were neither run nor listed.
+     - medium
+     - Run them outside CI.
+     - make crossings
+     - not run yet
+   * - D11
+     - Gm2 R2 spreads 2.3 % against 1.5 % in the trim residual; CMFB1's network adds 3.6 % to C1; int2 DC
+       gain 34 dB.
+     - medium
+     - Gm2 R2 within 1.5 % or carried by the procedure's NTF family; C1 sized with the network; 40 dB.
+     - int2_dc (gm2_r2_trim, dc_gain rows), int1_ac
+     - STATUS_D11
+   * - D12
+     - Rows noise_dc1/noise_dc2 could not fail; the noise split scaled group totals by one ratio; the settling
+       search, offset flip and loop-probe arithmetic had no known-answer tests.
+     - low
+     - CM errors and saturation margins as the noise deck's rows; per-device input-referred totals; tested
+       scripts for settling and loop gain; loop-sign rows; real gate loads in trim_dc; wire estimates.
+     - tests/test_settle.py, tests/test_loop_gain.py, tests/test_noise_split.py; rows noise_cm1, noise_cm2,
+       noise_sat, cmfb1_sign, cmfb2_sign, vtoi_sign
+     - STATUS_D12
+   * - D13
+     - The transistor tone run gave 41.9 dB SNDR at -12 dBFS against 52 to 55.5 dB for the ideal loop with
+       the circuit's coefficients.
+     - high
+     - Diagnose with the tone run and the block benches.
+     - make tone
+     - not run yet
+
+Third round: the revision plan
+------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 36 7 22 16 14
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - E1
+     - At ss_hot the trim picks code 2 or 3; the tail's degeneration grows to 0.38 V and the stack no longer
+       fits under v1's 0.715 V low peak.
+     - high
+     - Size the stack at code 2 (about 0.24 V of degeneration at code 8).
+     - dac_headroom at codes 2, 8 and 13
+     - STATUS_E1
+   * - E2
+     - Twice the quad current in the same devices lifts each Vgs by 60 to 76 mV at ss_cold; quad_headroom
+       goes negative.
+     - high
+     - Double the quad and replica widths.
+     - int1_dc (row quad_headroom)
+     - STATUS_E2
+   * - E3
+     - A bypass on a fixed one-shot opens before the chain regulates on slow ramps and never re-fires after
+       a dip.
+     - high
+     - Release on a supply-good detector plus 5 us, re-armed by a dip; code-change pulse.
+     - start-up cases at 1 us, 100 us and 1 ms ramps and a dip; code-change row
+     - STATUS_E3
+   * - E4
+     - int2 left unscaled keeps 20 uV and the total at 37 to 38 uV.
+     - medium
+     - Scale int2 with int1.
+     - noise split
+     - STATUS_E4
+   * - E5
+     - VCM1 cannot fix E1 and E2 together.
+     - medium
+     - E1 and E2 fixed separately.
+     - both margins printed
+     - STATUS_E5
+
+Fourth round: the revision as built
+-----------------------------------
+
+The fourth reviewer got the specification, section 9 of the plan and the concrete numbers of this revision
+(R1 5 kOhm, I_q 120 uA, DAC units of 10 uA on 24 kOhm, a low-swing drive from a buffered VBC, a MOS
+pseudo-resistor of 300 MOhm or more into 30 pF on one gate node VBDF, a bypass on a supply-good detector
+plus 5 us and a code-change pulse, int2 with R2 10 kOhm). Where the design departs from section 9, this table
+says why.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 36 7 22 16 14
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - F1
+     - With the tail drain V_X at 0.46 V the DAC1 tail is in triode at code 2, ss_hot (Vds 0.148 V, Vdsat
+       0.221 V at 11.5 uA): the unit current moves 0.37 per volt of V_X, and DAC1's output conductance
+       (1.75 uS) caps int1's DC gain near 42 dB and depends on the bit.
+     - high
+     - V_X near 0.55 V at code 2 (VH 1.33 to 1.37 V), leaving 50 to 65 mV under the 0.715 V low peak.
+     - dac_headroom at codes 2, 8 and 13
+     - STATUS_F1
+   * - F2
+     - The pseudo-resistor is 1.6 TOhm at ss_hot, so 8 fA of junction leakage from an off bypass switch sets
+       VBDF 13.7 to 44 mV below VBD: I_T1 2.6 to 10.7 % low, density at +0.25 FS at 0.640.
+     - high
+     - Every device on VBDF in an n-well held at VBD; the bypass a PMOS in that well.
+     - a VBD - VBDF figure from .op at every corner
+     - STATUS_F2
+   * - F3
+     - A zero-biased pseudo-resistor gives time constants of seconds to hours; VBDF holds a stale value
+       (2.8 % of I_T1 after 20 K of self-heating).
+     - medium
+     - A biased pseudo-resistor between 0.3 and 30 GOhm at every corner; V_X in the supply-good condition.
+     - pseudo-resistance and time constant printed at every corner
+     - STATUS_F3
+   * - F4
+     - Gm2 R2 spreads 4.3 % with a plain degenerated pair at gm R2 >= 10; the trim residual becomes 7.3 %.
+     - high
+     - Local feedback in the Gm2 pair (loop gain 28 or more at ss_hot, code 2), or the procedure's NTF family
+       carries the measured Gm2 R2.
+     - int2_dc (row gm2_r2_trim)
+     - STATUS_F4
+   * - F5
+     - After scaling, V_FS2 = 0.268 V_FS and w2 Ts = 0.443 instead of 0.30 and 0.40.
+     - medium
+     - C2 and Rz sized from the measured Gm2; V_FS2 near 0.27 V_FS left to the model's check.
+     - int2_dc (w2 Ts, V_FS2/V_FS, Rz Gm2 printed)
+     - STATUS_F5
+   * - F6
+     - Doubling the current while halving R2 keeps Gm2 r_o, so int2's gain stays near 35 dB.
+     - low
+     - Cascoded or longer loads.
+     - int2_dc (int2 DC gain row)
+     - STATUS_F6
+   * - F7
+     - I_ref spans 27.6 to 60.8 uA over codes and passives, not 30 to 55 uA.
+     - low
+     - Size vtoi for it.
+     - vtoi over codes at the crossings
+     - STATUS_F7

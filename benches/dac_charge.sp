@@ -1,0 +1,136 @@
+* dac_charge: charge exchanged between DAC outputs per transition, outputs held apart, comparator toggling every cycle
+.param ts=15.625n td=2n side=1
+
+* supplies
+VDDA vdda 0 {vdd}
+VDDD vddd 0 {vddd}
+
+* bias, trim code 8 from VDDD-level sources through 1 kOhm
+IB vdda ibias 10u
+RB vdda ibias 10meg
+XBIAS vdda 0 ibias ibn vcm1 vcm2 bias
+VT0 t0s 0 0
+VT1 t1s 0 0
+VT2 t2s 0 0
+VT3 t3s 0 {vddd}
+RT0 t0s t0 1k
+RT1 t1s t1 1k
+RT2 t2s t2 1k
+RT3 t3s t3 1k
+XTRIM vdda vddd 0 t0 t1 t2 t3
++ sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14 sel15
++ selb0 selb1 selb2 selb3 selb4 selb5 selb6 selb7 selb8 selb9 selb10 selb11 selb12 selb13 selb14 selb15 trim_ls
+
+* reference with Rrep in int1_core (outputs, inputs and VCMI held)
+VREFS vrefs 0 0.8
+RREF vrefs vref 1k
+XVTOI vdda 0 vref rept repb ibn vbd1 vbd2 vbc iq vbh vtoi
+XINT1 vdda 0 inp1 inn1 o1p o1n rept repb vcmi vcm1 ibn
++ sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14 sel15
++ selb0 selb1 selb2 selb3 selb4 selb5 selb6 selb7 selb8 selb9 selb10 selb11 selb12 selb13 selb14 selb15
++ o1p o1n int1_core
+VVCMI vcmi 0 0.8
+RINP vcmi inp1 1k
+RINN vcmi inn1 1k
+VO1PI o1p 0 {0.3*vdd}
+VO1NI o1n 0 {0.3*vdd}
+VIQ iq 0 0.8
+
+* clock from the bench through 50 Ohm, 200 ps edges
+Vclk clksrc 0 pulse(0 {vdd} {td-100p} 200p 200p {ts/2-200p} {ts})
+Rclk clksrc clkin 50
+Xclk vdda 0 clkin clk clkb clkbuf
+
+* comparator input +-10 mV about VCM2, sign flipped 1 ns after each falling edge, through 1 kOhm and 1 pF
+Vcm cm 0 {0.36*vdd}
+Vsp srcp cm pulse(-5m 5m {td+ts/2+1n} 100p 100p {ts-100p} {2*ts})
+Vsn cm srcn pulse(-5m 5m {td+ts/2+1n} 100p 100p {ts-100p} {2*ts})
+Rsp srcp inp 1k
+Rsn srcn inn 1k
+Csp inp 0 1p
+Csn inn 0 1p
+
+* comparator, switch drive, output buffer
+Xcomp vdda 0 inp inn clk d db comparator
+Cw_d d 0 20f
+Cw_db db 0 20f
+Xdout vdda 0 d dout dout_buf
+Cdout dout 0 50f
+Xdrv vdda 0 d db vbh g1p g1n g2p g2n dac_drive
+
+* DAC1 outputs 0.37 V apart about 0.3 vdd, DAC2 about 0.36 vdd; side swaps the sides; 0 V ammeters into the pins
+XDAC1 vdda 0 d1p d1n g1p g1n vbd1 dac1
+XDAC2 vdda 0 d2p d2n g2p g2n vbd2 dac2
+V1P s1p 0 {0.3*vdd+side*0.185}
+V1N s1n 0 {0.3*vdd-side*0.185}
+VA1P s1p d1p 0
+VA1N s1n d1n 0
+V2P s2p 0 {0.36*vdd+side*0.185}
+V2N s2n 0 {0.36*vdd-side*0.185}
+VA2P s2p d2p 0
+VA2N s2n d2n 0
+
+.options method=gear
+.ic v(xcomp.q)=0 v(xcomp.qb)={vdd} v(xcomp.l)=0 v(xcomp.lb)={vdd} v(d)=0 v(db)={vdd}
+
+.control
+set num_threads=1
+save clk d db g1p g1n g2p g2n i(va1p) i(va1n) i(va2p) i(va2n)
+let tsv = 15.625e-9
+let tdv = 2e-9
+let ncyc = 8
+* window: cycles 4 to 12, one D transition each (whole periods, so the tail's own share evens out)
+let tw0 = tdv + 4*tsv
+let tw1 = tw0 + ncyc*tsv
+let tstop = tw1 + 1e-9
+tran 5p $&tstop 0 10p
+meas tran qp1a integ i(va1p) from=$&tw0 to=$&tw1
+meas tran qn1a integ i(va1n) from=$&tw0 to=$&tw1
+meas tran qp2a integ i(va2p) from=$&tw0 to=$&tw1
+meas tran qn2a integ i(va2n) from=$&tw0 to=$&tw1
+meas tran gcross find v(g1p) when v(g1p)=v(g1n) cross=3 from=$&tw0
+meas tran gh max v(g1p) from=$&tw0 to=$&tw1
+meas tran gl min v(g1p) from=$&tw0 to=$&tw1
+let both = v(g1p) + v(g1n) + abs(v(g1p) - v(g1n))
+meas tran gmax_min min both from=$&tw0 to=$&tw1
+alterparam side=-1
+reset
+tran 5p $&tstop 0 10p
+meas tran qp1b integ i(va1p) from=$&tw0 to=$&tw1
+meas tran qn1b integ i(va1n) from=$&tw0 to=$&tw1
+meas tran qp2b integ i(va2p) from=$&tw0 to=$&tw1
+meas tran qn2b integ i(va2n) from=$&tw0 to=$&tw1
+* odd part in the output difference: a tail current moving between the sides cancels
+let qx1 = ((tran1.qp1a - qp1b) - (tran1.qn1a - qn1b))/4/ncyc
+let qx2 = ((tran1.qp2a - qp2b) - (tran1.qn2a - qn2b))/4/ncyc
+let it1 = (tran1.qp1a + tran1.qn1a)/(ncyc*tsv)
+let it2 = (tran1.qp2a + tran1.qn2a)/(ncyc*tsv)
+let duty1 = tran1.qp1a/(tran1.qp1a + tran1.qn1a)
+let it1_ua = 1e6*it1
+let it2_ua = 1e6*it2
+let charge_pct = 100*qx1/(it1*tsv/2)
+let dac2_charge_pct = 100*qx2/(it2*tsv/2)
+let qx1_fc = 1e15*qx1
+let qx2_fc = 1e15*qx2
+* a stuck comparator gives a duty far from one half: print a failing figure
+if abs(duty1 - 0.5) > 0.1
+  let charge_pct = 100
+  let dac2_charge_pct = 100
+end
+let gate_high_v = tran1.gh
+let gate_low_v = tran1.gl
+let gate_cross_v = tran1.gcross
+let gate_min_on_v = tran1.gmax_min/2
+echo "charge_pct = $&charge_pct"
+echo "dac2_charge_pct = $&dac2_charge_pct"
+echo "qx1_fc = $&qx1_fc"
+echo "qx2_fc = $&qx2_fc"
+echo "it1_ua = $&it1_ua"
+echo "it2_ua = $&it2_ua"
+echo "duty1 = $&duty1"
+echo "gate_high_v = $&gate_high_v"
+echo "gate_low_v = $&gate_low_v"
+echo "gate_cross_v = $&gate_cross_v"
+echo "gate_min_on_v = $&gate_min_on_v"
+.endc
+.end

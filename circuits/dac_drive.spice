@@ -1,0 +1,40 @@
+* dac_drive: low-swing switch gates for DAC1 and DAC2 from the comparator's rail-to-rail D/DB
+.subckt dac_drive VDDA VSSA D DB VBH G1P G1N G2P G2N
+
+* high rail VH: follower from VBH, a copy of VBC
+XF VDDA VBH VH VSSA sg13_hv_nmos w=80u l=1u ng=2  ; twice the vtoi replica at twice its current
+XCH VH VSSA cap_cmim w=50u l=50u  ; 3.7 pF: supplies the gate charge of an edge, 60 mV dip
+
+* low rail VL: the follower's bias current through a diode
+* VL sits about 0.3 V above the switch node, so an off switch is still 0.4 V below threshold and the
+* gate swings only about 0.5 V. The diode also takes the charge every falling gate dumps.
+XRL VH VL VSSA rppd w=1u l=104u  ; 27 kOhm: about 20 uA in the follower
+XDL VL VL VSSA VSSA sg13_hv_nmos w=16u l=1u
+XCL VL VSSA cap_cmim w=50u l=50u  ; 3.7 pF
+
+* rail-to-rail inverters
+* Strong pull-down, weak pull-up: the gate lines rise fast and fall slowly, so they cross near VH and
+* at least one switch conducts through every transition.
+XIPN DIP D VSSA VSSA sg13_hv_nmos w=4u l=0.45u
+XIPP DIP D VDDA VDDA sg13_hv_pmos w=2u l=0.45u
+XINN DIN DB VSSA VSSA sg13_hv_nmos w=4u l=0.45u
+XINP DIN DB VDDA VDDA sg13_hv_pmos w=2u l=0.45u
+
+* DAC1 gate drivers between VH and VL, PMOS in their own well on VH
+X1PP G1P DIP VH VH sg13_hv_pmos w=32u l=0.45u  ; 0.25 pF of switch gates
+X1PN G1P DIP VL VSSA sg13_hv_nmos w=1u l=1u  ; slow fall
+X1NP G1N DIN VH VH sg13_hv_pmos w=32u l=0.45u
+X1NN G1N DIN VL VSSA sg13_hv_nmos w=1u l=1u
+
+* DAC2 gate drivers, one eighth of DAC1's with the same edges
+X2PP G2P DIP VH VH sg13_hv_pmos w=4u l=0.45u
+X2PN G2P DIP VL VSSA sg13_hv_nmos w=1u l=8u
+X2NP G2N DIN VH VH sg13_hv_pmos w=4u l=0.45u
+X2NN G2N DIN VL VSSA sg13_hv_nmos w=1u l=8u
+
+* wire estimates
+CW_G1P G1P VSSA 20f
+CW_G1N G1N VSSA 20f
+CW_G2P G2P VSSA 10f
+CW_G2N G2N VSSA 10f
+.ends dac_drive

@@ -87,3 +87,18 @@ and corner; all are schematic runs.
   the top and by every bench that uses them. Re-run at tt on the schematic: int1_ac, cmfb1_stb, gm1_hd3 (8
   samples), noise, startup and mod_dc (5 samples) print the same figures as before; cmfb2_stb's phase margin
   moved from 66.112 to 66.111 deg.
+
+## Revision 2
+
+- **Timestep collapse found in the comparator.** The "timestep too small" stops of the long transients come
+  from the StrongARM alone: a deck with only the comparator, clkbuf and dout_buf, fed a ramp that keeps every
+  decision within 0.5 mV, stopped after 71 cycles, and with the StrongARM and its two output inverters alone
+  after 41 cycles, always 0.86 to 0.94 ns after a rising clock edge, while SAN and SAP fell together near
+  1.8 V (a near-metastable decision). The failure did not move with KLU or the default sparse solver, gmin,
+  itl4 = 100, rshunt, reltol looser or tighter, trapezoidal integration, or longer channels. It went away in
+  every case tried (the ramp at 0.5 mV and 0.1 mV, and a 30 us sine of 2 mV) with a tighter local truncation
+  error: trtol = 1 (default 7) or chgtol = 1e-16. We take it that with the default tolerance a step is accepted
+  across the regeneration from which Newton can no longer converge at any step size; the loop decks now run
+  with trtol = 1. The earlier notes' remedies (smaller steps, KLU off) only moved the failure to another
+  cycle, because small inputs to the comparator are what trigger it, and a delta-sigma loop makes them all the
+  time.
