@@ -76,61 +76,24 @@ VA2N s2n d2n 0
 .control
 set num_threads=1
 save clk d db g1p g1n g2p g2n i(va1p) i(va1n) i(va2p) i(va2n)
-let tsv = 15.625e-9
-let tdv = 2e-9
-let ncyc = 8
-* window: cycles 4 to 12, one D transition each (whole periods, so the tail's own share evens out)
-let tw0 = tdv + 4*tsv
-let tw1 = tw0 + ncyc*tsv
-let tstop = tw1 + 1e-9
+let tstop = 2e-9 + 12*15.625e-9 + 1e-9
+* run a: OUTP above OUTN; run b: swapped
 tran 5p $&tstop 0 10p
-meas tran qp1a integ i(va1p) from=$&tw0 to=$&tw1
-meas tran qn1a integ i(va1n) from=$&tw0 to=$&tw1
-meas tran qp2a integ i(va2p) from=$&tw0 to=$&tw1
-meas tran qn2a integ i(va2n) from=$&tw0 to=$&tw1
-meas tran gcross find v(g1p) when v(g1p)=v(g1n) cross=3 from=$&tw0
-meas tran gh max v(g1p) from=$&tw0 to=$&tw1
-meas tran gl min v(g1p) from=$&tw0 to=$&tw1
-let both = v(g1p) + v(g1n) + abs(v(g1p) - v(g1n))
-meas tran gmax_min min both from=$&tw0 to=$&tw1
-alterparam side=-1
-reset
-tran 5p $&tstop 0 10p
-meas tran qp1b integ i(va1p) from=$&tw0 to=$&tw1
-meas tran qn1b integ i(va1n) from=$&tw0 to=$&tw1
-meas tran qp2b integ i(va2p) from=$&tw0 to=$&tw1
-meas tran qn2b integ i(va2n) from=$&tw0 to=$&tw1
-* odd part in the output difference: a tail current moving between the sides cancels
-let qx1 = ((tran1.qp1a - qp1b) - (tran1.qn1a - qn1b))/4/ncyc
-let qx2 = ((tran1.qp2a - qp2b) - (tran1.qn2a - qn2b))/4/ncyc
-let it1 = (tran1.qp1a + tran1.qn1a)/(ncyc*tsv)
-let it2 = (tran1.qp2a + tran1.qn2a)/(ncyc*tsv)
-let duty1 = tran1.qp1a/(tran1.qp1a + tran1.qn1a)
-let it1_ua = 1e6*it1
-let it2_ua = 1e6*it2
-let charge_pct = 100*qx1/(it1*tsv/2)
-let dac2_charge_pct = 100*qx2/(it2*tsv/2)
-let qx1_fc = 1e15*qx1
-let qx2_fc = 1e15*qx2
-* a stuck comparator gives a duty far from one half: print a failing figure
-if abs(duty1 - 0.5) > 0.1
-  let charge_pct = 100
-  let dac2_charge_pct = 100
-end
-let gate_high_v = tran1.gh
-let gate_low_v = tran1.gl
-let gate_cross_v = tran1.gcross
-let gate_min_on_v = tran1.gmax_min/2
-echo "charge_pct = $&charge_pct"
-echo "dac2_charge_pct = $&dac2_charge_pct"
-echo "qx1_fc = $&qx1_fc"
-echo "qx2_fc = $&qx2_fc"
-echo "it1_ua = $&it1_ua"
-echo "it2_ua = $&it2_ua"
-echo "duty1 = $&duty1"
+let gate1 = v(g1p) - v(g1n)
+wrdata dac_charge_a.dat i(va1p) i(va1n) i(va2p) i(va2n) gate1
+meas tran gh max v(g1p) from=64.5n to=189.5n
+meas tran gl min v(g1p) from=64.5n to=189.5n
+meas tran gcross find v(g1p) when v(g1p)=v(g1n) cross=3 from=64.5n
+let gate_high_v = gh
+let gate_low_v = gl
+let gate_cross_v = gcross
 echo "gate_high_v = $&gate_high_v"
 echo "gate_low_v = $&gate_low_v"
 echo "gate_cross_v = $&gate_cross_v"
-echo "gate_min_on_v = $&gate_min_on_v"
+alterparam side=-1
+reset
+tran 5p $&tstop 0 10p
+let gate1 = v(g1p) - v(g1n)
+wrdata dac_charge_b.dat i(va1p) i(va1n) i(va2p) i(va2n) gate1
 .endc
 .end
