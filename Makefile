@@ -3,7 +3,7 @@ VENV := .venv
 PY := $(VENV)/bin/python
 CONFIG := signoff/saffron.toml
 
-.PHONY: setup sim test signoff clean
+.PHONY: setup sim test signoff tone clean
 
 # tools on the machine, Python packages in a local venv
 setup: $(VENV)/.done
@@ -20,6 +20,10 @@ sim: setup
 
 test: setup
 	$(PY) -m pytest -q tests
+
+# transistor SNDR of the whole loop, -6 dBFS tone, 4096 bits at tt (about two hours on one thread; not in CI)
+tone: setup
+	. $(VENV)/bin/activate && signoff sim long/saffron_long.toml mod_tone --corner tt --samples 0
 
 signoff: setup
 	. $(VENV)/bin/activate && signoff run $(CONFIG)

@@ -2,9 +2,9 @@
 .param ts=15.625n
 .param tramp=1u
 
-* gear steps as in mod_dc; reltol 2e-3 and steps of at most 1.5 ns are the settings under which this run
-* completed at all four corners (3 ns and 1 ns each stopped at some corner)
-.options method=gear reltol=2e-3 rshunt=1e12 klu trtol=1
+* trtol 3 as in mod_dc (near-metastable decisions stop the run otherwise); reltol 2e-3 and steps of at most
+* 1.5 ns for run time
+.options method=gear reltol=2e-3 rshunt=1e12 klu trtol=3
 
 * supplies, bias current and reference ramp together; VDDD may start late
 Vdda vdda 0 pwl(0 0 {tramp} {vdd})
