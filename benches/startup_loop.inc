@@ -2,9 +2,9 @@
 .param ts=15.625n
 .param tramp=1u
 
-* trtol 3 as in mod_dc (near-metastable decisions stop the run otherwise); reltol 2e-3 and steps of at most
-* 1.5 ns for run time
-.options method=gear reltol=2e-3 rshunt=1e12 klu trtol=3
+* solver settings as in mod_dc: with reltol 2e-3 and 1.5 ns steps the run stopped during the ramp at trtol 2
+* and 3, and the 0.5 ns steps ran faster than 1.5 ns
+.options method=gear reltol=1e-3 rshunt=1e12 klu trtol=3
 
 * supplies, bias current and reference ramp together; VDDD may start late
 Vdda vdda 0 pwl(0 0 {tramp} {vdd})
@@ -58,7 +58,7 @@ Cdout dout 0 50f
 .control
 set num_threads=1
 save v(vdda) v(v1p) v(v1n) v(v2p) v(v2n) v(vcm1) v(vcm2) v(rept) v(vref) i(vit1) i(vrept)
-tran 50p 20u 0 1.5n uic
+tran 50p 20u 0 0.5n uic
 let vsupply = v(vdda)
 let it1 = i(vit1)
 let iref = i(vrept)

@@ -102,3 +102,31 @@ and corner; all are schematic runs.
   with trtol = 3, which passed the same three cases and runs about 1.4 times faster than trtol = 1 (mod_dc over 1 us at tt: 1.2 min at 7, 1.7 at 3, 2.2 at 1). The earlier notes' remedies (smaller steps, KLU off) only moved the failure to another
   cycle, because small inputs to the comparator are what trigger it, and a delta-sigma loop makes them all the
   time.
+- **DAC stack did not fit at code 2.** A 16u/2u tail under an 8u/0.45u switch needed 0.30 + 0.25 + 0.18 V at
+  ss_hot and code 2, more than the 0.715 V low peak of v1. A 24u/2u tail and a 16u/0.45u switch (Vdsat about
+  0.15 V) fit with a worst margin of 15 mV (dac_headroom, ss_hot).
+- **Tail drain moved with the code.** The tail drain went from 0.39 to 0.76 V over the codes because the
+  generator's PMOS copy and the mirror's diode side were in triode: the mirror cascodes shared the op-amp's
+  0.6 V cascode line, which has no room for 0.3 V of degeneration. The mirror cascodes got their own 0.9 V line
+  (NCM), and the switch-level generator's triode tail replica was narrowed to 1.25 times the unit.
+- **Switch-level generator started dead.** With the fifth reference unit's cascode gate on VBC, which that unit
+  itself feeds, tt and ss_cold settled with no current. The cascode now takes the op-amp's NCN line.
+- **DAC units at 2.5 times their current.** With only the DAC units moved to 24 kOhm, the reference leg at
+  60 kOhm per unit set a gate voltage that made each DAC unit carry about 2.5 times its share. The reference leg
+  is built from the same unit as the DACs, so the two cannot drift apart again.
+- **Gm1 current rises towards 100 MHz.** The transfer from the input to the output current rises by 2.1 to
+  2.6 dB near 95 MHz with a lagging phase and no resonance up to 3 GHz; it comes from signal current lost into
+  the quad's A and B nodes. The P3/P4 loop itself has a DC loop gain of -31 dB and the degeneration voltage
+  follows the input without peaking, so the quad_peaking row judges that transfer. A neutralising capacitor made
+  the rise worse (4 to 6 dB).
+- **Boost loop of Gm2 slow, then noisy.** The first boosted pair followed T/(1+T) with slow poles at the sense
+  diode and the source node (52 deg of loop margin, -42 deg of Gm2 phase at 32 MHz); shorter sense devices gave
+  73 to 76 deg. Its 3:1 sense mirror then multiplied the current noise of the mirror output device and of the
+  PMOS source on the main gate by three at the output: int2 gave 41.8 uV at tt against 19.6 uV for the plain
+  pair.
+- **CMFB2 static error from DAC2.** With two CM-steered load units per side the CM error reached 102 mV at
+  ss_hot, because DAC2's current follows VREF/Rrep while the pair and loads follow IBN. Four units bring it to
+  50 mV at ss_hot and -40 mV at ff_cold.
+- **ngspice traps in new decks.** A parameter named sgn clashes with the built-in function, ammeters named A...
+  are read as XSPICE models, vectors made with let before a reset are gone from the next plot (carry them in set
+  variables), and measures of the first run are read as tran1.x after a reset.
