@@ -12,7 +12,7 @@ Ibias vdda ibias 10u
 Rbias vdda ibias 10Meg
 Xtrim vdda vddd 0 t0 t1 t2 t3
 + sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14 sel15
-+ selb0 selb1 selb2 selb3 selb4 selb5 selb6 selb7 selb8 selb9 selb10 selb11 selb12 selb13 selb14 selb15 trim_ls
++ selb0 selb1 selb2 selb3 selb4 selb5 selb6 selb7 selb8 selb9 selb10 selb11 selb12 selb13 selb14 selb15 ibn chg trim_ls
 Vt0 t0 0 0
 Vt1 t1 0 0
 Vt2 t2 0 0
@@ -22,7 +22,7 @@ Rt3 t3src t3 1k
 * reference and first integrator as in the top (its outputs are int2's inputs, C1 floating, DC by 1 MH)
 Vref vrefsrc 0 0.8
 Rref vrefsrc vref 1k
-Xvtoi vdda 0 vref rept repb ibn vbd1 vbd2 vbc vcmi vbh vtoi
+Xvtoi vdda 0 vref rept repb ibn vbd1 vbd2 vbc vcmi vbh chg vbdf vtoi
 Vsp srcp vcmi 0
 Vsn srcn vcmi 0
 Rsp srcp inp 1k
@@ -38,8 +38,8 @@ L1 v1p v1n 1Meg
 
 * DACs static with D high (each whole tail on one side), driven through 50 Ohm
 Xdrv vdda 0 d db vbh g1p g1n g2p g2n dac_drive
-Xdac1 vdda 0 v1p v1n g1p g1n vbd1 dac1
-Xdac2 vdda 0 outp outn g2p g2n vbd2 dac2
+Xdac1 vdda 0 v1p v1n g1p g1n vbdf dac1
+Xdac2 vdda 0 outp outn g2p g2n vbdf dac2
 Vd dsrc 0 {vdd}
 Rd dsrc d 50
 Vdb dbsrc 0 0

@@ -19,12 +19,12 @@ RT2 t2s t2 1k
 RT3 t3s t3 1k
 XTRIM vdda vddd 0 t0 t1 t2 t3
 + sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14 sel15
-+ selb0 selb1 selb2 selb3 selb4 selb5 selb6 selb7 selb8 selb9 selb10 selb11 selb12 selb13 selb14 selb15 trim_ls
++ selb0 selb1 selb2 selb3 selb4 selb5 selb6 selb7 selb8 selb9 selb10 selb11 selb12 selb13 selb14 selb15 ibn chg trim_ls
 
 * reference with Rrep in int1_core (outputs, inputs and VCMI held)
 VREFS vrefs 0 0.8
 RREF vrefs vref 1k
-XVTOI vdda 0 vref rept repb ibn vbd1 vbd2 vbc iq vbh vtoi
+XVTOI vdda 0 vref rept repb ibn vbd1 vbd2 vbc iq vbh chg vbdf vtoi
 XINT1 vdda 0 inp1 inn1 o1p o1n rept repb vcmi vcm1 ibn
 + sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14 sel15
 + selb0 selb1 selb2 selb3 selb4 selb5 selb6 selb7 selb8 selb9 selb10 selb11 selb12 selb13 selb14 selb15
@@ -59,8 +59,8 @@ Cdout dout 0 50f
 Xdrv vdda 0 d db vbh g1p g1n g2p g2n dac_drive
 
 * DAC1 outputs 0.37 V apart about 0.3 vdd, DAC2 about 0.36 vdd; side swaps the sides; 0 V ammeters into the pins
-XDAC1 vdda 0 d1p d1n g1p g1n vbd1 dac1
-XDAC2 vdda 0 d2p d2n g2p g2n vbd2 dac2
+XDAC1 vdda 0 d1p d1n g1p g1n vbdf dac1
+XDAC2 vdda 0 d2p d2n g2p g2n vbdf dac2
 V1P s1p 0 {0.3*vdd+side*0.185}
 V1N s1n 0 {0.3*vdd-side*0.185}
 VA1P s1p d1p 0

@@ -11,10 +11,10 @@ Ibias vdda ibias 10u
 Rbias vdda ibias 10Meg
 Vref vrefsrc 0 0.8
 Rref vrefsrc vref 1k
-Xvtoi vdda 0 vref rept repb ibn vbd1 vbd2 vbc vcmi vbh vtoi
+Xvtoi vdda 0 vref rept repb ibn vbd1 vbd2 vbc vcmi vbh chg vbdf vtoi
 Xtrim vdda vddd 0 t0 t1 t2 t3
 + sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14 sel15
-+ selb0 selb1 selb2 selb3 selb4 selb5 selb6 selb7 selb8 selb9 selb10 selb11 selb12 selb13 selb14 selb15 trim_ls
++ selb0 selb1 selb2 selb3 selb4 selb5 selb6 selb7 selb8 selb9 selb10 selb11 selb12 selb13 selb14 selb15 ibn chg trim_ls
 Vt0 t0 0 0
 Vt1 t1 0 0
 Vt2 t2 0 0
@@ -43,7 +43,7 @@ Lh outp outn 1e6
 
 * DAC1 static, D high: sinks I_T1 from OUTP
 Xdrv vdda 0 d db vbh g1p g1n g2p g2n dac_drive
-Xdac1 vdda 0 outp outn g1p g1n vbd1 dac1
+Xdac1 vdda 0 outp outn g1p g1n vbdf dac1
 Vd dsrc 0 {vdd}
 Rd dsrc d 50
 Vdb dbsrc 0 0

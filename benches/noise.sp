@@ -12,7 +12,7 @@ Ibias vdda ibias 10u
 Rbias vdda ibias 10Meg
 Xtrim vdda vddd 0 t0 t1 t2 t3
 + sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14 sel15
-+ selb0 selb1 selb2 selb3 selb4 selb5 selb6 selb7 selb8 selb9 selb10 selb11 selb12 selb13 selb14 selb15 trim_ls
++ selb0 selb1 selb2 selb3 selb4 selb5 selb6 selb7 selb8 selb9 selb10 selb11 selb12 selb13 selb14 selb15 ibn chg trim_ls
 Vt0 t0 0 0
 Vt1 t1 0 0
 Vt2 t2 0 0
@@ -20,7 +20,7 @@ Vt3 t3src 0 {vddd}
 Rt3 t3src t3 1k
 Vref vrefsrc 0 0.8
 Rref vrefsrc vref 1k
-Xvtoi vdda 0 vref rept repb ibn vbd1 vbd2 vbc vcmi vbh vtoi
+Xvtoi vdda 0 vref rept repb ibn vbd1 vbd2 vbc vcmi vbh chg vbdf vtoi
 
 * input source on VCMI; its 1 kOhm resistors are made noiseless so the figure is the macro's own
 Vsp srcp vcmi dc 0 ac 1
@@ -43,8 +43,8 @@ XC2 v2p v2n 0 c2_rz
 
 * DACs static with D high: each whole tail on one side
 Xdrv vdda 0 dhi dlo vbh g1p g1n g2p g2n dac_drive
-Xdac1 vdda 0 v1p v1n g1p g1n vbd1 dac1
-Xdac2 vdda 0 v2p v2n g2p g2n vbd2 dac2
+Xdac1 vdda 0 v1p v1n g1p g1n vbdf dac1
+Xdac2 vdda 0 v2p v2n g2p g2n vbdf dac2
 Vdhi dhi 0 {vdd}
 Vdlo dlo 0 0
 

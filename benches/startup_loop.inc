@@ -16,14 +16,14 @@ Ibias vdda ibias pwl(0 0 {tramp} 10u)
 Rbias vdda ibias 10Meg
 Xtrim vdda vddd 0 t0 t1 t2 t3
 + sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14 sel15
-+ selb0 selb1 selb2 selb3 selb4 selb5 selb6 selb7 selb8 selb9 selb10 selb11 selb12 selb13 selb14 selb15 trim_ls
++ selb0 selb1 selb2 selb3 selb4 selb5 selb6 selb7 selb8 selb9 selb10 selb11 selb12 selb13 selb14 selb15 ibn chg trim_ls
 Rt0 t0 0 1k
 Rt1 t1 0 1k
 Rt2 t2 0 1k
 Rt3 vddd t3 1k
 Vref vrefsrc 0 pwl(0 0 {tramp} 0.8)
 Rref vrefsrc vref 1k
-Xvtoi vdda 0 vref rept_v repb ibn vbd1 vbd2 vbc vcmi vbh vtoi
+Xvtoi vdda 0 vref rept_v repb ibn vbd1 vbd2 vbc vcmi vbh chg vbdf vtoi
 Vrept rept_v rept 0
 
 * input at zero on VCMI
@@ -45,9 +45,9 @@ Xint2 vdda 0 v1p v1n v2p v2n v1p v1n vcm2 ibn
 + selb0 selb1 selb2 selb3 selb4 selb5 selb6 selb7 selb8 selb9 selb10 selb11 selb12 selb13 selb14 selb15 int2_core
 XC2 v2p v2n 0 c2_rz
 Xdrv vdda 0 d db vbh g1p g1n g2p g2n dac_drive
-Xdac1 vdda dac1gnd v1p v1n g1p g1n vbd1 dac1
+Xdac1 vdda dac1gnd v1p v1n g1p g1n vbdf dac1
 Vit1 dac1gnd 0 0
-Xdac2 vdda 0 v2p v2n g2p g2n vbd2 dac2
+Xdac2 vdda 0 v2p v2n g2p g2n vbdf dac2
 Xclk vdda 0 clk clki clkbi clkbuf
 Vclk clksrc 0 pulse(0 {vdd} {ts} 200p 200p {ts/2-200p} {ts})
 Rclk clksrc clk 50

@@ -14,7 +14,11 @@ RT1 t1s t1 1k
 RT2 t2s t2 1k
 RT3 t3s t3 1k
 * device under test
-XDUT vdda vddd 0 t0 t1 t2 t3 SEL0 SEL1 SEL2 SEL3 SEL4 SEL5 SEL6 SEL7 SEL8 SEL9 SEL10 SEL11 SEL12 SEL13 SEL14 SEL15 SELB0 SELB1 SELB2 SELB3 SELB4 SELB5 SELB6 SELB7 SELB8 SELB9 SELB10 SELB11 SELB12 SELB13 SELB14 SELB15 trim_ls
+XDUT vdda vddd 0 t0 t1 t2 t3 SEL0 SEL1 SEL2 SEL3 SEL4 SEL5 SEL6 SEL7 SEL8 SEL9 SEL10 SEL11 SEL12 SEL13 SEL14 SEL15 SELB0 SELB1 SELB2 SELB3 SELB4 SELB5 SELB6 SELB7 SELB8 SELB9 SELB10 SELB11 SELB12 SELB13 SELB14 SELB15 ibn chg trim_ls
+* bias block for the code-change delay currents
+IB vdda ibias 10u
+RB vdda ibias 10meg
+XBIAS vdda 0 ibias ibn vcm1 vcm2 bias
 * loads: the tap-switch gates of both integrators, with their other pins held
 Vhold hold 0 1
 Vrep rept 0 0.8

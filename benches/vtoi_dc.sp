@@ -17,12 +17,12 @@ RT2 t2s t2 1k
 RT3 t3s t3 1k
 XTRIM vdda vddd 0 t0 t1 t2 t3
 + sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14 sel15
-+ selb0 selb1 selb2 selb3 selb4 selb5 selb6 selb7 selb8 selb9 selb10 selb11 selb12 selb13 selb14 selb15 trim_ls
++ selb0 selb1 selb2 selb3 selb4 selb5 selb6 selb7 selb8 selb9 selb10 selb11 selb12 selb13 selb14 selb15 ibn chg trim_ls
 * VREF through 1 kOhm
 VREFS vrefs 0 0.8
 RREF vrefs vref 1k
 * device under test; REPT current read by a 0 V ammeter
-XVTOI vdda 0 vref rept repb ibn vbd1 vbd2 vbc iq vbh vtoi
+XVTOI vdda 0 vref rept repb ibn vbd1 vbd2 vbc iq vbh chg vbdf vtoi
 VIREF rept reptl 0
 * int1_core carries the replica ladder Rrep; its outputs, inputs and VCMI are held at their levels
 XINT1 vdda 0 inp inn o1p o1n reptl repb vcmi vcm1 ibn
@@ -42,8 +42,8 @@ VDB dbs 0 0
 RD ds d 100
 RDB dbs db 100
 XDRV vdda 0 d db vbh g1p g1n g2p g2n dac_drive
-XDAC1 vdda 0 d1p d1n g1p g1n vbd1 dac1
-XDAC2 vdda 0 d2p d2n g2p g2n vbd2 dac2
+XDAC1 vdda 0 d1p d1n g1p g1n vbdf dac1
+XDAC2 vdda 0 d2p d2n g2p g2n vbdf dac2
 VD1P d1p 0 {0.3*vdd}
 VD1N d1n 0 {0.3*vdd}
 VD2P d2p 0 {0.3*vdd}
@@ -79,6 +79,23 @@ echo "it2_ratio = $&it2_ratio"
 echo "iq_ratio = $&iq_ratio"
 echo "vbd_v = $&vbd_v"
 echo "vbc_v = $&vbc_v"
+* DAC gate filter at its operating point: bypass open, VBDF held by the pseudo-resistor alone
+let vbdf_err_mv = 1000*(v(vbd1) - v(vbdf))
+let it1_ref_ratio = it1/(4*iref)
+let rpseudo_gohm = 1e-9/@n.xvtoi.xpr.nsg13_hv_pmos[gds]
+let cfilt_pf = 1e12*(@n.xvtoi.xcf.nsg13_hv_nmos[cgg] + @n.xdac1.xt.nsg13_hv_nmos[cgg] + @n.xdac2.xt.nsg13_hv_nmos[cgg])
+let filter_pole_hz = 1/(2*3.14159265*rpseudo_gohm*1e9*cfilt_pf*1e-12)
+let good_v = v(xvtoi.good)
+let bypb_v = v(xvtoi.bypb)
+let chg_v = v(chg)
+echo "vbdf_err_mv = $&vbdf_err_mv"
+echo "it1_ref_ratio = $&it1_ref_ratio"
+echo "rpseudo_gohm = $&rpseudo_gohm"
+echo "cfilt_pf = $&cfilt_pf"
+echo "filter_pole_hz = $&filter_pole_hz"
+echo "good_v = $&good_v"
+echo "bypb_v = $&bypb_v"
+echo "chg_v = $&chg_v"
 * DAC1 headroom: OUTP from 1.0 V down to 0.7 V
 alter vd1p dc = 1.0
 op

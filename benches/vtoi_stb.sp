@@ -17,12 +17,12 @@ RT2 t2s t2 1k
 RT3 t3s t3 1k
 XTRIM vdda vddd 0 t0 t1 t2 t3
 + sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14 sel15
-+ selb0 selb1 selb2 selb3 selb4 selb5 selb6 selb7 selb8 selb9 selb10 selb11 selb12 selb13 selb14 selb15 trim_ls
++ selb0 selb1 selb2 selb3 selb4 selb5 selb6 selb7 selb8 selb9 selb10 selb11 selb12 selb13 selb14 selb15 ibn chg trim_ls
 * VREF through 1 kOhm
 VREFS vrefs 0 0.8
 RREF vrefs vref 1k
 * device under test; probe: run 1 voltage injection, run 2 current injection
-XVTOI vdda 0 vref rept repb ibn vbd1 vbd2 vbc iq vbh vtoi stbv={pv} stbi={pi}
+XVTOI vdda 0 vref rept repb ibn vbd1 vbd2 vbc iq vbh chg vbdf vtoi stbv={pv} stbi={pi}
 .param pv=1 pi=0
 * int1_core carries the replica ladder Rrep; its outputs, inputs and VCMI are held at their levels
 XINT1 vdda 0 inp inn o1p o1n rept repb vcmi vcm1 ibn
@@ -40,8 +40,8 @@ VIQ iq 0 0.8
 VD d 0 {vdd}
 VDB db 0 0
 Xdrv vdda 0 d db vbh g1p g1n g2p g2n dac_drive
-XDAC1 vdda 0 d1p d1n g1p g1n vbd1 dac1
-XDAC2 vdda 0 d2p d2n g2p g2n vbd2 dac2
+XDAC1 vdda 0 d1p d1n g1p g1n vbdf dac1
+XDAC2 vdda 0 d2p d2n g2p g2n vbdf dac2
 VD1P d1p 0 {0.3*vdd}
 VD1N d1n 0 {0.3*vdd}
 VD2P d2p 0 {0.3*vdd}

@@ -6,7 +6,7 @@
 Xbias VDDA VSSA IBIAS IBN VCM1 VCM2 bias
 Xtrim VDDA VDDD VSSA T0 T1 T2 T3
 + SEL0 SEL1 SEL2 SEL3 SEL4 SEL5 SEL6 SEL7 SEL8 SEL9 SEL10 SEL11 SEL12 SEL13 SEL14 SEL15
-+ SELB0 SELB1 SELB2 SELB3 SELB4 SELB5 SELB6 SELB7 SELB8 SELB9 SELB10 SELB11 SELB12 SELB13 SELB14 SELB15 trim_ls
++ SELB0 SELB1 SELB2 SELB3 SELB4 SELB5 SELB6 SELB7 SELB8 SELB9 SELB10 SELB11 SELB12 SELB13 SELB14 SELB15 IBN CHG trim_ls
 Xclk VDDA VSSA CLK CLKI CLKBI clkbuf
 
 * first integrator (Caprio quad), resonator fed back into its outputs
@@ -23,10 +23,10 @@ Xint2 VDDA VSSA V1P V1N V2P V2N V1P V1N VCM2 IBN
 XC2 V2P V2N VSSA c2_rz
 
 * reference current and feedback DACs
-Xvtoi VDDA VSSA VREF REPT REPB IBN VBD1 VBD2 VBC VCMI VBH vtoi
+Xvtoi VDDA VSSA VREF REPT REPB IBN VBD1 VBD2 VBC VCMI VBH CHG VBDF vtoi
 Xdrv VDDA VSSA D DB VBH G1P G1N G2P G2N dac_drive
-Xdac1 VDDA VSSA V1P V1N G1P G1N VBD1 dac1
-Xdac2 VDDA VSSA V2P V2N G2P G2N VBD2 dac2
+Xdac1 VDDA VSSA V1P V1N G1P G1N VBDF dac1
+Xdac2 VDDA VSSA V2P V2N G2P G2N VBDF dac2
 
 * quantizer and output
 Xcomp VDDA VSSA V2P V2N CLKI D DB comparator

@@ -1,7 +1,7 @@
 * trim_ls: four VDDD-to-VDDA level shifters and a predecoded 4-to-16 one-hot decoder (SEL high, SELB low)
 .subckt trim_ls VDDA VDDD VSSA T0 T1 T2 T3
 + SEL0 SEL1 SEL2 SEL3 SEL4 SEL5 SEL6 SEL7 SEL8 SEL9 SEL10 SEL11 SEL12 SEL13 SEL14 SEL15
-+ SELB0 SELB1 SELB2 SELB3 SELB4 SELB5 SELB6 SELB7 SELB8 SELB9 SELB10 SELB11 SELB12 SELB13 SELB14 SELB15
++ SELB0 SELB1 SELB2 SELB3 SELB4 SELB5 SELB6 SELB7 SELB8 SELB9 SELB10 SELB11 SELB12 SELB13 SELB14 SELB15 IBN CHG
 
 * level shifter, bit 0
 XMIP0 TL0 T0 VDDD VDDD sg13_hv_pmos w=2u l=0.45u  ; input inverter at VDDD gives the complement
@@ -213,4 +213,98 @@ XMSD15 SN15 PH3 VSSA VSSA sg13_hv_nmos w=2u l=0.45u
 XMSP15 SEL15 SELB15 VDDA VDDA sg13_hv_pmos w=2u l=0.45u
 XMSN15 SEL15 SELB15 VSSA VSSA sg13_hv_nmos w=1u l=0.45u
 
+* code-change pulse: each level-shifted bit against a copy delayed by about 6 us, ORed into CHG
+* delay currents from IBN, 1 uA each way
+XDBN PDB IBN VSSA VSSA sg13_hv_nmos w=2u l=4u  ; 5 uA into the PMOS diode
+XDBP PDB PDB VDDA VDDA sg13_hv_pmos w=8u l=4u
+
+* delay and compare, bit 0
+XDSP0 DP0 PDB VDDA VDDA sg13_hv_pmos w=1.6u l=4u  ; 1 uA charge
+XDWP0 DN0 X0 DP0 VDDA sg13_hv_pmos w=1u l=0.45u
+XDWN0 DN0 X0 DS0 VSSA sg13_hv_nmos w=1u l=0.45u
+XDSN0 DS0 IBN VSSA VSSA sg13_hv_nmos w=0.4u l=4u  ; 1 uA discharge
+XDC0 DN0 VSSA cap_cmim w=52u l=52u  ; 4 pF: 6 us to mid-supply at 1 uA
+XDIP0 D0 DN0 VDDA VDDA sg13_hv_pmos w=2u l=0.45u
+XDIN0 D0 DN0 VSSA VSSA sg13_hv_nmos w=1u l=0.45u
+XDJP0 DB0 D0 VDDA VDDA sg13_hv_pmos w=2u l=0.45u
+XDJN0 DB0 D0 VSSA VSSA sg13_hv_nmos w=1u l=0.45u
+* EQ0 = not(X0 DB0 + XB0 D0), high while the bit equals its delayed copy
+XEP10 EP0 X0 VDDA VDDA sg13_hv_pmos w=2u l=0.45u
+XEP20 EP0 DB0 VDDA VDDA sg13_hv_pmos w=2u l=0.45u
+XEP30 EQ0 XB0 EP0 VDDA sg13_hv_pmos w=2u l=0.45u
+XEP40 EQ0 D0 EP0 VDDA sg13_hv_pmos w=2u l=0.45u
+XEN10 EQ0 X0 EA0 VSSA sg13_hv_nmos w=2u l=0.45u
+XEN20 EA0 DB0 VSSA VSSA sg13_hv_nmos w=2u l=0.45u
+XEN30 EQ0 XB0 EB0 VSSA sg13_hv_nmos w=2u l=0.45u
+XEN40 EB0 D0 VSSA VSSA sg13_hv_nmos w=2u l=0.45u
+
+* delay and compare, bit 1 (sizes as bit 0)
+XDSP1 DP1 PDB VDDA VDDA sg13_hv_pmos w=1.6u l=4u
+XDWP1 DN1 X1 DP1 VDDA sg13_hv_pmos w=1u l=0.45u
+XDWN1 DN1 X1 DS1 VSSA sg13_hv_nmos w=1u l=0.45u
+XDSN1 DS1 IBN VSSA VSSA sg13_hv_nmos w=0.4u l=4u
+XDC1 DN1 VSSA cap_cmim w=52u l=52u
+XDIP1 D1 DN1 VDDA VDDA sg13_hv_pmos w=2u l=0.45u
+XDIN1 D1 DN1 VSSA VSSA sg13_hv_nmos w=1u l=0.45u
+XDJP1 DB1 D1 VDDA VDDA sg13_hv_pmos w=2u l=0.45u
+XDJN1 DB1 D1 VSSA VSSA sg13_hv_nmos w=1u l=0.45u
+* EQ1
+XEP11 EP1 X1 VDDA VDDA sg13_hv_pmos w=2u l=0.45u
+XEP21 EP1 DB1 VDDA VDDA sg13_hv_pmos w=2u l=0.45u
+XEP31 EQ1 XB1 EP1 VDDA sg13_hv_pmos w=2u l=0.45u
+XEP41 EQ1 D1 EP1 VDDA sg13_hv_pmos w=2u l=0.45u
+XEN11 EQ1 X1 EA1 VSSA sg13_hv_nmos w=2u l=0.45u
+XEN21 EA1 DB1 VSSA VSSA sg13_hv_nmos w=2u l=0.45u
+XEN31 EQ1 XB1 EB1 VSSA sg13_hv_nmos w=2u l=0.45u
+XEN41 EB1 D1 VSSA VSSA sg13_hv_nmos w=2u l=0.45u
+
+* delay and compare, bit 2 (sizes as bit 0)
+XDSP2 DP2 PDB VDDA VDDA sg13_hv_pmos w=1.6u l=4u
+XDWP2 DN2 X2 DP2 VDDA sg13_hv_pmos w=1u l=0.45u
+XDWN2 DN2 X2 DS2 VSSA sg13_hv_nmos w=1u l=0.45u
+XDSN2 DS2 IBN VSSA VSSA sg13_hv_nmos w=0.4u l=4u
+XDC2 DN2 VSSA cap_cmim w=52u l=52u
+XDIP2 D2 DN2 VDDA VDDA sg13_hv_pmos w=2u l=0.45u
+XDIN2 D2 DN2 VSSA VSSA sg13_hv_nmos w=1u l=0.45u
+XDJP2 DB2 D2 VDDA VDDA sg13_hv_pmos w=2u l=0.45u
+XDJN2 DB2 D2 VSSA VSSA sg13_hv_nmos w=1u l=0.45u
+* EQ2
+XEP12 EP2 X2 VDDA VDDA sg13_hv_pmos w=2u l=0.45u
+XEP22 EP2 DB2 VDDA VDDA sg13_hv_pmos w=2u l=0.45u
+XEP32 EQ2 XB2 EP2 VDDA sg13_hv_pmos w=2u l=0.45u
+XEP42 EQ2 D2 EP2 VDDA sg13_hv_pmos w=2u l=0.45u
+XEN12 EQ2 X2 EA2 VSSA sg13_hv_nmos w=2u l=0.45u
+XEN22 EA2 DB2 VSSA VSSA sg13_hv_nmos w=2u l=0.45u
+XEN32 EQ2 XB2 EB2 VSSA sg13_hv_nmos w=2u l=0.45u
+XEN42 EB2 D2 VSSA VSSA sg13_hv_nmos w=2u l=0.45u
+
+* delay and compare, bit 3 (sizes as bit 0)
+XDSP3 DP3 PDB VDDA VDDA sg13_hv_pmos w=1.6u l=4u
+XDWP3 DN3 X3 DP3 VDDA sg13_hv_pmos w=1u l=0.45u
+XDWN3 DN3 X3 DS3 VSSA sg13_hv_nmos w=1u l=0.45u
+XDSN3 DS3 IBN VSSA VSSA sg13_hv_nmos w=0.4u l=4u
+XDC3 DN3 VSSA cap_cmim w=52u l=52u
+XDIP3 D3 DN3 VDDA VDDA sg13_hv_pmos w=2u l=0.45u
+XDIN3 D3 DN3 VSSA VSSA sg13_hv_nmos w=1u l=0.45u
+XDJP3 DB3 D3 VDDA VDDA sg13_hv_pmos w=2u l=0.45u
+XDJN3 DB3 D3 VSSA VSSA sg13_hv_nmos w=1u l=0.45u
+* EQ3
+XEP13 EP3 X3 VDDA VDDA sg13_hv_pmos w=2u l=0.45u
+XEP23 EP3 DB3 VDDA VDDA sg13_hv_pmos w=2u l=0.45u
+XEP33 EQ3 XB3 EP3 VDDA sg13_hv_pmos w=2u l=0.45u
+XEP43 EQ3 D3 EP3 VDDA sg13_hv_pmos w=2u l=0.45u
+XEN13 EQ3 X3 EA3 VSSA sg13_hv_nmos w=2u l=0.45u
+XEN23 EA3 DB3 VSSA VSSA sg13_hv_nmos w=2u l=0.45u
+XEN33 EQ3 XB3 EB3 VSSA sg13_hv_nmos w=2u l=0.45u
+XEN43 EB3 D3 VSSA VSSA sg13_hv_nmos w=2u l=0.45u
+
+* CHG = NAND(EQ0..EQ3)
+XCP0 CHG EQ0 VDDA VDDA sg13_hv_pmos w=1u l=0.45u
+XCP1 CHG EQ1 VDDA VDDA sg13_hv_pmos w=1u l=0.45u
+XCP2 CHG EQ2 VDDA VDDA sg13_hv_pmos w=1u l=0.45u
+XCP3 CHG EQ3 VDDA VDDA sg13_hv_pmos w=1u l=0.45u
+XCN0 CHG EQ0 CS0 VSSA sg13_hv_nmos w=4u l=0.45u
+XCN1 CS0 EQ1 CS1 VSSA sg13_hv_nmos w=4u l=0.45u
+XCN2 CS1 EQ2 CS2 VSSA sg13_hv_nmos w=4u l=0.45u
+XCN3 CS2 EQ3 VSSA VSSA sg13_hv_nmos w=4u l=0.45u
 .ends trim_ls

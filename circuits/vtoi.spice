@@ -1,5 +1,5 @@
 * V-to-I reference: I_ref = VREF/Rrep, mirrored into the DAC tail line, the switch-level lines and the IQ sink.
-.subckt vtoi VDDA VSSA VREF REPT REPB IBN VBD1 VBD2 VBC IQ VBH
+.subckt vtoi VDDA VSSA VREF REPT REPB IBN VBD1 VBD2 VBC IQ VBH CHG VBDF
 + params: stbv=0 stbi=0
 
 * replica return
@@ -71,7 +71,7 @@ XRR2 SR VSSA VSSA rppd w=1u l=93u
 XRR3 SR VSSA VSSA rppd w=1u l=93u
 XRT XR VBD1 SR VSSA sg13_hv_nmos w=96u l=2u ng=4  ; 4 fingers of the 24u/2u tail unit
 XRC VBD1 VBC XR VSSA sg13_hv_nmos w=64u l=0.45u ng=4  ; 4 fingers of the 16u/0.45u switch unit
-RW_VBD VBD1 VBD2 1  ; DAC2 tail line, wire estimate
+RW_VBD VBD1 VBD2 1  ; VBD2 pin, wire estimate
 
 * switch-level generator: one unit of current down a stack
 * VBH = VBC + Vgs of the dac_drive follower; VBC = V_X + Vgs of a switch; V_X = Vdeg + Vds(TG) + I R_a.
@@ -86,7 +86,9 @@ XUP PU PU VDDA VDDA sg13_hv_pmos w=16u l=4u  ; diode
 XGP0 VBH PU VDDA VDDA sg13_hv_pmos w=16u l=4u  ; copy into the stack, Vdsat about 0.3 V
 XGF VBH VBH VBC VSSA sg13_hv_nmos w=40u l=1u  ; replica of half the dac_drive follower
 XGS VBC VBC GY VSSA sg13_hv_nmos w=16u l=0.45u  ; switch unit, diode
-XGRA GY GA VSSA rppd w=1u l=47.5u  ; R_a 12.3 kOhm, set for equal margins at ss_hot
+* R_a in two halves: GM is the lowest tail drain that GOOD accepts
+XGRA1 GY GM VSSA rppd w=1u l=23.75u  ; R_a 12.3 kOhm in all, set for equal margins at ss_hot
+XGRA2 GM GA VSSA rppd w=1u l=23.75u
 XGT GA VBD1 GT VSSA sg13_hv_nmos w=30u l=2u  ; 1.25 tail units on one resistor: triode at about 0.55 Vov
 XGRT GT VSSA VSSA rppd w=1u l=93u  ; 24 kOhm: Vdeg as in a DAC unit
 
@@ -109,7 +111,7 @@ XQS2 XQ QG VSSA VSSA sg13_hv_nmos w=32u l=2u
 XQC IQ QC XQ VSSA sg13_hv_nmos w=48u l=1u  ; cascode, 3x the generator diode
 
 * bias line decoupling
-XCBD VBD1 VSSA cap_cmim w=36u l=36u  ; 1.9 pF against switch kickback
+XCBD VBD1 VSSA cap_cmim w=36u l=36u  ; 1.9 pF
 XCBC VBC VSSA cap_cmim w=36u l=36u  ; 1.9 pF
 XCBH VBH VSSA cap_cmim w=36u l=36u  ; 1.9 pF: the follower gate sees every gate-line edge
 
@@ -117,4 +119,81 @@ XCBH VBH VSSA cap_cmim w=36u l=36u  ; 1.9 pF: the follower gate sees every gate-
 CW_VBD VBD1 VSSA 20f
 CW_VBC VBC VSSA 20f
 CW_VBH VBH VSSA 20f
+
+* DAC gate filter: VBD1 -> pseudo-resistor -> VBDF, 3 Hz to 10 Hz
+* Every device with a junction on VBDF is a PMOS in an n-well held at VBD1, so the junctions leak into a
+* zero-volt diode and the GOhm pseudo-resistor sees no leakage current.
+XPN1 PN PB VDDA VDDA sg13_hv_pmos w=0.3u l=40u  ; about 23 nA from the PB line
+XPN2 PN PN VSSA VSSA sg13_hv_nmos w=1u l=4u
+XPN3 PRG PN VSSA VSSA sg13_hv_nmos w=1u l=4u
+XPRR PRG PRG VBD1 VBD1 sg13_hv_pmos w=100u l=2u ng=10  ; replica: 2 nA/sq, deep weak inversion
+XPR VBDF PRG VBD1 VBD1 sg13_hv_pmos w=0.3u l=30u  ; 1/5000 of the replica: R = Ut/(23 nA/5000), 1 to 5 GOhm
+XCF VSSA VBDF VSSA VSSA sg13_hv_nmos w=750u l=10u ng=30  ; 30 pF of gate
+XBYP VBDF BYPB VBD1 VBD1 sg13_hv_pmos w=10u l=0.45u  ; bypass, Vsg = VBD1 when on
+
+* supply-good comparators, 2.5 uA tails from PB, each with a common-source stage: outputs low when good
+* REPT above VREF - 25 mV: the VREF side is twice as wide
+XGAT TL PB VDDA VDDA sg13_hv_pmos w=4u l=4u
+XGA1 WAL VREF TL TL sg13_hv_pmos w=8u l=2u
+XGA2 DAL REPT TL TL sg13_hv_pmos w=4u l=2u
+XGA3 DAL DAL VSSA VSSA sg13_hv_nmos w=2u l=4u
+XGA4 WAL DAL VSSA VSSA sg13_hv_nmos w=2u l=4u
+XGA5 FAL WAL VSSA VSSA sg13_hv_nmos w=2u l=1u
+XGA6 FAL PB VDDA VDDA sg13_hv_pmos w=2u l=4u
+* REPT below VREF + 25 mV
+XGHT TH PB VDDA VDDA sg13_hv_pmos w=4u l=4u
+XGH1 WAH REPT TH TH sg13_hv_pmos w=8u l=2u
+XGH2 DAH VREF TH TH sg13_hv_pmos w=4u l=2u
+XGH3 DAH DAH VSSA VSSA sg13_hv_nmos w=2u l=4u
+XGH4 WAH DAH VSSA VSSA sg13_hv_nmos w=2u l=4u
+XGH5 FAH WAH VSSA VSSA sg13_hv_nmos w=2u l=1u
+XGH6 FAH PB VDDA VDDA sg13_hv_pmos w=2u l=4u
+* reference-leg tail drain XR above GM, 60 mV under its design value
+XGCT TC PB VDDA VDDA sg13_hv_pmos w=4u l=4u
+XGC1 WC GM TC TC sg13_hv_pmos w=4u l=2u
+XGC2 DC XR TC TC sg13_hv_pmos w=4u l=2u
+XGC3 DC DC VSSA VSSA sg13_hv_nmos w=2u l=4u
+XGC4 WC DC VSSA VSSA sg13_hv_nmos w=2u l=4u
+XGC5 FC WC VSSA VSSA sg13_hv_nmos w=2u l=1u
+XGC6 FC PB VDDA VDDA sg13_hv_pmos w=2u l=4u
+* mirror output in saturation: one PMOS unit copy against a 1.15-unit NMOS tail on VBD1
+* NB stays low while the copy into VBD1 holds; it rises once that copy falls by more than about 13 %.
+XRB0 VDDA MBS VSSA rppd w=1u l=116u
+XMB NBM PG MBS VDDA sg13_hv_pmos w=16u l=4u
+XMBC NB NCM NBM VDDA sg13_hv_pmos w=16u l=1u
+XNB NB VBD1 NBS VSSA sg13_hv_nmos w=27.6u l=2u
+XRNB NBS VSSA VSSA rppd w=1u l=80.9u  ; 20.9 kOhm, 24 kOhm / 1.15
+
+* The operating point does not converge from ngspice's default guess with the comparators' two gain
+* stages in series, so it starts from the regulating state.
+.nodeset v(FAL)=0 v(FAH)=0 v(FC)=0
+
+* GOOD = NOR(FAL, FAH, FC, NB), GOODB its complement
+XGP1 GP1 FAL VDDA VDDA sg13_hv_pmos w=4u l=0.45u
+XGP2 GP2 FAH GP1 VDDA sg13_hv_pmos w=4u l=0.45u
+XGP3 GP3 FC GP2 VDDA sg13_hv_pmos w=4u l=0.45u
+XGP4 GOOD NB GP3 VDDA sg13_hv_pmos w=4u l=0.45u
+XGN1 GOOD FAL VSSA VSSA sg13_hv_nmos w=1u l=0.45u
+XGN2 GOOD FAH VSSA VSSA sg13_hv_nmos w=1u l=0.45u
+XGN3 GOOD FC VSSA VSSA sg13_hv_nmos w=1u l=0.45u
+XGN4 GOOD NB VSSA VSSA sg13_hv_nmos w=1u l=0.45u
+XGIP GOODB GOOD VDDA VDDA sg13_hv_pmos w=2u l=0.45u
+XGIN GOODB GOOD VSSA VSSA sg13_hv_nmos w=1u l=0.45u
+
+* GOODD: 23 nA into 10 pF, about 0.7 ms to the inverter's threshold, reset at once while GOOD is low
+* The delay is far longer than the chain needs because VREF may still be rising after GOOD: the filter
+* must not close on a reference that has not arrived.
+XDI DLY PB VDDA VDDA sg13_hv_pmos w=0.3u l=40u
+XDR DLY GOODB VSSA VSSA sg13_hv_nmos w=2u l=0.45u
+XDC DLY VSSA cap_cmim w=82u l=82u  ; 10 pF
+XDIP DLYB DLY VDDA VDDA sg13_hv_pmos w=1u l=0.45u
+XDIN DLYB DLY VSSA VSSA sg13_hv_nmos w=1u l=0.45u
+
+* BYPB = NOR(not GOODD, CHG): low, bypass on, until the delay has run out and during every code change
+XYP1 BYPS DLYB VDDA VDDA sg13_hv_pmos w=2u l=0.45u
+XYP2 BYPB CHG BYPS VDDA sg13_hv_pmos w=2u l=0.45u
+XYN1 BYPB DLYB VSSA VSSA sg13_hv_nmos w=1u l=0.45u
+XYN2 BYPB CHG VSSA VSSA sg13_hv_nmos w=1u l=0.45u
+
+CW_VBDF VBDF VSSA 50f
 .ends vtoi
