@@ -3,6 +3,7 @@
 VDDA vdda 0 {vdd}
 * VDDD falls away after the count, while every pin is at 0 V (code 16 of the count)
 VDDD vddd 0 pwl(0 {vddd} 16u {vddd} 16.1u 0)
+.options method=gear
 * trim inputs at VDDD levels through 1 kOhm, a binary count: code k during [k tc, (k+1) tc]
 .param tc=1u
 VT0 t0s 0 pulse(0 {vddd} {tc} 1n 1n {tc-1n} {2*tc})

@@ -213,7 +213,7 @@ XMSD15 SN15 PH3 VSSA VSSA sg13_hv_nmos w=2u l=0.45u
 XMSP15 SEL15 SELB15 VDDA VDDA sg13_hv_pmos w=2u l=0.45u
 XMSN15 SEL15 SELB15 VSSA VSSA sg13_hv_nmos w=1u l=0.45u
 
-* code-change pulse: each level-shifted bit against a copy delayed by about 6 us, ORed into CHG
+* code-change pulse: each level-shifted bit against a copy delayed by about 5.5 us, ORed into CHG
 * delay currents from IBN, 1 uA each way
 XDBN PDB IBN VSSA VSSA sg13_hv_nmos w=2u l=4u  ; 5 uA into the PMOS diode
 XDBP PDB PDB VDDA VDDA sg13_hv_pmos w=8u l=4u
@@ -223,7 +223,7 @@ XDSP0 DP0 PDB VDDA VDDA sg13_hv_pmos w=1.6u l=4u  ; 1 uA charge
 XDWP0 DN0 X0 DP0 VDDA sg13_hv_pmos w=1u l=0.45u
 XDWN0 DN0 X0 DS0 VSSA sg13_hv_nmos w=1u l=0.45u
 XDSN0 DS0 IBN VSSA VSSA sg13_hv_nmos w=0.4u l=4u  ; 1 uA discharge
-XDC0 DN0 VSSA cap_cmim w=52u l=52u  ; 4 pF: 6 us to mid-supply at 1 uA
+XDC0 DN0 VSSA cap_cmim w=52u l=52u  ; 4 pF: about 5.5 us to the inverter threshold at 1 uA
 XDIP0 D0 DN0 VDDA VDDA sg13_hv_pmos w=2u l=0.45u
 XDIN0 D0 DN0 VSSA VSSA sg13_hv_nmos w=1u l=0.45u
 XDJP0 DB0 D0 VDDA VDDA sg13_hv_pmos w=2u l=0.45u

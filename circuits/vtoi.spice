@@ -120,15 +120,15 @@ CW_VBD VBD1 VSSA 20f
 CW_VBC VBC VSSA 20f
 CW_VBH VBH VSSA 20f
 
-* DAC gate filter: VBD1 -> pseudo-resistor -> VBDF, 3 Hz to 10 Hz
+* DAC gate filter: VBD1 through a pseudo-resistor into VBDF, pole 1 Hz to 4 Hz
 * Every device with a junction on VBDF is a PMOS in an n-well held at VBD1, so the junctions leak into a
 * zero-volt diode and the GOhm pseudo-resistor sees no leakage current.
 XPN1 PN PB VDDA VDDA sg13_hv_pmos w=0.3u l=40u  ; about 23 nA from the PB line
 XPN2 PN PN VSSA VSSA sg13_hv_nmos w=1u l=4u
 XPN3 PRG PN VSSA VSSA sg13_hv_nmos w=1u l=4u
 XPRR PRG PRG VBD1 VBD1 sg13_hv_pmos w=100u l=2u ng=10  ; replica: 2 nA/sq, deep weak inversion
-XPR VBDF PRG VBD1 VBD1 sg13_hv_pmos w=0.3u l=30u  ; 1/5000 of the replica: R = Ut/(23 nA/5000), 1 to 5 GOhm
-XCF VSSA VBDF VSSA VSSA sg13_hv_nmos w=750u l=10u ng=30  ; 30 pF of gate
+XPR VBDF PRG VBD1 VBD1 sg13_hv_pmos w=0.3u l=30u  ; 1/5000 of the replica: R = Ut/(23 nA/5000), 1.3 to 4.3 GOhm
+XCF VSSA VBDF VSSA VSSA sg13_hv_nmos w=3000u l=2.5u ng=120  ; 30 pF, short fingers: channel resistance in series is noise on VBDF
 XBYP VBDF BYPB VBD1 VBD1 sg13_hv_pmos w=10u l=0.45u  ; bypass, Vsg = VBD1 when on
 
 * supply-good comparators, 2.5 uA tails from PB, each with a common-source stage: outputs low when good

@@ -1,0 +1,90 @@
+* code_step: I_T1 against 4 I_ref after the trim steps 15 to 2 and 0 to 13, DAC outputs held, no clock
+* supplies
+VDDA vdda 0 {vdd}
+VDDD vddd 0 {vddd}
+
+* bias block from the 10 uA IBIAS current
+IB vdda ibias 10u
+RB vdda ibias 10meg
+XBIAS vdda 0 ibias ibn vcm1 vcm2 bias
+
+* trim code at VDDD levels through 1 kOhm, 2 ns edges: 15, then 2 at 5 us, 0 at 45 us, 13 at 85 us
+.param te=2n
+VT0 t0s 0 pwl(0 {vddd} 5u {vddd} {5u+te} 0 85u 0 {85u+te} {vddd})
+VT1 t1s 0 pwl(0 {vddd} 45u {vddd} {45u+te} 0)
+VT2 t2s 0 pwl(0 {vddd} 5u {vddd} {5u+te} 0 85u 0 {85u+te} {vddd})
+VT3 t3s 0 pwl(0 {vddd} 5u {vddd} {5u+te} 0 85u 0 {85u+te} {vddd})
+RT0 t0s t0 1k
+RT1 t1s t1 1k
+RT2 t2s t2 1k
+RT3 t3s t3 1k
+XTRIM vdda vddd 0 t0 t1 t2 t3
++ sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14 sel15
++ selb0 selb1 selb2 selb3 selb4 selb5 selb6 selb7 selb8 selb9 selb10 selb11 selb12 selb13 selb14 selb15 ibn chg trim_ls
+
+* VREF through 1 kOhm
+VREFS vrefs 0 0.8
+RREF vrefs vref 1k
+
+* reference; REPT current read by a 0 V ammeter
+XVTOI vdda 0 vref rept repb ibn vbd1 vbd2 vbc iq vbh chg vbdf vtoi
+VIREF rept reptl 0
+
+* int1_core carries Rrep; its outputs, inputs and VCMI held at their levels
+XINT1 vdda 0 inp inn o1p o1n reptl repb vcmi vcm1 ibn
++ sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14 sel15
++ selb0 selb1 selb2 selb3 selb4 selb5 selb6 selb7 selb8 selb9 selb10 selb11 selb12 selb13 selb14 selb15
++ o1p o1n int1_core
+VVCMI vcmi 0 0.8
+RINP vcmi inp 1k
+RINN vcmi inn 1k
+VO1PI o1p 0 {0.3*vdd}
+VO1NI o1n 0 {0.3*vdd}
+VIQ iq 0 0.8
+
+* switch drive held with D high, both DACs with their outputs held at 0.3 vdd; I_T1 from the OUTP ammeter
+VD ds 0 {vdd}
+VDB dbs 0 0
+RD ds d 100
+RDB dbs db 100
+XDRV vdda 0 d db vbh g1p g1n g2p g2n dac_drive
+XDAC1 vdda 0 d1p d1n g1p g1n vbdf dac1
+XDAC2 vdda 0 d2p d2n g2p g2n vbdf dac2
+VD1P d1p 0 {0.3*vdd}
+VD1N d1n 0 {0.3*vdd}
+VD2P d2p 0 {0.3*vdd}
+VD2N d2n 0 {0.3*vdd}
+
+.control
+set num_threads=1
+save i(vd1p) i(viref) v(chg) v(vbd1) v(vbdf) v(xvtoi.bypb)
+tran 10n 125u
+let ratio_err = abs(-i(vd1p)/(4*i(viref)) - 1)
+* worst error from 10 us after each judged step to the next step
+meas tran step_15_2_err max ratio_err from=15u to=45u
+meas tran step_0_13_err max ratio_err from=95u to=125u
+meas tran chg_15_2 trig v(chg) val=1.5 rise=1 targ v(chg) val=1.5 fall=1
+let step_15_2_err_pct = 100*step_15_2_err
+let step_0_13_err_pct = 100*step_0_13_err
+let chg_us = 1e6*chg_15_2
+* settling: end of the last sample out of 1 %
+let settle_15_2_us = 0
+let settle_0_13_us = 0
+let k = length(time) - 1
+while k > 0
+  if time[k] < 45u & time[k] > 5u & ratio_err[k] > 0.01 & settle_15_2_us = 0
+    let settle_15_2_us = 1e6*(time[k] - 5u)
+  end
+  if time[k] > 85u & ratio_err[k] > 0.01 & settle_0_13_us = 0
+    let settle_0_13_us = 1e6*(time[k] - 85u)
+  end
+  let k = k - 1
+end
+echo "step_15_2_err_pct = $&step_15_2_err_pct"
+echo "step_0_13_err_pct = $&step_0_13_err_pct"
+echo "settle_15_2_us = $&settle_15_2_us"
+echo "settle_0_13_us = $&settle_0_13_us"
+echo "chg_us = $&chg_us"
+wrdata code_step.dat -i(vd1p) i(viref) v(chg) v(vbdf)
+.endc
+.end
