@@ -1,4 +1,4 @@
-* int2_dc: Gm2, Gm_r, output conductance, C2 and Rz at code 8 and at the code the trim picks, outputs held
+* int2_dc: Gm2, Gm_r, output conductance, C2 and Rz at code 8 and at the code the trim picks, outputs held together
 .param vd=0 v2d=0 c0=0 c1=0 c2=0 c3=1
 
 * supplies
@@ -42,8 +42,9 @@ Vsn srcn vcm1 {-vd/2}
 Rsp srcp inp 1k
 Rsn srcn inn 1k
 
-* outputs held at 0.36 vdd (v2 = v2d applied here); resonator outputs held at 0.3 vdd
-Vh2 hold2 0 {0.36*vdd}
+* outputs held together (v2 = v2d applied here), their common mode left to CMFB2; resonator outputs held at 0.3 vdd
+* CMFB2 integrates its CM error, so a CM held by a source would drive its integrating node to a rail.
+Rh2 hold2 0 1G
 Vhp hold2 outp {-v2d/2}
 Vhn hold2 outn {v2d/2}
 Vrp hold1 resp 0

@@ -12,6 +12,17 @@ GROUPS = (
     ("reference", re.compile(r"^(xvtoi|xbias)\.|^xint1\.(xrrep|xsrep)\d+\.")),
     ("int2", re.compile(r"^(xint2|xdac2|xc2)\.")),
 )
+# the int2 group by device function, printed beside the groups above
+INT2_PARTS = (
+    ("int2_r2", re.compile(r"^xint2\.(xr2[pn]_\d+|xsw[pn]_\d+)\.")),
+    ("int2_pair", re.compile(r"^xint2\.(xsen|xin)_[pn]\.")),
+    ("int2_boost", re.compile(r"^xint2\.(xk|xrk|xg|xrg|xgl|xrgl)_[pn]\d*\.")),
+    ("int2_loads", re.compile(r"^xint2\.(xload|xrl)_")),
+    ("int2_resonator", re.compile(r"^xint2\.(xres|xrr)_")),
+    ("int2_dac2", re.compile(r"^xdac2\.")),
+    ("int2_c2", re.compile(r"^xc2\.")),
+)
+
 # a device's own total; its components carry a suffix after the model name
 DEVICE_TOTAL = re.compile(r"^inoise_total_n\.(\S+)\.(?:nr1|nsg13_hv_nmos|nsg13_hv_pmos)\s*=\s*(\S+)$")
 TOTAL = re.compile(r"^inoise_total\s*=\s*(\S+)$")
@@ -46,10 +57,28 @@ def split(lines):
     return result
 
 
+def split_int2(lines):
+    """Input-referred rms of the int2 group's parts; what fits none of them (bias lines, CMFB2, tail) is 'int2_rest'."""
+    parts = {name: 0.0 for name, _ in INT2_PARTS}
+    parts["int2_rest"] = 0.0
+    for line in lines:
+        match = DEVICE_TOTAL.match(line.strip())
+        if not match:
+            continue
+        path, value = match.group(1) + ".", float(match.group(2))
+        if not GROUPS[-1][1].match(path):
+            continue
+        name = next((name for name, pattern in INT2_PARTS if pattern.match(path)), "int2_rest")
+        parts[name] += value ** 2
+    return {name: power ** 0.5 for name, power in parts.items()}
+
+
 def main():
     path = os.path.join(os.environ.get("SIGNOFF_DIR", "."), "noise_totals.txt")
     with open(path) as summary:
-        parts = split(summary)
+        lines = summary.readlines()
+    parts = split(lines)
+    parts.update(split_int2(lines))
     for name, value in parts.items():
         print(f"{name}_uvrms = {value * 1e6:.4g}")
 

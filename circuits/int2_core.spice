@@ -2,11 +2,16 @@
 .subckt int2_core VDDA VSSA INP INN OUTP OUTN RESP RESN VCM2 IBN
 + SEL0 SEL1 SEL2 SEL3 SEL4 SEL5 SEL6 SEL7 SEL8 SEL9 SEL10 SEL11 SEL12 SEL13 SEL14 SEL15
 + SELB0 SELB1 SELB2 SELB3 SELB4 SELB5 SELB6 SELB7 SELB8 SELB9 SELB10 SELB11 SELB12 SELB13 SELB14 SELB15
-+ params: stbv=0 stbi=0
++ params: stbv=0 stbi=0 bstv=0 bsti=0
 
 * PMOS bias line
 xbias_unit PB IBN VSSA VSSA sg13_hv_nmos w=2u l=4u  ; one IBN unit, 5 uA
 xbias_diode PB PB VDDA VDDA sg13_hv_pmos w=10u l=2u  ; PMOS unit, 5 uA
+
+* degenerated PMOS bias line for the boost sources
+xpd_unit PD IBN VSSA VSSA sg13_hv_nmos w=2u l=4u  ; one IBN unit, 5 uA
+xpd_diode PD PD PDS VDDA sg13_hv_pmos w=10u l=2u  ; PMOS unit on 160 kOhm
+xpd_res VDDA PDS VSSA rppd w=0.5u l=308u  ; 160 kOhm, 0.8 V
 
 * degenerated NMOS bias line for the fixed loads
 xnb_src NB PB VDDA VDDA sg13_hv_pmos w=10u l=2u  ; one PMOS unit, 5 uA
@@ -14,27 +19,46 @@ xnb_diode NB NB NBS VSSA sg13_hv_nmos w=4u l=2u
 xnb_res NBS VSSA VSSA rppd w=0.5u l=154u  ; 80 kOhm, 0.4 V as in each load unit
 
 * Gm2 tail
-xtail T PB VDDA VDDA sg13_hv_pmos w=240u l=2u  ; 24 PMOS units, 2 x 60 uA
+xtail T PB VDDA VDDA sg13_hv_pmos w=160u l=2u  ; 16 PMOS units, 2 x 40 uA: 10 uA sense, 30 uA main
 
-* Gm2 pair, INP side: the sense device holds SP at INP + Vsg, the main device carries the signal
-* A sense-current rise is mirrored 3:1 onto GP and pulls the main gate down, so SP is held by loop gain
-* rather than by the main device's own gm, and Gm2 R2 no longer follows gm R2 over the corners.
-xsen_p KP INP SP SP sg13_hv_pmos w=100u l=0.5u  ; own well with xin_p, 30 uA; short L keeps the KP pole above 300 MHz
-xin_p OUTN GP SP SP sg13_hv_pmos w=100u l=0.5u  ; 30 uA, OUTN is the drain of the INP side
-xk_p0 KP KP VSSA VSSA sg13_hv_nmos w=2u l=1u  ; sense diode, three 10 uA units; l=1u keeps the KP pole near 300 MHz
-xk_p1 KP KP VSSA VSSA sg13_hv_nmos w=2u l=1u
-xk_p2 KP KP VSSA VSSA sg13_hv_nmos w=2u l=1u
-xg_p GP KP VSSA VSSA sg13_hv_nmos w=2u l=1u  ; one diode unit: 10 uA, so the sense device carries 3 x 10 uA at every corner
-xgl_p GP PB VDDA VDDA sg13_hv_pmos w=20u l=2u  ; two PMOS units, 10 uA: sets the sense current to 30 uA
+* Gm2 pair, INP side
+* The loop holds the sense current at half the GP source's 20 uA, so SP follows INP and the main device takes
+* the whole R2 current change. A noise current at GP or KP reaches the output as it is, so every device that sets
+* those currents is degenerated: by 0.3 V in the mirror (headroom under the sense drain) and 0.8 V in the source.
+xsen_p KP INP SP SP sg13_hv_pmos w=100u l=0.5u  ; own well with xin_p, 10 uA; its noise is input-referred as it is
+xin_p OUTN GPM SP SP sg13_hv_pmos w=100u l=0.5u  ; 30 uA, OUTN is the drain of the INP side
+xk_p KP KP KSP VSSA sg13_hv_nmos w=8u l=0.5u  ; sense diode, 10 uA; short L keeps the gate load on KP small
+xrk_p KSP VSSA VSSA rppd w=0.5u l=57.75u  ; 30 kOhm
+xck_p KSP VSSA cap_cmim w=26u l=26u  ; 1 pF bypass from 5 MHz: KP stays at 1/gm for the boost loop, the band sees 30 kOhm
+xg_p0 GP KP GSP0 VSSA sg13_hv_nmos w=8u l=0.5u  ; two diode units with their own R and C: 1:2 step-up, 20 uA
+xrg_p0 GSP0 VSSA VSSA rppd w=0.5u l=57.75u
+xcg_p0 GSP0 VSSA cap_cmim w=26u l=26u
+xg_p1 GP KP GSP1 VSSA sg13_hv_nmos w=8u l=0.5u
+xrg_p1 GSP1 VSSA VSSA rppd w=0.5u l=57.75u
+xcg_p1 GSP1 VSSA cap_cmim w=26u l=26u
+xgl_p GP PD GLP VDDA sg13_hv_pmos w=40u l=2u  ; four PD units, 20 uA
+xrgl_p VDDA GLP VSSA rppd w=2u l=308u  ; 40 kOhm, 0.8 V
+xcgp_p GP VSSA cap_cmim w=7u l=7u  ; 73 fF: boost loop 60 deg or more; more costs Gm2 phase at 32 MHz
+
+* boost-loop stability probe (0 V and 0 A; AC only in the boost_stb bench)
+vbst GPM GP dc 0 ac {bstv}
+ibst VSSA GP dc 0 ac {bsti}
 
 * Gm2 pair, INN side
 xsen_n KN INN SN SN sg13_hv_pmos w=100u l=0.5u
 xin_n OUTP GN SN SN sg13_hv_pmos w=100u l=0.5u
-xk_n0 KN KN VSSA VSSA sg13_hv_nmos w=2u l=1u
-xk_n1 KN KN VSSA VSSA sg13_hv_nmos w=2u l=1u
-xk_n2 KN KN VSSA VSSA sg13_hv_nmos w=2u l=1u
-xg_n GN KN VSSA VSSA sg13_hv_nmos w=2u l=1u
-xgl_n GN PB VDDA VDDA sg13_hv_pmos w=20u l=2u
+xk_n KN KN KSN VSSA sg13_hv_nmos w=8u l=0.5u
+xrk_n KSN VSSA VSSA rppd w=0.5u l=57.75u
+xck_n KSN VSSA cap_cmim w=26u l=26u
+xg_n0 GN KN GSN0 VSSA sg13_hv_nmos w=8u l=0.5u
+xrg_n0 GSN0 VSSA VSSA rppd w=0.5u l=57.75u
+xcg_n0 GSN0 VSSA cap_cmim w=26u l=26u
+xg_n1 GN KN GSN1 VSSA sg13_hv_nmos w=8u l=0.5u
+xrg_n1 GSN1 VSSA VSSA rppd w=0.5u l=57.75u
+xcg_n1 GSN1 VSSA cap_cmim w=26u l=26u
+xgl_n GN PD GLN VDDA sg13_hv_pmos w=40u l=2u
+xrgl_n VDDA GLN VSSA rppd w=2u l=308u
+xcgp_n GN VSSA cap_cmim w=7u l=7u
 
 * R2 ladder, INP side
 xr2p_0 SP LP0 VSSA rppd w=2u l=56.613u  ; 7307 Ohm, tap 0 at 7.30 kOhm
@@ -55,7 +79,7 @@ xr2p_14 LP13 LP14 VSSA rppd w=2u l=3.516u  ; 486 Ohm, tap 14 at 12.65 kOhm
 xr2p_15 LP14 LP15 VSSA rppd w=2u l=3.668u  ; 506 Ohm, tap 15 at 13.16 kOhm
 
 * R2 tap switches, INP side
-xswp_0 LP0 SELB0 T T sg13_hv_pmos w=300u l=0.5u  ; Ron near 35 Ohm at ss_hot, 0.5 % of R(0); carries the 60 uA of its side
+xswp_0 LP0 SELB0 T T sg13_hv_pmos w=300u l=0.5u  ; Ron near 35 Ohm at ss_hot, 0.5 % of R(0); carries the 40 uA of its side
 xswp_1 LP1 SELB1 T T sg13_hv_pmos w=300u l=0.5u
 xswp_2 LP2 SELB2 T T sg13_hv_pmos w=300u l=0.5u
 xswp_3 LP3 SELB3 T T sg13_hv_pmos w=300u l=0.5u
@@ -91,7 +115,7 @@ xr2n_14 LN13 LN14 VSSA rppd w=2u l=3.516u  ; 486 Ohm, tap 14 at 12.65 kOhm
 xr2n_15 LN14 LN15 VSSA rppd w=2u l=3.668u  ; 506 Ohm, tap 15 at 13.16 kOhm
 
 * R2 tap switches, INN side
-xswn_0 LN0 SELB0 T T sg13_hv_pmos w=300u l=0.5u  ; Ron near 35 Ohm at ss_hot, 0.5 % of R(0); carries the 60 uA of its side
+xswn_0 LN0 SELB0 T T sg13_hv_pmos w=300u l=0.5u  ; Ron near 35 Ohm at ss_hot, 0.5 % of R(0); carries the 40 uA of its side
 xswn_1 LN1 SELB1 T T sg13_hv_pmos w=300u l=0.5u
 xswn_2 LN2 SELB2 T T sg13_hv_pmos w=300u l=0.5u
 xswn_3 LN3 SELB3 T T sg13_hv_pmos w=300u l=0.5u
@@ -108,26 +132,29 @@ xswn_13 LN13 SELB13 T T sg13_hv_pmos w=300u l=0.5u
 xswn_14 LN14 SELB14 T T sg13_hv_pmos w=300u l=0.5u
 xswn_15 LN15 SELB15 T T sg13_hv_pmos w=300u l=0.5u
 
-* fixed loads, degenerated for noise (10 uA per side)
+* fixed loads, degenerated for noise (12.5 uA per side, 0.4 V)
 xload_fixp0 OUTP NB RFP0 VSSA sg13_hv_nmos w=4u l=2u
+xrl_fixp0 RFP0 VSSA VSSA rppd w=0.5u l=154u
 xload_fixp1 OUTP NB RFP1 VSSA sg13_hv_nmos w=4u l=2u
-xrl_fixp0 RFP0 VSSA VSSA rppd w=0.5u l=154u  ; 80 kOhm
 xrl_fixp1 RFP1 VSSA VSSA rppd w=0.5u l=154u
+xload_fixp2 OUTP NB RFP2 VSSA sg13_hv_nmos w=2u l=2u
+xrl_fixp2 RFP2 VSSA VSSA rppd w=0.5u l=308u
 xload_fixn0 OUTN NB RFN0 VSSA sg13_hv_nmos w=4u l=2u
-xload_fixn1 OUTN NB RFN1 VSSA sg13_hv_nmos w=4u l=2u
 xrl_fixn0 RFN0 VSSA VSSA rppd w=0.5u l=154u
+xload_fixn1 OUTN NB RFN1 VSSA sg13_hv_nmos w=4u l=2u
 xrl_fixn1 RFN1 VSSA VSSA rppd w=0.5u l=154u
+xload_fixn2 OUTN NB RFN2 VSSA sg13_hv_nmos w=2u l=2u
+xrl_fixn2 RFN2 VSSA VSSA rppd w=0.5u l=308u
 
-* CMFB-steered loads (10 uA per side with DAC2's 10 uA average)
-* Four units per side, 1:1 with the Y diode: with two, DAC2's spread over code and corner left 100 mV of CM error.
-xload_cmp0 OUTP YL VSSA VSSA sg13_hv_nmos w=2u l=2u  ; l=2u keeps the gate line fast
-xload_cmp1 OUTP YL VSSA VSSA sg13_hv_nmos w=2u l=2u
-xload_cmp2 OUTP YL VSSA VSSA sg13_hv_nmos w=2u l=2u
-xload_cmp3 OUTP YL VSSA VSSA sg13_hv_nmos w=2u l=2u
-xload_cmn0 OUTN YL VSSA VSSA sg13_hv_nmos w=2u l=2u
-xload_cmn1 OUTN YL VSSA VSSA sg13_hv_nmos w=2u l=2u
-xload_cmn2 OUTN YL VSSA VSSA sg13_hv_nmos w=2u l=2u
-xload_cmn3 OUTN YL VSSA VSSA sg13_hv_nmos w=2u l=2u
+* CMFB-steered loads (5 uA per side, 0.4 V; small devices because the resistors set the noise)
+xload_cmp0 OUTP YL RCP0 VSSA sg13_hv_nmos w=2u l=1u
+xrl_cmp0 RCP0 VSSA VSSA rppd w=0.5u l=308u
+xload_cmp1 OUTP YL RCP1 VSSA sg13_hv_nmos w=2u l=1u
+xrl_cmp1 RCP1 VSSA VSSA rppd w=0.5u l=308u
+xload_cmn0 OUTN YL RCN0 VSSA sg13_hv_nmos w=2u l=1u
+xrl_cmn0 RCN0 VSSA VSSA rppd w=0.5u l=308u
+xload_cmn1 OUTN YL RCN1 VSSA sg13_hv_nmos w=2u l=1u
+xrl_cmn1 RCN1 VSSA VSSA rppd w=0.5u l=308u
 
 * CMFB2 tails
 xcm_tail_a TA PB VDDA VDDA sg13_hv_pmos w=20u l=2u  ; two PMOS units, 10 uA
@@ -139,15 +166,40 @@ xcm_a2 Y VCM2 TA TA sg13_hv_pmos w=2u l=2u
 xcm_b1 X OUTN TB TB sg13_hv_pmos w=2u l=2u
 xcm_b2 Y VCM2 TB TB sg13_hv_pmos w=2u l=2u
 
-* CMFB2 diodes
-xcm_x0 X X VSSA VSSA sg13_hv_nmos w=2u l=2u  ; dummy side, keeps the pairs symmetric
-xcm_x1 X X VSSA VSSA sg13_hv_nmos w=2u l=2u
-xcm_x2 X X VSSA VSSA sg13_hv_nmos w=2u l=2u
-xcm_x3 X X VSSA VSSA sg13_hv_nmos w=2u l=2u
-xcm_y0 Y Y VSSA VSSA sg13_hv_nmos w=2u l=2u  ; Y diode, mirrors to the loads
-xcm_y1 Y Y VSSA VSSA sg13_hv_nmos w=2u l=2u
-xcm_y2 Y Y VSSA VSSA sg13_hv_nmos w=2u l=2u
-xcm_y3 Y Y VSSA VSSA sg13_hv_nmos w=2u l=2u
+* CMFB2 diodes (degenerated as the loads, Y mirrors 2:1 onto each side)
+xcm_x0 X X RX0 VSSA sg13_hv_nmos w=2u l=1u
+xrcm_x0 RX0 VSSA VSSA rppd w=0.5u l=308u
+xcm_x1 X X RX1 VSSA sg13_hv_nmos w=2u l=1u
+xrcm_x1 RX1 VSSA VSSA rppd w=0.5u l=308u
+xcm_x2 X X RX2 VSSA sg13_hv_nmos w=2u l=1u
+xrcm_x2 RX2 VSSA VSSA rppd w=0.5u l=308u
+xcm_x3 X X RX3 VSSA sg13_hv_nmos w=2u l=1u
+xrcm_x3 RX3 VSSA VSSA rppd w=0.5u l=308u
+xcm_y0 Y Y RY0 VSSA sg13_hv_nmos w=2u l=1u
+xrcm_y0 RY0 VSSA VSSA rppd w=0.5u l=308u
+xcm_y1 Y Y RY1 VSSA sg13_hv_nmos w=2u l=1u
+xrcm_y1 RY1 VSSA VSSA rppd w=0.5u l=308u
+xcm_y2 Y Y RY2 VSSA sg13_hv_nmos w=2u l=1u
+xrcm_y2 RY2 VSSA VSSA rppd w=0.5u l=308u
+xcm_y3 Y Y RY3 VSSA sg13_hv_nmos w=2u l=1u
+xrcm_y3 RY3 VSSA VSSA rppd w=0.5u l=308u
+
+* CMFB2 integrating path
+* Z integrates half the Y current against one IBN unit and steers a second load pair, so the static CM error no
+* longer depends on how far DAC2's 20 uA (VREF/Rrep) is from the IBN-made pair and load currents. Its copy of Y
+* sits on YL, after the probe, so cmfb2_stb sees both paths. The zero near 1 MHz costs the CM loop a few degrees.
+xzy0 ZM YL RZY0 VSSA sg13_hv_nmos w=2u l=1u
+xrzy0 RZY0 VSSA VSSA rppd w=0.5u l=308u
+xzy1 ZM YL RZY1 VSSA sg13_hv_nmos w=2u l=1u
+xrzy1 RZY1 VSSA VSSA rppd w=0.5u l=308u
+xzm_d ZM ZM VDDA VDDA sg13_hv_pmos w=4u l=2u
+xzm_o Z ZM VDDA VDDA sg13_hv_pmos w=4u l=2u
+xzr Z IBN VSSA VSSA sg13_hv_nmos w=2.03u l=4u  ; 1.5 % above a unit: offsets the Y copy, which runs at a higher Vds than Y
+xcz Z VSSA cap_cmim w=20u l=20u  ; 0.6 pF
+xload_ip OUTP Z RIP VSSA sg13_hv_nmos w=2u l=1u  ; 2 to 4 uA over the corners
+xrl_ip RIP VSSA VSSA rppd w=0.5u l=154u
+xload_in OUTN Z RIN VSSA sg13_hv_nmos w=2u l=1u
+xrl_in RIN VSSA VSSA rppd w=0.5u l=154u
 
 * CMFB2 stability probe (0 V and 0 A; AC only in the cmfb2_stb bench)
 vstb YL Y dc 0 ac {stbv}

@@ -75,5 +75,28 @@ def test_script_prints_every_group(tmp_path):
     out = subprocess.run([sys.executable, SCRIPT], env=env, capture_output=True, text=True, check=True).stdout
     names = [line.split(" = ")[0] for line in out.splitlines()]
     assert names == ["r1_uvrms", "quad_uvrms", "loads_uvrms", "dac1_uvrms", "reference_uvrms", "int2_uvrms",
-                     "rest_uvrms", "other_uvrms"]
+                     "rest_uvrms", "other_uvrms", "int2_r2_uvrms", "int2_pair_uvrms", "int2_boost_uvrms",
+                     "int2_loads_uvrms", "int2_resonator_uvrms", "int2_dac2_uvrms", "int2_c2_uvrms",
+                     "int2_rest_uvrms"]
     assert "r1_uvrms = 3" in out
+
+
+def test_int2_parts_add_to_the_int2_group():
+    lines = summary({
+        "xint2.xr2p_3.nr1": 3e-6, "xint2.xswn_8.nsg13_hv_pmos": 1e-6,
+        "xint2.xsen_p.nsg13_hv_pmos": 2e-6,
+        "xint2.xrk_n.nr1": 2e-6, "xint2.xg_p1.nsg13_hv_nmos": 1e-6,
+        "xint2.xload_cmp0.nsg13_hv_nmos": 1e-6, "xint2.xrl_fixn2.nr1": 1e-6,
+        "xdac2.xt.nsg13_hv_nmos": 1e-6,
+        "xint2.xcm_y0.nsg13_hv_nmos": 0.5e-6,
+        "xint1.xr1c0.nr1": 4e-6,
+    })
+    parts = noise_split.split_int2(lines)
+    assert parts["int2_r2"] == pytest.approx(10 ** 0.5 * 1e-6)
+    assert parts["int2_pair"] == pytest.approx(2e-6)
+    assert parts["int2_boost"] == pytest.approx(5 ** 0.5 * 1e-6)
+    assert parts["int2_loads"] == pytest.approx(2 ** 0.5 * 1e-6)
+    assert parts["int2_dac2"] == pytest.approx(1e-6)
+    assert parts["int2_rest"] == pytest.approx(0.5e-6)
+    total = sum(value ** 2 for value in parts.values()) ** 0.5
+    assert total == pytest.approx(noise_split.split(lines)["int2"])

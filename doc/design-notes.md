@@ -102,3 +102,25 @@ and corner; all are schematic runs.
   with trtol = 1. The earlier notes' remedies (smaller steps, KLU off) only moved the failure to another
   cycle, because small inputs to the comparator are what trigger it, and a delta-sigma loop makes them all the
   time.
+- **Boost loop multiplied its own noise.** The first boosted Gm2 pair read int2_uvrms 41.8 uV at tt (19.6 uV for the
+  plain pair). The boost loop nulls any current at GP by moving the sense current, and the KP mirror was 3:1 down,
+  so the undegenerated 10 uA devices on GP reached the output three times over (xg 21.3 uV and xgl 14.6 uV each).
+  The sense current is now 10 uA (main device 30 uA, tail 80 uA), the mirror steps up 1:2, and every device that
+  sets the GP and KP currents is degenerated (0.3 V in the mirror, 0.8 V in the GP source on its own PD line).
+  A degenerated diode alone put a 30 MHz pole on KP; 1 pF across each mirror resistor holds KP at 1/gm above
+  5 MHz. int2 now reads 12.8 uV at tt and 17.6 uV at ss_hot,
+  against the 14 uV budget (R2 alone 9.1 uV and the boost devices 10.4 uV at ss_hot).
+- **Boost loop margin.** With 16u/1u mirror devices the KP gates gave 56 deg at 196 MHz; 8u/0.5u and 73 fF on GP
+  give 62 to 70 deg over the corners, with Gm2 lagging 22 to 30 deg at 32 MHz (boost_stb). 150 fF gave 74 deg and
+  34 deg of lag at tt.
+- **CMFB2 static error.** The error of a proportional CM loop against a load-current imbalance is dI/G_cm, and DAC2's
+  average current follows VREF/Rrep (9.0 uA per side at ss_hot, 11.2 uA at ff_cold at code 8) while the pair and
+  the loads follow IBN, so it read 49.9 and -39.9 mV. A cascode on the loads raised the loop's DC gain but left this
+  error as it was, and a pair with twice the gm halved it at 47 deg of margin. An integrating path (Z) now steers a
+  second load pair and the error reads -9.6 to 1.6 mV (-18.9 mV at ff_cold) at 65 to 66 deg.
+- **Integrator in a held-output bench.** With the outputs held at 0.36 VDDA, Z ran to a rail, the second load pair
+  fell into triode and int2_dc read a 24 dB gain at ff_cold. int2_dc now holds the outputs together and leaves
+  their CM to CMFB2.
+- **Gm2 R2 closer to one.** The sense device's own output conductance was most of the 4.4 % deficit. At 10 uA it
+  sits near 0.983 at every corner (0.979 to 0.984 at the trimmed codes), so the gm2_r2_trim row is centred on the
+  new tt value and Gm2 at tt is 97.7 uS (w2 Ts 0.405, Rz Gm2 0.61).
