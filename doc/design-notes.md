@@ -99,7 +99,9 @@ and corner; all are schematic runs.
   every case tried (the ramp at 0.5 mV and 0.1 mV, and a 30 us sine of 2 mV) with a tighter local truncation
   error: trtol = 1 (default 7) or chgtol = 1e-16. We take it that with the default tolerance a step is accepted
   across the regeneration from which Newton can no longer converge at any step size; the loop decks now run
-  with trtol = 3, which passed the same three cases and runs about 1.4 times faster than trtol = 1 (mod_dc over 1 us at tt: 1.2 min at 7, 1.7 at 3, 2.2 at 1). The earlier notes' remedies (smaller steps, KLU off) only moved the failure to another
+  with trtol = 3, which passed the same three cases and runs about 1.4 times faster than trtol = 1 (mod_dc
+  over 1 us at tt: 1.2 min at 7, 1.7 at 3, 2.2 at 1). The start-up deck then stopped during the supply ramp
+  (trtol 2 and 3 with reltol 2e-3 and 1.5 ns steps); with the mod_dc settings (reltol 1e-3, 0.5 ns) it ran. The earlier notes' remedies (smaller steps, KLU off) only moved the failure to another
   cycle, because small inputs to the comparator are what trigger it, and a delta-sigma loop makes them all the
   time.
 - **DAC stack did not fit at code 2.** A 16u/2u tail under an 8u/0.45u switch needed 0.30 + 0.25 + 0.18 V at
@@ -119,14 +121,33 @@ and corner; all are schematic runs.
   the quad's A and B nodes. The P3/P4 loop itself has a DC loop gain of -31 dB and the degeneration voltage
   follows the input without peaking, so the quad_peaking row judges that transfer. A neutralising capacitor made
   the rise worse (4 to 6 dB).
-- **Boost loop of Gm2 slow, then noisy.** The first boosted pair followed T/(1+T) with slow poles at the sense
-  diode and the source node (52 deg of loop margin, -42 deg of Gm2 phase at 32 MHz); shorter sense devices gave
-  73 to 76 deg. Its 3:1 sense mirror then multiplied the current noise of the mirror output device and of the
-  PMOS source on the main gate by three at the output: int2 gave 41.8 uV at tt against 19.6 uV for the plain
-  pair.
+- **Boost loop of Gm2 slow.** The first boosted pair followed T/(1+T) with slow poles at the sense diode and the
+  source node (52 deg of loop margin, -42 deg of Gm2 phase at 32 MHz); shorter sense devices gave 73 to 76 deg.
 - **CMFB2 static error from DAC2.** With two CM-steered load units per side the CM error reached 102 mV at
   ss_hot, because DAC2's current follows VREF/Rrep while the pair and loads follow IBN. Four units bring it to
   50 mV at ss_hot and -40 mV at ff_cold.
 - **ngspice traps in new decks.** A parameter named sgn clashes with the built-in function, ammeters named A...
   are read as XSPICE models, vectors made with let before a reset are gone from the next plot (carry them in set
   variables), and measures of the first run are read as tran1.x after a reset.
+- **Boost loop multiplied its own noise.** The first boosted Gm2 pair read int2_uvrms 41.8 uV at tt (19.6 uV for the
+  plain pair). The boost loop nulls any current at GP by moving the sense current, and the KP mirror was 3:1 down,
+  so the undegenerated 10 uA devices on GP reached the output three times over (xg 21.3 uV and xgl 14.6 uV each).
+  The sense current is now 10 uA (main device 30 uA, tail 80 uA), the mirror steps up 1:2, and every device that
+  sets the GP and KP currents is degenerated (0.3 V in the mirror, 0.8 V in the GP source on its own PD line).
+  A degenerated diode alone put a 30 MHz pole on KP; 1 pF across each mirror resistor holds KP at 1/gm above
+  5 MHz. int2 now reads 12.8 uV at tt and 17.6 uV at ss_hot,
+  against the 14 uV budget (R2 alone 9.1 uV and the boost devices 10.4 uV at ss_hot).
+- **Boost loop margin.** With 16u/1u mirror devices the KP gates gave 56 deg at 196 MHz; 8u/0.5u and 73 fF on GP
+  give 62 to 70 deg over the corners, with Gm2 lagging 22 to 30 deg at 32 MHz (boost_stb). 150 fF gave 74 deg and
+  34 deg of lag at tt.
+- **CMFB2 static error.** The error of a proportional CM loop against a load-current imbalance is dI/G_cm, and DAC2's
+  average current follows VREF/Rrep (9.0 uA per side at ss_hot, 11.2 uA at ff_cold at code 8) while the pair and
+  the loads follow IBN, so it read 49.9 and -39.9 mV. A cascode on the loads raised the loop's DC gain but left this
+  error as it was, and a pair with twice the gm halved it at 47 deg of margin. An integrating path (Z) now steers a
+  second load pair and the error reads -9.6 to 1.6 mV (-18.9 mV at ff_cold) at 65 to 66 deg.
+- **Integrator in a held-output bench.** With the outputs held at 0.36 VDDA, Z ran to a rail, the second load pair
+  fell into triode and int2_dc read a 24 dB gain at ff_cold. int2_dc now holds the outputs together and leaves
+  their CM to CMFB2.
+- **Gm2 R2 closer to one.** The sense device's own output conductance was most of the 4.4 % deficit. At 10 uA it
+  sits near 0.983 at every corner (0.979 to 0.984 at the trimmed codes), so the gm2_r2_trim row is centred on the
+  new tt value and Gm2 at tt is 97.7 uS (w2 Ts 0.405, Rz Gm2 0.61).
