@@ -167,31 +167,31 @@ Second round: the first cut on transistors
      - high
      - Low-swing switch drive; the conducting switch saturated and serving as the tail's cascode.
      - dac_charge (charge exchanged per transition with the outputs 0.37 V apart)
-     - STATUS_D1
+     - DAC1 met at every corner (0.28 to 0.76 %); DAC2 1.13 % at ss_hot against 1 %, open
    * - D2
      - Noise 126.6 uV at ss_hot, 117.7 uV of it the unfiltered reference chain.
      - high
      - One filtered gate node for both DAC tails with a start-up and code-change bypass; degenerated mirror.
      - noise (row noise, split by group)
-     - STATUS_D2
+     - noise row met: 26.0 to 38.7 uV over the corners; the reference chain still gives 5.7 to 7.9 uV against its own 5 uV row, open
    * - D3
      - Without the reference chain, 46.6 uV at ss_hot: a pass with 7 % margin at best.
      - high
      - R1 halved with I_T1, I_q and C1 scaled; int2 scaled too.
      - noise split at every corner
-     - STATUS_D3
+     - met: at ss_hot R1 17.9, DAC1 20.0, loads 15.8, quad 12.5, int2 17.6 uV
    * - D4
      - DAC1 tail and reference leg in triode at ss_hot (Vds 0.144 V, Vdsat 0.20 V).
      - high
      - The switch as cascode; stack sized at code 2.
      - dac_headroom (tail, switch and reference-leg margins at codes 2, 8, 13)
-     - STATUS_D4
+     - met: least margin 13 mV (ss_hot, code 2)
    * - D5
      - VDDD absent: level shifters rest with both outputs high, every ladder open, the bias dead.
      - high
      - A VDDD detector in trim_ls forces code 8 from VDDA alone.
      - trim_dc (row trim_vddd_absent), startup_vddd (row startup_vddd_late)
-     - STATUS_D5
+     - trim_dc met at every corner; startup_vddd in the sign-off run
    * - D6
      - The start-up bench stopped at 7 us and searched back from 6.75 us, so it could never print over
        5.85 us; IBIAS ideal from t = 0.
@@ -199,25 +199,25 @@ Second round: the first cut on transistors
      - 20 us run, 8-cycle windows, a trend check on the last quarter, a failing figure when not settled,
        IBIAS ramped with VDDA.
      - startup; benches/settle.py with known-answer tests
-     - STATUS_D6
+     - rebuilt; figures in the sign-off run
    * - D7
      - mod_dc's operating point fell back to ngspice's transient solution (SR latch metastable, D = DB).
      - medium
      - Both latches and both integrators start from consistent initial conditions; 100 settling cycles.
      - mod_dc (rows mod_start_cm1, mod_start_cm2, mod_start_v1)
-     - STATUS_D7
+     - met at tt: CM shifts 0.2 and 0.8 mV, v1 0.27 V at cycle 100; corners in the sign-off run
    * - D8
      - The whole loop with a tone stopped on 'timestep too small' after 797 cycles with KLU.
      - high
      - Find the cause; the loop must run 4096 cycles at tt and ss_hot.
      - tone run (make target)
-     - STATUS_D8
+     - cause found in the StrongARM (see the design notes): trtol 3; the tt tone run is recorded in the README, ss_hot not run
    * - D9
      - The quad's own cross-coupled P3/P4 loop had no stability figure.
      - medium
      - Show it.
      - quad_stb (Gm1 transfer peaking up to 100 MHz)
-     - STATUS_D9
+     - met: no peaking of the degeneration voltage at any corner; the Gm1 current rises 2.1 to 2.6 dB near 95 MHz without resonance
    * - D10
      - The crossings of the specification's ranges were neither run nor listed.
      - medium
@@ -230,7 +230,7 @@ Second round: the first cut on transistors
      - medium
      - Gm2 R2 within 1.5 % or carried by the procedure's NTF family; C1 sized with the network; 40 dB.
      - int2_dc (gm2_r2_trim, dc_gain rows), int1_ac
-     - STATUS_D11
+     - met: Gm2 R2 0.9787 to 0.9840 at the trimmed codes; int2 gain 47.4 to 49.8 dB; C1 7.52 pF sized with the network (f_u1 2.021 MHz at tt)
    * - D12
      - Rows noise_dc1/noise_dc2 could not fail; the noise split scaled group totals by one ratio; the settling
        search, offset flip and loop-probe arithmetic had no known-answer tests.
@@ -239,7 +239,7 @@ Second round: the first cut on transistors
        scripts for settling and loop gain; loop-sign rows; real gate loads in trim_dc; wire estimates.
      - tests/test_settle.py, tests/test_loop_gain.py, tests/test_noise_split.py; rows noise_cm1, noise_cm2,
        noise_sat, cmfb1_sign, cmfb2_sign, vtoi_sign
-     - STATUS_D12
+     - met
    * - D13
      - The transistor tone run gave 41.9 dB SNDR at -12 dBFS against 52 to 55.5 dB for the ideal loop with
        the circuit's coefficients.
@@ -267,33 +267,33 @@ Third round: the revision plan
      - high
      - Size the stack at code 2 (about 0.24 V of degeneration at code 8).
      - dac_headroom at codes 2, 8 and 13
-     - STATUS_E1
+     - met: dac_headroom at codes 2, 8 and 13, least 13 mV
    * - E2
      - Twice the quad current in the same devices lifts each Vgs by 60 to 76 mV at ss_cold; quad_headroom
        goes negative.
      - high
      - Double the quad and replica widths.
      - int1_dc (row quad_headroom)
-     - STATUS_E2
+     - met: quad_headroom 27 mV at ss_cold, code 2 (thin)
    * - E3
      - A bypass on a fixed one-shot opens before the chain regulates on slow ramps and never re-fires after
        a dip.
      - high
      - Release on a supply-good detector plus 5 us, re-armed by a dip; code-change pulse.
      - start-up cases at 1 us, 100 us and 1 ms ramps and a dip; code-change row
-     - STATUS_E3
+     - met at every corner: 100 us and 1 ms ramps and the dip settle at once (the bypass holds VBDF on VBD until about 0.1 to 0.6 ms after the ramp); the dip did not drop GOOD, so the re-arm was exercised only by the ramps; code steps within 0.09 % after 10 us
    * - E4
      - int2 left unscaled keeps 20 uV and the total at 37 to 38 uV.
      - medium
      - Scale int2 with int1.
      - noise split
-     - STATUS_E4
+     - int2 17.6 uV at ss_hot against its 14 uV share; the total meets the row
    * - E5
      - VCM1 cannot fix E1 and E2 together.
      - medium
      - E1 and E2 fixed separately.
      - both margins printed
-     - STATUS_E5
+     - met: both margins printed at codes 2, 8 and 13
 
 Fourth round: the revision as built
 -----------------------------------
@@ -321,43 +321,59 @@ says why.
      - high
      - V_X near 0.55 V at code 2 (VH 1.33 to 1.37 V), leaving 50 to 65 mV under the 0.715 V low peak.
      - dac_headroom at codes 2, 8 and 13
-     - STATUS_F1
+     - met: the switch-level generator tracks the tail drain with the code; margins 13 to 47 mV over the corners
    * - F2
      - The pseudo-resistor is 1.6 TOhm at ss_hot, so 8 fA of junction leakage from an off bypass switch sets
        VBDF 13.7 to 44 mV below VBD: I_T1 2.6 to 10.7 % low, density at +0.25 FS at 0.640.
      - high
      - Every device on VBDF in an n-well held at VBD; the bypass a PMOS in that well.
      - a VBD - VBDF figure from .op at every corner
-     - STATUS_F2
+     - met: VBD - VBDF under 0.0001 mV at every corner (row vbdf_offset)
    * - F3
      - A zero-biased pseudo-resistor gives time constants of seconds to hours; VBDF holds a stale value
        (2.8 % of I_T1 after 20 K of self-heating).
      - medium
      - A biased pseudo-resistor between 0.3 and 30 GOhm at every corner; V_X in the supply-good condition.
      - pseudo-resistance and time constant printed at every corner
-     - STATUS_F3
+     - met: pseudo-resistance 1.3 to 4.3 GOhm, pole 1.2 to 3.9 Hz; the tail drain is in GOOD; the 85 C recovery transient is not run
    * - F4
      - Gm2 R2 spreads 4.3 % with a plain degenerated pair at gm R2 >= 10; the trim residual becomes 7.3 %.
      - high
      - Local feedback in the Gm2 pair (loop gain 28 or more at ss_hot, code 2), or the procedure's NTF family
        carries the measured Gm2 R2.
      - int2_dc (row gm2_r2_trim)
-     - STATUS_F4
+     - met with a boosted pair: spread 0.54 % (row gm2_r2_trim)
    * - F5
      - After scaling, V_FS2 = 0.268 V_FS and w2 Ts = 0.443 instead of 0.30 and 0.40.
      - medium
      - C2 and Rz sized from the measured Gm2; V_FS2 near 0.27 V_FS left to the model's check.
      - int2_dc (w2 Ts, V_FS2/V_FS, Rz Gm2 printed)
-     - STATUS_F5
+     - C2 1.885 pF: w2 Ts 0.405 and Rz Gm2 0.61 at tt; V_FS2 = 0.255 V_FS is left to the model to check
    * - F6
      - Doubling the current while halving R2 keeps Gm2 r_o, so int2's gain stays near 35 dB.
      - low
      - Cascoded or longer loads.
      - int2_dc (int2 DC gain row)
-     - STATUS_F6
+     - met: 47.4 to 49.8 dB (row int2_gain)
    * - F7
      - I_ref spans 27.6 to 60.8 uA over codes and passives, not 30 to 55 uA.
      - low
      - Size vtoi for it.
      - vtoi over codes at the crossings
-     - STATUS_F7
+     - vtoi sized for the range; a sweep over the codes at the crossings is not run
+
+Departures from the revision plan
+---------------------------------
+
+- The switch gates' high level comes from a generator that stacks a switch replica on a replica of the
+  degenerated tail, so the tail drain follows the code and the corner (F1), rather than from a plain copy of
+  VBC; the DAC switches' low level is about 0.7 V, not VSSA, so the gates swing about 0.6 V.
+- Gm2 is a boosted degenerated pair (a sense device and a 1:2 degenerated mirror drive the main device's gate),
+  because a plain pair cannot hold Gm2 R2 within 1.5 % (F4); its own noise puts int2 at 17.6 uV at ss_hot.
+- CMFB2 has an integrating path beside the proportional one, because DAC2's current follows VREF/Rrep and the
+  loads follow IBIAS.
+- The bypass of the gate-line filter opens 0.1 to 0.7 ms after the chain regulates, not 5 us: the delay is a
+  23 nA current into 10 pF so that it also covers a reference that is still rising at the end of a slow ramp.
+  The start-up row is unaffected, because the bypass holds VBDF on the regulated VBD until then.
+- Only the DAC tails' gate is filtered. The switch-level generator's noise still reaches the DAC current
+  through the switch gates, which is why the reference chain reads 5.7 to 7.9 uV instead of 3 uV.
