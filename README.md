@@ -11,65 +11,78 @@ the circuits are hand-written SPICE for ngspice 45.
 ## Block diagram
 
 ```
-            +------------- DAC1 (I_T1 = 80 uA) <-------+------------ DAC2 (I_T2 = 10 uA) <-----+
+            +------------- DAC1 (I_T1 = 160 uA) <------+------------ DAC2 (I_T2 = 20 uA) <-----+
             |                 +---- Gm_r <------------|-----------------------------------+   |
             v                 v                        v                                   |   |
  INP/INN -> int1_core: Caprio quad Gm1 = 1/R1 -> C1 -> int2_core: Gm2 -> C2 + Rz -> comparator (StrongARM,
- (on VCMI)  R1 ladders, Rrep, VCMI replica,    (v1)    (R2 ladders, CMFB2)  (v2)   SR latch, retiming latch)
-            loads, CMFB1                                                              |  D, DB
- VREF -> vtoi: VREF across Rrep(code) -> mirrors -> VBD1, VBD2, VBC, IQ (to VCMI)     +--> dout_buf -> DOUT
- T0..T3 (VDDD) -> trim_ls -> SEL0..15, SELB0..15 (VDDA) -> every ladder
+ (on VCMI)  R1 ladders, Rrep, VCMI replica,    (v1)    (boosted pair on    (v2)   SR latch, retiming latch)
+            loads, CMFB1                               R2 ladders, CMFB2)             |  D, DB
+ VREF -> vtoi: VREF across Rrep(code) -> degenerated mirror -> reference leg -> VBD   +--> dac_drive -> G1P/N, G2P/N
+         VBD -> pseudo-resistor (bypassed until GOOD + delay, and on CHG) -> VBDF -> both DAC tails
+ T0..T3 (VDDD) -> trim_ls -> SEL0..15, SELB0..15 (VDDA) -> every ladder; CHG on a code change   D -> dout_buf -> DOUT
  IBIAS -> bias: IBN, VCM1 = 0.30 VDDA, VCM2 = 0.36 VDDA        CLK -> clkbuf -> comparator
 ```
 
-The cells are in `circuits/`, one subcircuit a file; `circuits/saffron_dsm.spice` wires them with the floating
-C1 (3.64 pF) and C2 (0.82 pF) and Rz (13 kOhm, split around C2). The benches are plain ngspice decks in
-`benches/`.
+The cells are in `circuits/`, one subcircuit a file; `circuits/saffron_dsm.spice` wires them, and the floating
+C1 (7.5 pF) and C2 (1.9 pF) with Rz (6.3 kOhm, split around C2) are the cells `c1_float` and `c2_rz`. The
+benches are plain ngspice decks in `benches/`, with their measurement scripts beside them.
+
+This is the second transistor revision. R1 is 5 kOhm at code 8 (Gm1 = 200 uS) with 120 uA in each side of the
+quad, and the DACs are built from one 10 uA unit (an NMOS tail on 24 kOhm of rppd) whose conducting switch is
+its cascode; dac_drive gives the switches a low swing (about 0.7 to 1.3 V) so that they stay saturated through a
+transition. Both DAC tails take their gate from VBDF, a node filtered at about 2 Hz by a biased pseudo-resistor
+into 30 pF; a bypass holds VBDF on the reference leg's gate from power-up until the reference chain regulates
+(plus a delay of 0.1 to 0.7 ms), after any supply dip, and for about 5 us after every trim code change. With
+VDDD absent, trim_ls selects code 8 from VDDA alone. Gm2 is a degenerated PMOS pair whose source is held by a
+local boost loop, so Gm2 R2 stays within 0.6 % over the corners at the code the trim picks.
 
 ## Results
 
-Every locked row of the specification, from one run: **CI-2** is `.ci/run` in a fresh clone of commit 8a2316c
-(the revision before this table was written; it differs only in documents), on 8 cores (2026-12-23; the
-sign-off step took 1250 s, the whole CI 21 min 16 s), which ended SIGNOFF OPEN. The
-figure is the worst over the four corners (tt; ss_cold and ss_hot at 3.0 V; ff_cold at 3.6 V) or over the
-mismatch samples, as the row asks. Every figure is from schematic netlists: the drawn and extracted first
-integrator core, which the HD3 rows name, is not built yet. The table was written by `tools/results_table.py`
-from that run's sign-off table.
+The figures below are from **CI-3**, `.ci/run` in a fresh clone of commit 1edfb0e with an empty HOME on 8 cores
+(2026-12-23, started 15:50). Its lock check failed, because the locked limits of the drawn core were not yet
+copied beside the configuration (done in the next commit); every bench still ran. When this table was written
+(17:00) the start-up benches were still running, so the table was taken from the finished runs' own outputs in
+that clone's build folder, not from signoff's final table, and the start-up rows have no figure here. The figure is
+the worst over the four corners (tt; ss_cold and ss_hot at 3.0 V; ff_cold at 3.6 V) or over the mismatch samples,
+as the row asks. Every figure is from schematic netlists: the first integrator's core is not drawn yet, so the HD3
+rows, which name the extracted core, are shown on the schematic.
 
 | Row | Limit | Figure | Unit | Corner | Netlist | Status | Run |
 |---|---|---|---|---|---|---|---|
-| hd3_gm1 | at most -58 | -67.9 | dBc | ss_hot | schematic | met on the schematic | CI-2 |
-| hd3_gm1_mismatch | at most -58 | -71.92 | dBc | tt sample 4 | schematic | met on the schematic | CI-2 |
-| hd3_gm1_stretch | at most -66 | -67.9 | dBc | ss_hot | schematic | met on the schematic (stretch) | CI-2 |
-| density_tt | at least 0.61, at most 0.64 | 0.6225 |  | tt | schematic | met on the schematic | CI-2 |
-| density | at least 0.61, at most 0.64 | 0.6175 |  | ss_cold | schematic | met on the schematic | CI-2 |
-| density_mismatch | at least 0.61, at most 0.64 | 0.6175 |  | tt sample 5 | schematic | met on the schematic | CI-2 |
-| power | at most 5 | 1.5522 | mW | tt | schematic | met on the schematic | CI-2 |
-| ugf_trimmed | at most 5 | - | % | - | - | not measured | CI-2 |
-| ugf_untrimmed | no limit | - | % | - | - | not measured (stretch) | CI-2 |
-| sndr | at least 55 | - | dB | - | - | not measured | CI-2 |
-| sndr_stretch | at least 60 | - | dB | - | - | not measured (stretch) | CI-2 |
-| model_agree | at most 0.01 | - |  | - | - | not measured | CI-2 |
-| noise | at most 50 | 126.65 | uVrms | ss_hot | schematic | missed on the schematic | CI-2 |
-| cmfb1_pm | at least 55 | 74.817 | deg | ss_hot | schematic | met on the schematic | CI-2 |
-| cmfb2_pm | at least 55 | 65.817 | deg | ff_cold | schematic | met on the schematic | CI-2 |
-| vtoi_pm | at least 55 | 82.246 | deg | ff_cold | schematic | met on the schematic | CI-2 |
-| startup | at most 10 | 5.8344 | us | ff_cold | schematic | met on the schematic | CI-2 |
-| comp_offset | no limit | 3.0151 | mV | tt, sigma of 16 samples | schematic | measured on the schematic (stretch) | CI-2 |
-| logic_bench | at most 0 | - |  | - | - | not measured | CI-2 |
-| logic_reset | at most 0 | - |  | - | - | not measured | CI-2 |
-| logic_route | at most 0 | - |  | - | - | not measured | CI-2 |
-| logic_setup_slow | at least 0 | - | ns | - | - | not measured | CI-2 |
-| logic_hold_slow | at least 0 | - | ns | - | - | not measured | CI-2 |
-| logic_setup_fast | at least 0 | - | ns | - | - | not measured | CI-2 |
-| logic_hold_fast | at least 0 | - | ns | - | - | not measured | CI-2 |
+| hd3_gm1 | at most -58 | -67.91 | dBc | ss_hot | schematic | met on the schematic | CI-3 |
+| hd3_gm1_mismatch | at most -58 | -71.93 | dBc | tt sample 1 | schematic | met on the schematic | CI-3 |
+| hd3_gm1_stretch | at most -66 | -67.91 | dBc | ss_hot | schematic | met on the schematic (stretch) | CI-3 |
+| density_tt | 0.61 to 0.64 | 0.6300 | | tt | schematic | met | CI-3 |
+| density | 0.61 to 0.64 | 0.6325 | | ss_hot | schematic | met | CI-3 |
+| density_mismatch | 0.61 to 0.64 | 0.6225 to 0.6325 | | tt samples 5 and 3 | schematic | met | CI-3 |
+| power | at most 5 | 2.671 | mW | tt | schematic | met | CI-3 |
+| ugf_trimmed | at most 5 | - | % | - | - | not built (trim procedure) | - |
+| ugf_untrimmed | printed | - | % | - | - | not built | - |
+| sndr | at least 55 | - | dB | - | - | not built (model) | - |
+| sndr_stretch | at least 60 | - | dB | - | - | not built | - |
+| model_agree | at most 0.01 | - | | - | - | not built | - |
+| noise | at most 50 | 38.70 | uVrms | ss_hot | schematic (.noise estimate) | met | CI-3 |
+| cmfb1_pm | at least 55 | 86.17 | deg | ss_hot | schematic | met | CI-3 |
+| cmfb2_pm | at least 55 | 64.95 | deg | ff_cold | schematic | met | CI-3 |
+| vtoi_pm | at least 55 | 82.38 | deg | ff_cold | schematic | met | CI-3 |
+| startup | at most 10 | - | us | - | schematic | still running when written | CI-3 |
+| comp_offset | printed | 2.92 | mV | tt, sigma of 16 samples | schematic | printed (stretch) | CI-3 |
+| logic_* (7 rows) | see the limits | - | | - | - | not built (trim register) | - |
 
-Not met: the noise row (126.6 uVrms at ss_hot against 50; the reference chain that sets DAC1's current gives
-most of it). Not measured because not built yet: the trim procedure (ugf rows), the model (sndr, model_agree)
-and the trim register logic (logic_*). Each is a row of `signoff/pending`, with the drawn core, the datasheet
-and the planted faults. The project's own rows (review findings: Gm1 R1, signs, quad current, f_u1, DAC edge
-spread, noise-deck DC, tap decode, full-scale ratio, quad headroom and DAC1 compliance) were all met in the same
-run; the review table, "Review findings and the runs that show them", lists them with their figures.
+Project rows in the same run, worst case: noise split at ss_hot R1 17.9, DAC1 20.0, loads 15.8, quad 12.5, int2
+17.6 and the reference chain 7.9 uV (its own row, 5 uV, is not met); DAC1's exchanged charge 0.72 % and DAC2's
+1.09 % (ss_hot; DAC2 is not met); DAC stack margin 13 mV (ss_hot, code 2); quad headroom 27 mV (ss_cold); Gm2 R2
+0.9787 to 0.9840 at the trimmed codes; int2 gain 47.4 dB; code steps 15 to 2 within 0.09 % after 10 us; the 100 us
+and 1 ms ramps and the dip to 2.6 V settled at once; loop-start checks at cycle 100 within 7.7 mV and 0.46 V;
+f_u1 2.041 MHz at tt. Everything not met or not built is a row of `signoff/pending`.
+
+The whole loop converts a -6 dBFS tone too. `make tone` (mod_tone at tt, 4096 bits after 100 settling cycles,
+Hann window, bin 19 of 4096, on commit a2257f8, which is this revision before the gate-line filter and the int2
+noise repair; not in CI) gave an SNDR of 50.0 dB in 1 MHz at -6.12 dBFS, with a transition density of 0.370 and
+v1 within 0.51 V differential (run time 122 minutes on one thread). The first cut gave 41.9 dB at -12 dBFS. The
+comparison with the ideal loop on the same points is not made yet; the ideal loop with the first cut's
+coefficients gives 58.4 dB at -6 dBFS on 2^16 points, so the gap is still about 8 dB, and the run at ss_hot is not
+made.
 
 ## Running it
 
@@ -79,6 +92,7 @@ ngspice 45, the IHP SG13G2 kit under `$PDK_ROOT` and the `signoff` command must 
 ```
 make sim     # the whole modulator at tt: prints the density, writes doc/plots/mod_dc_tt.png
 make test    # the tests of the project's measurement code
+make tone    # the whole loop with a -6 dBFS tone, 4096 bits at tt: transistor SNDR (about two hours)
 ```
 
 The project is signed off with `signoff`, a tool the project needs and does not contain: `signoff run
