@@ -199,7 +199,7 @@ Second round: the first cut on transistors
      - 20 us run, 8-cycle windows, a trend check on the last quarter, a failing figure when not settled,
        IBIAS ramped with VDDA.
      - startup; benches/settle.py with known-answer tests
-     - rebuilt; figures in the sign-off run
+     - rebuilt; it now shows the failure: 18.5 us at tt (CI-3), CM2 ripple in 8-cycle windows; open
    * - D7
      - mod_dc's operating point fell back to ngspice's transient solution (SR latch metastable, D = DB).
      - medium

@@ -41,8 +41,8 @@ local boost loop, so Gm2 R2 stays within 0.6 % over the corners at the code the 
 The figures below are from **CI-3**, `.ci/run` in a fresh clone of commit 1edfb0e with an empty HOME on 8 cores
 (2026-12-23, started 15:50). Its lock check failed, because the locked limits of the drawn core were not yet
 copied beside the configuration (done in the next commit); every bench still ran. When this table was written
-(17:00) the start-up benches were still running, so the table was taken from the finished runs' own outputs in
-that clone's build folder, not from signoff's final table, and the start-up rows have no figure here. The figure is
+(17:00 to 17:15) the start-up benches were still running, so the table was taken from the finished runs' own
+outputs in that clone's build folder, not from signoff's final table. The figure is
 the worst over the four corners (tt; ss_cold and ss_hot at 3.0 V; ff_cold at 3.6 V) or over the mismatch samples,
 as the row asks. Every figure is from schematic netlists: the first integrator's core is not drawn yet, so the HD3
 rows, which name the extracted core, are shown on the schematic.
@@ -65,7 +65,7 @@ rows, which name the extracted core, are shown on the schematic.
 | cmfb1_pm | at least 55 | 86.17 | deg | ss_hot | schematic | met | CI-3 |
 | cmfb2_pm | at least 55 | 64.95 | deg | ff_cold | schematic | met | CI-3 |
 | vtoi_pm | at least 55 | 82.38 | deg | ff_cold | schematic | met | CI-3 |
-| startup | at most 10 | - | us | - | schematic | still running when written | CI-3 |
+| startup | at most 10 | 18.5 | us | tt (ss_hot 3.0, ff_cold 1.75; ss_cold still running when written) | schematic | missed | CI-3 |
 | comp_offset | printed | 2.92 | mV | tt, sigma of 16 samples | schematic | printed (stretch) | CI-3 |
 | logic_* (7 rows) | see the limits | - | | - | - | not built (trim register) | - |
 
@@ -74,7 +74,8 @@ Project rows in the same run, worst case: noise split at ss_hot R1 17.9, DAC1 20
 1.09 % (ss_hot; DAC2 is not met); DAC stack margin 13 mV (ss_hot, code 2); quad headroom 27 mV (ss_cold); Gm2 R2
 0.9787 to 0.9840 at the trimmed codes; int2 gain 47.4 dB; code steps 15 to 2 within 0.09 % after 10 us; the 100 us
 and 1 ms ramps and the dip to 2.6 V settled at once; loop-start checks at cycle 100 within 7.7 mV and 0.46 V;
-f_u1 2.041 MHz at tt. Everything not met or not built is a row of `signoff/pending`.
+f_u1 2.041 MHz at tt. The start-up row is missed at tt: I_T1 and CM1 settle within 3 us, but the second
+integrator's CM carries a bit-pattern ripple of several mV in 8-cycle windows. Everything not met or not built is a row of `signoff/pending`.
 
 The whole loop converts a -6 dBFS tone too. `make tone` (mod_tone at tt, 4096 bits after 100 settling cycles,
 Hann window, bin 19 of 4096, on commit a2257f8, which is this revision before the gate-line filter and the int2
