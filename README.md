@@ -65,7 +65,7 @@ rows, which name the extracted core, are shown on the schematic.
 | cmfb1_pm | at least 55 | 86.17 | deg | ss_hot | schematic | met | CI-3 |
 | cmfb2_pm | at least 55 | 64.95 | deg | ff_cold | schematic | met | CI-3 |
 | vtoi_pm | at least 55 | 82.38 | deg | ff_cold | schematic | met | CI-3 |
-| startup | at most 10 | 18.5 | us | tt (ss_hot 3.0, ff_cold 1.75; ss_cold still running when written) | schematic | missed | CI-3 |
+| startup | at most 10 | 18.5 | us | tt (ss_cold 3.1, ss_hot 3.0, ff_cold 1.75) | schematic | missed | CI-3 |
 | comp_offset | printed | 2.92 | mV | tt, sigma of 16 samples | schematic | printed (stretch) | CI-3 |
 | logic_* (7 rows) | see the limits | - | | - | - | not built (trim register) | - |
 

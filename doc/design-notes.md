@@ -151,7 +151,7 @@ and corner; all are schematic runs.
 - **Gm2 R2 closer to one.** The sense device's own output conductance was most of the 4.4 % deficit. At 10 uA it
   sits near 0.983 at every corner (0.979 to 0.984 at the trimmed codes), so the gm2_r2_trim row is centred on the
   new tt value and Gm2 at tt is 97.7 uS (w2 Ts 0.405, Rz Gm2 0.61).
-- **Start-up still misses at tt.** The rebuilt start-up bench reads 18.5 us at tt in CI-3 (ss_hot 3.0 us, ff_cold
+- **Start-up still misses at tt.** The rebuilt start-up bench reads 18.5 us at tt in CI-3 (ss_cold 3.1 us, ss_hot 3.0 us, ff_cold
   1.75 us). I_T1 and CM1 settle within 3 us; CM2 settles too (1 us means within 1 mV after 3 us), but its
   8-cycle window means carry a bit-pattern ripple of several mV, so windows keep falling more than 10 mV from the
   last one. This is the ripple that the first cut's bench could not show. Not fixed yet.
