@@ -74,7 +74,7 @@ Project rows in the same run, worst case: noise split at ss_hot R1 17.9, DAC1 20
 1.09 % (ss_hot; DAC2 is not met); DAC stack margin 13 mV (ss_hot, code 2); quad headroom 27 mV (ss_cold); Gm2 R2
 0.9787 to 0.9840 at the trimmed codes; int2 gain 47.4 dB; code steps 15 to 2 within 0.09 % after 10 us; the 100 us
 and 1 ms ramps and the dip to 2.6 V settled at once; loop-start checks at cycle 100 within 7.7 mV and 0.46 V;
-f_u1 2.041 MHz at tt; start-up with VDDD 5 us late 1.9 us at ff_cold (ss_cold still running when written). The start-up row is missed at tt: I_T1 and CM1 settle within 3 us, but the second
+f_u1 2.041 MHz at tt; start-up with VDDD 5 us late 3.0 us at ss_cold and 1.9 us at ff_cold. The start-up row is missed at tt: I_T1 and CM1 settle within 3 us, but the second
 integrator's CM carries a bit-pattern ripple of several mV in 8-cycle windows. Everything not met or not built is a row of `signoff/pending`.
 
 The whole loop converts a -6 dBFS tone too. `make tone` (mod_tone at tt, 4096 bits after 100 settling cycles,
