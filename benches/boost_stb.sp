@@ -11,7 +11,7 @@ Ibias vdda ibias 10u
 Rbias vdda ibias 10Meg
 Xtrim vdda vddd 0 t0 t1 t2 t3
 + sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14 sel15
-+ selb0 selb1 selb2 selb3 selb4 selb5 selb6 selb7 selb8 selb9 selb10 selb11 selb12 selb13 selb14 selb15 trim_ls
++ selb0 selb1 selb2 selb3 selb4 selb5 selb6 selb7 selb8 selb9 selb10 selb11 selb12 selb13 selb14 selb15 ibn chg trim_ls
 Vt0 t0src 0 {c0*vddd}
 Vt1 t1src 0 {c1*vddd}
 Vt2 t2src 0 {c2*vddd}
@@ -24,7 +24,7 @@ Rt3 t3src t3 1k
 * reference chain for DAC2: vtoi on int1's Rrep, int1 outputs held at 0.3 vdd
 Vref vrefsrc 0 0.8
 Rref vrefsrc vref 1k
-Xvtoi vdda 0 vref rept repb ibn vbd1 vbd2 vbc vcmi vbh vtoi
+Xvtoi vdda 0 vref rept repb ibn vbd1 vbd2 vbc vcmi vbh chg vbdf vtoi
 Vip ipsrc vcmi 0
 Rip ipsrc i1p 1k
 Rin ipsrc i1n 1k
@@ -57,7 +57,7 @@ Xint2 vdda 0 inp inn outp outn resp resn vcm2 ibn
 
 * DAC2 on the held outputs, D high through 50 Ohm
 Xdrv vdda 0 d db vbh g1p g1n g2p g2n dac_drive
-Xdac2 vdda 0 outp outn g2p g2n vbd2 dac2
+Xdac2 vdda 0 outp outn g2p g2n vbdf dac2
 Vd dsrc 0 {vdd}
 Rd dsrc d 50
 Vdb dbsrc 0 0
