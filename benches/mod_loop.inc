@@ -4,7 +4,7 @@
 
 * trtol 3: with the default 7 the run stops on a collapsed timestep about 0.9 ns after a clock edge that
 * finds the StrongARM near metastability; gear steps of at most 0.5 ns, reltol 1e-3 and KLU for run time
-.options method=gear reltol=1e-3 rshunt=1e12 klu trtol=3
+.options method=trap reltol=1e-3 rshunt=1e12 klu trtol=3
 
 * supplies
 Vdda vdda 0 {vdd}
@@ -26,6 +26,7 @@ Vref vrefsrc 0 0.8
 Rref vrefsrc vref 1k
 Ibias vdda ibias 10u
 Rbias vdda ibias 10Meg
+Cbias ibias 0 1p  ; pad and wire of the bias source
 Vclk clksrc 0 pulse(0 {vdd} {ts} 200p 200p {ts/2-200p} {ts})
 Rclk clksrc clk 50
 Vt0 t0src 0 0

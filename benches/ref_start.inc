@@ -6,6 +6,7 @@
 * bias block, IBIAS from the including deck
 Xbias vdda 0 ibias ibn vcm1 vcm2 bias
 Rbias vdda ibias 10Meg
+Cbias ibias 0 1p  ; pad and wire of the bias source
 
 * trim code 8 through 1 kOhm
 Xtrim vdda vddd 0 t0 t1 t2 t3

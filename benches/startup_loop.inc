@@ -4,7 +4,7 @@
 
 * solver settings as in mod_dc: with reltol 2e-3 and 1.5 ns steps the run stopped during the ramp at trtol 2
 * and 3, and the 0.5 ns steps ran faster than 1.5 ns
-.options method=gear reltol=1e-3 rshunt=1e12 klu trtol=3
+.options method=trap reltol=1e-3 rshunt=1e12 klu trtol=3
 
 * supplies, bias current and reference ramp together; VDDD may start late
 Vdda vdda 0 pwl(0 0 {tramp} {vdd})
@@ -14,6 +14,7 @@ Vddd vddd 0 pwl(0 0 {tvddd+1n} 0 {tvddd+1n+tramp} {vddd})
 Xbias vdda 0 ibias ibn vcm1 vcm2 bias
 Ibias vdda ibias pwl(0 0 {tramp} 10u)
 Rbias vdda ibias 10Meg
+Cbias ibias 0 1p  ; pad and wire of the bias source
 Xtrim vdda vddd 0 t0 t1 t2 t3
 + sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14 sel15
 + selb0 selb1 selb2 selb3 selb4 selb5 selb6 selb7 selb8 selb9 selb10 selb11 selb12 selb13 selb14 selb15 ibn chg trim_ls

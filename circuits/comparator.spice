@@ -9,8 +9,11 @@ xclkb_p CLKB CLK VDDA VDDA sg13_hv_pmos w=4u l=0.45u  ; twice W for equal edges
 xsa_tail TS CLK VSSA VSSA sg13_hv_nmos w=20u l=0.5u  ; strong: fast integration when CLK rises
 
 * StrongARM input pair
-xsa_inp P1 INP TS VSSA sg13_hv_nmos w=10u l=1u  ; area for offset (sigma about 3 mV)
-xsa_inn P2 INN TS VSSA sg13_hv_nmos w=10u l=1u  ; area for offset (sigma about 3 mV)
+* Small gates: the pair's channel charge kicked V2P and V2N by 170 mV in common mode at every clock edge
+* with 10u/1u; 4u/0.5u keeps W/L and cuts the kick to about 45 mV. The loop gain ahead of the comparator
+* makes its larger offset harmless.
+xsa_inp P1 INP TS VSSA sg13_hv_nmos w=4u l=0.5u
+xsa_inn P2 INN TS VSSA sg13_hv_nmos w=4u l=0.5u
 
 * StrongARM cross-coupled latch
 xsa_ln1 SAN SAP P1 VSSA sg13_hv_nmos w=4u l=0.5u  ; regeneration gm

@@ -27,10 +27,14 @@ X1NP G1N DIN VH VH sg13_hv_pmos w=32u l=0.45u
 X1NN G1N DIN VL VSSA sg13_hv_nmos w=1u l=1u
 
 * DAC2 gate drivers, one eighth of DAC1's with the same edges
+* The slow fall comes from a resistor, not a long channel: a 1u/8u pull-down's own channel charge kicked
+* G2P and G2N 0.5 V past VL and 0.4 V past VH at every edge, and the switch then pumped its tail node.
 X2PP G2P DIP VH VH sg13_hv_pmos w=4u l=0.45u
-X2PN G2P DIP VL VSSA sg13_hv_nmos w=1u l=8u
+X2PN G2PD DIP VL VSSA sg13_hv_nmos w=1u l=1u
+XR2PN G2P G2PD VSSA rppd w=0.5u l=46u  ; 24 kOhm: an eighth of DAC1's pull-down strength
 X2NP G2N DIN VH VH sg13_hv_pmos w=4u l=0.45u
-X2NN G2N DIN VL VSSA sg13_hv_nmos w=1u l=8u
+X2NN G2ND DIN VL VSSA sg13_hv_nmos w=1u l=1u
+XR2NN G2N G2ND VSSA rppd w=0.5u l=46u
 
 * wire estimates
 CW_G1P G1P VSSA 20f

@@ -155,3 +155,16 @@ and corner; all are schematic runs.
   1.75 us). I_T1 and CM1 settle within 3 us; CM2 settles too (1 us means within 1 mV after 3 us), but its
   8-cycle window means carry a bit-pattern ripple of several mV, so windows keep falling more than 10 mV from the
   last one. This is the ripple that the first cut's bench could not show. Not fixed yet.
+- **Comparator kick on the second integrator.** Waveforms of mod_dc at tt showed V2P and V2N jumping together
+  by 170 mV at every clock edge: the StrongARM input pair (10u/1u) draws its channel charge from them when the
+  tail turns on and returns it at reset, and the only common-mode capacitance there is parasitic. CMFB2's X and
+  Y nodes swung 70 mV each half cycle in answer. The pair is now 4u/0.5u, which keeps W/L and cuts the kick to
+  45 mV, and the untrimmed offset rises from 2.9 to 6.9 mV sigma (comp_offset, tt), which the loop gain ahead
+  of the comparator makes harmless.
+- **Solver settings of the loop decks.** Under a full sign-off the start-up runs took 50 to 60 minutes and set the
+  CI time. Over 1.5 us of mod_dc at tt, trapezoidal integration needed 10,141 accepted steps against 13,613 for
+  gear at the same reltol 1e-3, trtol 3 and 0.5 ns (182 s against 272 s), with the same 95 decisions and v1
+  within 0.4 mV. reltol 2e-3 on top was 2.0 times faster but stopped on a collapsed step at the IBIAS pin after
+  4.2 us of mod_dc and 1.4 us of start-up: that pin had only the diode's gate capacitance behind an ideal
+  current source. The loop decks now run trapezoidal at reltol 1e-3, and every transient bench gives the IBIAS
+  pin 1 pF of pad and wire.
