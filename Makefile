@@ -3,7 +3,7 @@ VENV := .venv
 PY := $(VENV)/bin/python
 CONFIG := signoff/saffron.toml
 
-.PHONY: setup sim test signoff tone clean
+.PHONY: setup sim test signoff tone crossings codes clean
 
 # tools on the machine, Python packages in a local venv
 setup: $(VENV)/.done
@@ -24,6 +24,22 @@ test: setup
 # transistor SNDR of the whole loop, -6 dBFS tone, 4096 bits at tt (about two hours on one thread; not in CI)
 tone: setup
 	. $(VENV)/bin/activate && signoff sim long/saffron_long.toml mod_tone --corner tt --samples 0
+
+# each block's shortest bench at the crossings of the specification's ranges (review D10; not in CI)
+CROSSING_BENCHES := int1_dc,cmfb1_stb,quad_stb,int2_dc,cmfb2_stb,boost_stb,comp_edge,vtoi_dc,vtoi_stb,dac_headroom,dac_charge,trim_dc,noise
+CROSSING_CORNERS := ss_cold_3v0 ff_hot_3v0 ss_bcs ff_wcs
+JOBS ?= 3
+
+# one signoff sim a crossing, so that every verdict printed belongs to one corner
+crossings: setup
+	. $(VENV)/bin/activate && $(PY) tools/run_cases.py --jobs 1 --cores $(JOBS) build/crossings \
+		long/crossings.toml $(CROSSING_BENCHES) $(CROSSING_CORNERS)
+
+# the whole modulator at trim codes 0 and 15 at ss_cold and ff_cold (review R2; 10 to 15 minutes a case)
+CODE_CASES := ss_cold@code=0 ff_cold@code=0 ss_cold@code=15 ff_cold@code=15
+codes: setup
+	. $(VENV)/bin/activate && $(PY) tools/run_cases.py --jobs $(JOBS) --cores 1 build/codes \
+		$(CONFIG) mod_dc $(CODE_CASES)
 
 signoff: setup
 	. $(VENV)/bin/activate && signoff run $(CONFIG)

@@ -21,17 +21,20 @@ Rsn srcn inn 1k
 Csp inp 0 1p
 Csn inn 0 1p
 
-* reference, bias current, clock, trim code 8
+* reference, bias current, clock
 Vref vrefsrc 0 0.8
 Rref vrefsrc vref 1k
 Ibias vdda ibias 10u
 Rbias vdda ibias 10Meg
 Vclk clksrc 0 pulse(0 {vdd} {ts} 200p 200p {ts/2-200p} {ts})
 Rclk clksrc clk 50
-Vt0 t0src 0 0
-Vt1 t1src 0 0
-Vt2 t2src 0 0
-Vt3 t3src 0 {vddd}
+
+* trim code, 8 unless set (signoff sim ... --at code=0)
+.param code=8
+Vt0 t0src 0 {vddd*(code-2*floor(code/2))}
+Vt1 t1src 0 {vddd*(floor(code/2)-2*floor(code/4))}
+Vt2 t2src 0 {vddd*(floor(code/4)-2*floor(code/8))}
+Vt3 t3src 0 {vddd*(floor(code/8)-2*floor(code/16))}
 Rt0 t0src t0 1k
 Rt1 t1src t1 1k
 Rt2 t2src t2 1k
