@@ -53,3 +53,12 @@ def test_row_line_with_unit():
     line = "row iq, met on the schematic: 131.208 uA (at least 102, at most 138) at ff_hot_3v0"
     row = run_cases.ROW_LINE.match(line).groupdict()
     assert (row["value"], row["unit"], row["limit"]) == ("131.208", "uA", "at least 102, at most 138")
+
+
+def test_row_without_a_figure_keeps_its_reason(tmp_path):
+    log = tmp_path / "case.log"
+    log.write_text("row density, not measured: 1 of 1 runs gave no value: at ss_cold code=15.0, ngspice: "
+                   "doAnalyses: TRAN:  Timestep too small\n")
+    (row,) = run_cases.read_rows(log)
+    assert row["value"] == "-"
+    assert row["status"].startswith("not measured: 1 of 1 runs gave no value")

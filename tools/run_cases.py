@@ -16,6 +16,7 @@ from pathlib import Path
 
 ROW_LINE = re.compile(r"^row (?P<row>\S+), (?P<status>[^:]+): (?P<value>\S+)(?: (?P<unit>[^\s(]+))? "
                       r"\((?P<limit>[^)]*)\) at (?P<where>.+)$")
+UNJUDGED_LINE = re.compile(r"^row (?P<row>\S+), (?P<status>[^:]+): (?P<reason>.+)$")
 
 
 def case_name(case):
@@ -61,6 +62,12 @@ def read_rows(log):
         match = ROW_LINE.match(line.strip())
         if match:
             rows.append(match.groupdict())
+            continue
+        # a row with no figure, or one that signoff would not judge, keeps its reason as the status
+        match = UNJUDGED_LINE.match(line.strip())
+        if match:
+            rows.append({"row": match["row"], "value": "-", "unit": None, "limit": "-",
+                         "status": f"{match['status']}: {match['reason'][:160]}"})
     return rows
 
 
