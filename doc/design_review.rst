@@ -133,7 +133,9 @@ First round: the plan
      - high
      - The VCMI replica's current comes from vtoi (0.75 I_ref).
      - int1_dc (row iq); modulator at codes 0 and 15 at the extreme corners
-     - row met; the modulator runs at codes 0 and 15 are not made yet
+     - row met; make codes (commit 49fc043): density met at ss_cold and ff_cold at code 0 (0.6250, 0.6175) and
+       at ff_cold code 15 (0.6225); the loop start is missed at code 0 (CM2 shift 13.7 and 59.5 mV, |v1| 0.69 V at
+       ff_cold); ss_cold code 15 stopped on a collapsed timestep at 36 ns (listed in pending)
    * - R3
      - The start-up bench times settling against the final values, so a circuit that settles in a dead state
        passes.
@@ -223,7 +225,9 @@ Second round: the first cut on transistors
      - medium
      - Run them outside CI.
      - make crossings
-     - not run yet
+     - run (commit 49fc043), failures listed in pending: dac_margin -0.4 mV at ff_hot_3v0; at ss_bcs int2_dc and
+       trim_dc without an operating point, quad_headroom -4.3 mV and the noise deck's bias broken;
+       reference_noise at every crossing
    * - D11
      - Gm2 R2 spreads 2.3 % against 1.5 % in the trim residual; CMFB1's network adds 3.6 % to C1; int2 DC
        gain 34 dB.

@@ -85,6 +85,60 @@ comparison with the ideal loop on the same points is not made yet; the ideal loo
 coefficients gives 58.4 dB at -6 dBFS on 2^16 points, so the gap is still about 8 dB, and the run at ss_hot is not
 made.
 
+### Crossings of the ranges
+
+`make crossings` runs each block's shortest bench once at four crossings of the specification's ranges that the
+sign-off corners leave out. The corners are added in `long/crossings.toml`, which includes the sign-off
+configuration, and each crossing is its own `signoff sim` so that every verdict belongs to one corner. The
+thirteen benches are int1_dc, cmfb1_stb, quad_stb, int2_dc, cmfb2_stb, boost_stb, comp_edge (comp_offset's
+row needs mismatch samples), vtoi_dc, vtoi_stb, dac_headroom, dac_charge, trim_dc and noise, which judge 32 rows
+at each crossing. Note that ss_cold_3v0 is exactly the sign-off corner ss_cold (ss, 3.0 V, -40 C, wcs
+passives), so its figures repeat that corner's. The figures below are from one run of the four cases on commit
+49fc043 (2026-12-23, 20:45 to 22:15, one core each, schematic netlists).
+
+| Crossing | Process, supply, temperature, passives | Rows met | Rows missed: figure against limit | Netlist |
+|---|---|---|---|---|
+| ss_cold_3v0 | ss, 3.0 V, -40 C, wcs (VDDD 1.08 V) | SS_COLD_MET | SS_COLD_MISSED | schematic |
+| ff_hot_3v0 | ff, 3.0 V, 85 C, bcs (VDDD 1.08 V) | 30 of 32 | dac_margin -0.4 mV against at least 0 (DAC1 switch at code 2, I_T1 221.5 uA); reference_noise 7.75 uVrms against at most 5 | schematic |
+| ss_bcs | ss, 3.0 V, -40 C, bcs (VDDD 1.08 V) | 21 of 32 | int2_dc and trim_dc gave no figure: their operating points failed ("trouble with node ibias" and "t0"), so gm2_sign, gmr_sign, int2_gain, gm2_r2_trim, trim_decode and trim_vddd_absent are not measured; quad_headroom -4.3 mV against at least 0 (VCMI 0.554 V); in the noise deck noise 5588 uVrms against at most 50, noise_cm2 -55.8 mV against -50 to 50, noise_sat -0.64 V against at least 0, reference_noise 514 uVrms against at most 5 | schematic |
+| ff_wcs | ff, 3.6 V, -40 C, wcs (VDDD 1.32 V) | 31 of 32 | reference_noise 5.53 uVrms against at most 5 | schematic |
+
+The reference_noise row is not met at the sign-off corners either. ss_bcs is the worst crossing. The operating points of int2_dc and trim_dc could not be solved, and the noise
+deck's operating point is broken: a device of the quad, the first integrator's loads or Gm2's pair is 0.64 V out
+of saturation, CM2 is 55.8 mV low, and 5547 uVrms of the noise comes from int2 devices outside the deck's named
+groups, so that noise figure describes a failed bias point rather than the circuit's noise. cmfb2_stb still reads
+65.7 deg there. The quad's input devices lose their margin at ss_bcs too, where the low rppd puts VCMI at 0.554 V
+with 133 uA in each side. The causes are not diagnosed yet. The DAC1 switch margin at ff_hot_3v0 is a new
+failure: the worst of the sign-off corners is 13 mV (ss_hot, code 2), and at ff_hot_3v0 the code-2 tail carries
+221.5 uA. The closest passes are boost_pm at 61.3 deg against 60 (ff_wcs) and dac2_charge at 0.90 % against 1 %
+(ff_hot_3v0). Every missed case stands in `signoff/pending` as a crossing_ row.
+
+### Trim codes 0 and 15
+
+`make codes` runs the whole modulator (mod_dc) at trim codes 0 and 15 at ss_cold and ff_cold. The code is the
+deck parameter `code` (8 unless set, so mod_dc itself is unchanged) and reaches the trim pins through the same
+1 kOhm sources, so a single case is `signoff sim signoff/saffron.toml mod_dc --corner ss_cold --at code=0`. A run
+of mod_dc at tt on this deck read a density of 0.6300 and 2.671 mW, as in CI-3. The figures below are from one
+run of the four cases on commit 49fc043 (2026-12-23, 20:25 to 21:22, about 22 to 27 minutes a case on one
+thread, schematic netlists).
+
+| Case | Density (0.61 to 0.64) | start_cm1_mv (at most 10) | start_cm2_mv (at most 10) | start_v1_v (at most 0.5) | Met | Netlist |
+|---|---|---|---|---|---|---|
+| ss_cold, code 0 | 0.6250 | 0.27 (not judged) | 13.69 | 0.271 | density; loop start missed | schematic |
+| ff_cold, code 0 | 0.6175 | 1.16 | 59.48 | 0.693 | density; loop start missed | schematic |
+| ss_cold, code 15 | - | - | - | - | not run to the end | schematic |
+| ff_cold, code 15 | 0.6225 | 0.59 | 3.37 | 0.324 | every row | schematic |
+
+The loop has not settled by cycle 100 at code 0: the second integrator's CM still moves by 13.7 mV (ss_cold) and
+59.5 mV (ff_cold) until cycle 500, and at ff_cold |v1| reaches 0.69 V before the first counted bit. The density
+holds at both corners all the same. signoff did not judge start_cm1_mv at ss_cold, code 0, because 0.27 mV looked
+to it like a figure printed without its prefix; the mod_dc bench now lists its CM shifts as printed in mV. At
+ss_cold, code 15, the run stopped on a collapsed timestep 36 ns into the transient ("trouble with node ibias"),
+so it gave no figure. A copy of that generated deck with KLU off, run outside signoff as a diagnostic, converted to
+the end and read a density of 0.6275, CM shifts of 0.08 and 0.94 mV and |v1| within 0.13 V (2.02 mW), so the
+circuit works at that case and the stop is the solver's (see the design notes). Power at these cases is 2.69 to 3.71 mW, against the 5 mW row that is held at
+tt.
+
 ## Running it
 
 Both commands set up a fresh machine themselves (a Python venv with numpy, scipy, numba, pytest and matplotlib).
@@ -94,6 +148,8 @@ ngspice 45, the IHP SG13G2 kit under `$PDK_ROOT` and the `signoff` command must 
 make sim     # the whole modulator at tt: prints the density, writes doc/plots/mod_dc_tt.png
 make test    # the tests of the project's measurement code
 make tone    # the whole loop with a -6 dBFS tone, 4096 bits at tt: transistor SNDR (about two hours)
+make crossings  # each block's shortest bench at four crossings of the ranges (about an hour on 3 cores)
+make codes      # the whole modulator at trim codes 0 and 15 at ss_cold and ff_cold (about 30 minutes on 3 cores)
 ```
 
 The project is signed off with `signoff`, a tool the project needs and does not contain: `signoff run

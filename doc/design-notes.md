@@ -155,3 +155,20 @@ and corner; all are schematic runs.
   1.75 us). I_T1 and CM1 settle within 3 us; CM2 settles too (1 us means within 1 mV after 3 us), but its
   8-cycle window means carry a bit-pattern ripple of several mV, so windows keep falling more than 10 mV from the
   last one. This is the ripple that the first cut's bench could not show. Not fixed yet.
+
+## Range crossings and end codes
+
+- **Solver stop at ss_cold and code 15.** mod_dc at ss_cold with code 15 stopped on "timestep too small" 36 ns
+  into the run, with trouble at node ibias. Over the first 60 ns IBIAS sits at 1.1258 V and VCMI at 0.640 V
+  without a step, and the same deck ran past that point with KLU off or with trtol 7. A copy with KLU off ran all
+  508 cycles (density 0.6275, 2.02 mW), so we take it for a failure of the loop decks' solver settings, not of
+  the circuit. Not fixed: KLU and trtol 3 are set for every loop deck, and the earlier notes show that trtol 7
+  brings back the StrongARM stop.
+- **Loop start at code 0.** At code 0 the second integrator's CM still moves by 13.7 mV (ss_cold) and 59.5 mV
+  (ff_cold) between cycle 100 and cycle 500, and at ff_cold |v1| reaches 0.69 V before the first counted bit,
+  while the density holds. The cause is not found yet.
+- **Crossing ss_bcs.** With ss devices and bcs passives at 3.0 V and -40 C, int2_dc and trim_dc find no
+  operating point, the noise deck's bias is broken (a device 0.64 V out of saturation) and the quad's input
+  margin is -4.3 mV at VCMI 0.554 V. Not diagnosed yet.
+- **DAC1 switch at ff hot and 3.0 V.** dac_headroom reads -0.4 mV on DAC1's switch at code 2 (221.5 uA) at ff,
+  85 C, 3.0 V with bcs passives. The stack was sized at ss_hot and code 2. Not fixed.
