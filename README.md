@@ -94,11 +94,11 @@ thirteen benches are int1_dc, cmfb1_stb, quad_stb, int2_dc, cmfb2_stb, boost_stb
 row needs mismatch samples), vtoi_dc, vtoi_stb, dac_headroom, dac_charge, trim_dc and noise, which judge 32 rows
 at each crossing. Note that ss_cold_3v0 is exactly the sign-off corner ss_cold (ss, 3.0 V, -40 C, wcs
 passives), so its figures repeat that corner's. The figures below are from one run of the four cases on commit
-49fc043 (2026-12-23, 20:45 to 22:15, one core each, schematic netlists).
+49fc043 (2026-12-23, 20:45 to 22:23, one core each, schematic netlists).
 
 | Crossing | Process, supply, temperature, passives | Rows met | Rows missed: figure against limit | Netlist |
 |---|---|---|---|---|
-| ss_cold_3v0 | ss, 3.0 V, -40 C, wcs (VDDD 1.08 V) | SS_COLD_MET | SS_COLD_MISSED | schematic |
+| ss_cold_3v0 | ss, 3.0 V, -40 C, wcs (VDDD 1.08 V) | 31 of 32 | reference_noise 5.92 uVrms against at most 5 | schematic |
 | ff_hot_3v0 | ff, 3.0 V, 85 C, bcs (VDDD 1.08 V) | 30 of 32 | dac_margin -0.4 mV against at least 0 (DAC1 switch at code 2, I_T1 221.5 uA); reference_noise 7.75 uVrms against at most 5 | schematic |
 | ss_bcs | ss, 3.0 V, -40 C, bcs (VDDD 1.08 V) | 21 of 32 | int2_dc and trim_dc gave no figure: their operating points failed ("trouble with node ibias" and "t0"), so gm2_sign, gmr_sign, int2_gain, gm2_r2_trim, trim_decode and trim_vddd_absent are not measured; quad_headroom -4.3 mV against at least 0 (VCMI 0.554 V); in the noise deck noise 5588 uVrms against at most 50, noise_cm2 -55.8 mV against -50 to 50, noise_sat -0.64 V against at least 0, reference_noise 514 uVrms against at most 5 | schematic |
 | ff_wcs | ff, 3.6 V, -40 C, wcs (VDDD 1.32 V) | 31 of 32 | reference_noise 5.53 uVrms against at most 5 | schematic |
