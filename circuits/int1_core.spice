@@ -79,22 +79,70 @@ XS1D14 DT14 SELB14 VDDA VDDA sg13_hv_pmos w=480u l=0.5u ng=32
 XS1D15 DT15 SELB15 VDDA VDDA sg13_hv_pmos w=480u l=0.5u ng=32
 
 * replica ladder Rrep
-XRREP0 REPT RT0 VSSA rppd w=4u l=225.32u  ; 4 R1: 20 kOhm at tap 8
-XRREP1 RT0 RT1 VSSA rppd w=4u l=8.78u
-XRREP2 RT1 RT2 VSSA rppd w=4u l=9.14u
-XRREP3 RT2 RT3 VSSA rppd w=4u l=9.51u
-XRREP4 RT3 RT4 VSSA rppd w=4u l=9.91u
-XRREP5 RT4 RT5 VSSA rppd w=4u l=10.31u
-XRREP6 RT5 RT6 VSSA rppd w=4u l=10.74u
-XRREP7 RT6 RT7 VSSA rppd w=4u l=11.18u
-XRREP8 RT7 RT8 VSSA rppd w=4u l=11.63u
-XRREP9 RT8 RT9 VSSA rppd w=4u l=12.11u
-XRREP10 RT9 RT10 VSSA rppd w=4u l=12.61u
-XRREP11 RT10 RT11 VSSA rppd w=4u l=13.12u
-XRREP12 RT11 RT12 VSSA rppd w=4u l=13.66u
-XRREP13 RT12 RT13 VSSA rppd w=4u l=14.21u
-XRREP14 RT13 RT14 VSSA rppd w=4u l=14.79u
-XRREP15 RT14 RT15 VSSA rppd w=4u l=15.4u
+XRREP0a REPT RT0_1 VSSA rppd w=4u l=56.08u  ; four strips of the R1 segment a segment: 4 R1 by construction, 20 kOhm at tap 8
+XRREP0b RT0_1 RT0_2 VSSA rppd w=4u l=56.08u
+XRREP0c RT0_2 RT0_3 VSSA rppd w=4u l=56.08u
+XRREP0d RT0_3 RT0 VSSA rppd w=4u l=56.08u
+XRREP1a RT0 RT1_1 VSSA rppd w=4u l=1.99u
+XRREP1b RT1_1 RT1_2 VSSA rppd w=4u l=1.99u
+XRREP1c RT1_2 RT1_3 VSSA rppd w=4u l=1.99u
+XRREP1d RT1_3 RT1 VSSA rppd w=4u l=1.99u
+XRREP2a RT1 RT2_1 VSSA rppd w=4u l=2.08u
+XRREP2b RT2_1 RT2_2 VSSA rppd w=4u l=2.08u
+XRREP2c RT2_2 RT2_3 VSSA rppd w=4u l=2.08u
+XRREP2d RT2_3 RT2 VSSA rppd w=4u l=2.08u
+XRREP3a RT2 RT3_1 VSSA rppd w=4u l=2.18u
+XRREP3b RT3_1 RT3_2 VSSA rppd w=4u l=2.18u
+XRREP3c RT3_2 RT3_3 VSSA rppd w=4u l=2.18u
+XRREP3d RT3_3 RT3 VSSA rppd w=4u l=2.18u
+XRREP4a RT3 RT4_1 VSSA rppd w=4u l=2.27u
+XRREP4b RT4_1 RT4_2 VSSA rppd w=4u l=2.27u
+XRREP4c RT4_2 RT4_3 VSSA rppd w=4u l=2.27u
+XRREP4d RT4_3 RT4 VSSA rppd w=4u l=2.27u
+XRREP5a RT4 RT5_1 VSSA rppd w=4u l=2.38u
+XRREP5b RT5_1 RT5_2 VSSA rppd w=4u l=2.38u
+XRREP5c RT5_2 RT5_3 VSSA rppd w=4u l=2.38u
+XRREP5d RT5_3 RT5 VSSA rppd w=4u l=2.38u
+XRREP6a RT5 RT6_1 VSSA rppd w=4u l=2.48u
+XRREP6b RT6_1 RT6_2 VSSA rppd w=4u l=2.48u
+XRREP6c RT6_2 RT6_3 VSSA rppd w=4u l=2.48u
+XRREP6d RT6_3 RT6 VSSA rppd w=4u l=2.48u
+XRREP7a RT6 RT7_1 VSSA rppd w=4u l=2.59u
+XRREP7b RT7_1 RT7_2 VSSA rppd w=4u l=2.59u
+XRREP7c RT7_2 RT7_3 VSSA rppd w=4u l=2.59u
+XRREP7d RT7_3 RT7 VSSA rppd w=4u l=2.59u
+XRREP8a RT7 RT8_1 VSSA rppd w=4u l=2.71u
+XRREP8b RT8_1 RT8_2 VSSA rppd w=4u l=2.71u
+XRREP8c RT8_2 RT8_3 VSSA rppd w=4u l=2.71u
+XRREP8d RT8_3 RT8 VSSA rppd w=4u l=2.71u
+XRREP9a RT8 RT9_1 VSSA rppd w=4u l=2.82u
+XRREP9b RT9_1 RT9_2 VSSA rppd w=4u l=2.82u
+XRREP9c RT9_2 RT9_3 VSSA rppd w=4u l=2.82u
+XRREP9d RT9_3 RT9 VSSA rppd w=4u l=2.82u
+XRREP10a RT9 RT10_1 VSSA rppd w=4u l=2.95u
+XRREP10b RT10_1 RT10_2 VSSA rppd w=4u l=2.95u
+XRREP10c RT10_2 RT10_3 VSSA rppd w=4u l=2.95u
+XRREP10d RT10_3 RT10 VSSA rppd w=4u l=2.95u
+XRREP11a RT10 RT11_1 VSSA rppd w=4u l=3.08u
+XRREP11b RT11_1 RT11_2 VSSA rppd w=4u l=3.08u
+XRREP11c RT11_2 RT11_3 VSSA rppd w=4u l=3.08u
+XRREP11d RT11_3 RT11 VSSA rppd w=4u l=3.08u
+XRREP12a RT11 RT12_1 VSSA rppd w=4u l=3.21u
+XRREP12b RT12_1 RT12_2 VSSA rppd w=4u l=3.21u
+XRREP12c RT12_2 RT12_3 VSSA rppd w=4u l=3.21u
+XRREP12d RT12_3 RT12 VSSA rppd w=4u l=3.21u
+XRREP13a RT12 RT13_1 VSSA rppd w=4u l=3.35u
+XRREP13b RT13_1 RT13_2 VSSA rppd w=4u l=3.35u
+XRREP13c RT13_2 RT13_3 VSSA rppd w=4u l=3.35u
+XRREP13d RT13_3 RT13 VSSA rppd w=4u l=3.35u
+XRREP14a RT13 RT14_1 VSSA rppd w=4u l=3.5u
+XRREP14b RT14_1 RT14_2 VSSA rppd w=4u l=3.5u
+XRREP14c RT14_2 RT14_3 VSSA rppd w=4u l=3.5u
+XRREP14d RT14_3 RT14 VSSA rppd w=4u l=3.5u
+XRREP15a RT14 RT15_1 VSSA rppd w=4u l=3.65u
+XRREP15b RT15_1 RT15_2 VSSA rppd w=4u l=3.65u
+XRREP15c RT15_2 RT15_3 VSSA rppd w=4u l=3.65u
+XRREP15d RT15_3 RT15 VSSA rppd w=4u l=3.65u
 XSREP0 RT0 SEL0 REPB VSSA sg13_hv_nmos w=40u l=0.5u ng=4  ; same Ron / R as the first cut
 XSREP1 RT1 SEL1 REPB VSSA sg13_hv_nmos w=40u l=0.5u ng=4
 XSREP2 RT2 SEL2 REPB VSSA sg13_hv_nmos w=40u l=0.5u ng=4
@@ -113,22 +161,70 @@ XSREP14 RT14 SEL14 REPB VSSA sg13_hv_nmos w=40u l=0.5u ng=4
 XSREP15 RT15 SEL15 REPB VSSA sg13_hv_nmos w=40u l=0.5u ng=4
 
 * VCMI replica, a quarter of one quad side
-XRVC0 CR VT0 VSSA rppd w=4u l=225.14u  ; 4 R1
-XRVC1 VT0 VT1 VSSA rppd w=4u l=8.78u
-XRVC2 VT1 VT2 VSSA rppd w=4u l=9.14u
-XRVC3 VT2 VT3 VSSA rppd w=4u l=9.51u
-XRVC4 VT3 VT4 VSSA rppd w=4u l=9.91u
-XRVC5 VT4 VT5 VSSA rppd w=4u l=10.31u
-XRVC6 VT5 VT6 VSSA rppd w=4u l=10.74u
-XRVC7 VT6 VT7 VSSA rppd w=4u l=11.18u
-XRVC8 VT7 VT8 VSSA rppd w=4u l=11.63u
-XRVC9 VT8 VT9 VSSA rppd w=4u l=12.11u
-XRVC10 VT9 VT10 VSSA rppd w=4u l=12.61u
-XRVC11 VT10 VT11 VSSA rppd w=4u l=13.12u
-XRVC12 VT11 VT12 VSSA rppd w=4u l=13.66u
-XRVC13 VT12 VT13 VSSA rppd w=4u l=14.21u
-XRVC14 VT13 VT14 VSSA rppd w=4u l=14.79u
-XRVC15 VT14 VT15 VSSA rppd w=4u l=15.4u
+XRVC0a CR VT0_1 VSSA rppd w=4u l=56.08u  ; as Rrep
+XRVC0b VT0_1 VT0_2 VSSA rppd w=4u l=56.08u
+XRVC0c VT0_2 VT0_3 VSSA rppd w=4u l=56.08u
+XRVC0d VT0_3 VT0 VSSA rppd w=4u l=56.08u
+XRVC1a VT0 VT1_1 VSSA rppd w=4u l=1.99u
+XRVC1b VT1_1 VT1_2 VSSA rppd w=4u l=1.99u
+XRVC1c VT1_2 VT1_3 VSSA rppd w=4u l=1.99u
+XRVC1d VT1_3 VT1 VSSA rppd w=4u l=1.99u
+XRVC2a VT1 VT2_1 VSSA rppd w=4u l=2.08u
+XRVC2b VT2_1 VT2_2 VSSA rppd w=4u l=2.08u
+XRVC2c VT2_2 VT2_3 VSSA rppd w=4u l=2.08u
+XRVC2d VT2_3 VT2 VSSA rppd w=4u l=2.08u
+XRVC3a VT2 VT3_1 VSSA rppd w=4u l=2.18u
+XRVC3b VT3_1 VT3_2 VSSA rppd w=4u l=2.18u
+XRVC3c VT3_2 VT3_3 VSSA rppd w=4u l=2.18u
+XRVC3d VT3_3 VT3 VSSA rppd w=4u l=2.18u
+XRVC4a VT3 VT4_1 VSSA rppd w=4u l=2.27u
+XRVC4b VT4_1 VT4_2 VSSA rppd w=4u l=2.27u
+XRVC4c VT4_2 VT4_3 VSSA rppd w=4u l=2.27u
+XRVC4d VT4_3 VT4 VSSA rppd w=4u l=2.27u
+XRVC5a VT4 VT5_1 VSSA rppd w=4u l=2.38u
+XRVC5b VT5_1 VT5_2 VSSA rppd w=4u l=2.38u
+XRVC5c VT5_2 VT5_3 VSSA rppd w=4u l=2.38u
+XRVC5d VT5_3 VT5 VSSA rppd w=4u l=2.38u
+XRVC6a VT5 VT6_1 VSSA rppd w=4u l=2.48u
+XRVC6b VT6_1 VT6_2 VSSA rppd w=4u l=2.48u
+XRVC6c VT6_2 VT6_3 VSSA rppd w=4u l=2.48u
+XRVC6d VT6_3 VT6 VSSA rppd w=4u l=2.48u
+XRVC7a VT6 VT7_1 VSSA rppd w=4u l=2.59u
+XRVC7b VT7_1 VT7_2 VSSA rppd w=4u l=2.59u
+XRVC7c VT7_2 VT7_3 VSSA rppd w=4u l=2.59u
+XRVC7d VT7_3 VT7 VSSA rppd w=4u l=2.59u
+XRVC8a VT7 VT8_1 VSSA rppd w=4u l=2.71u
+XRVC8b VT8_1 VT8_2 VSSA rppd w=4u l=2.71u
+XRVC8c VT8_2 VT8_3 VSSA rppd w=4u l=2.71u
+XRVC8d VT8_3 VT8 VSSA rppd w=4u l=2.71u
+XRVC9a VT8 VT9_1 VSSA rppd w=4u l=2.82u
+XRVC9b VT9_1 VT9_2 VSSA rppd w=4u l=2.82u
+XRVC9c VT9_2 VT9_3 VSSA rppd w=4u l=2.82u
+XRVC9d VT9_3 VT9 VSSA rppd w=4u l=2.82u
+XRVC10a VT9 VT10_1 VSSA rppd w=4u l=2.95u
+XRVC10b VT10_1 VT10_2 VSSA rppd w=4u l=2.95u
+XRVC10c VT10_2 VT10_3 VSSA rppd w=4u l=2.95u
+XRVC10d VT10_3 VT10 VSSA rppd w=4u l=2.95u
+XRVC11a VT10 VT11_1 VSSA rppd w=4u l=3.08u
+XRVC11b VT11_1 VT11_2 VSSA rppd w=4u l=3.08u
+XRVC11c VT11_2 VT11_3 VSSA rppd w=4u l=3.08u
+XRVC11d VT11_3 VT11 VSSA rppd w=4u l=3.08u
+XRVC12a VT11 VT12_1 VSSA rppd w=4u l=3.21u
+XRVC12b VT12_1 VT12_2 VSSA rppd w=4u l=3.21u
+XRVC12c VT12_2 VT12_3 VSSA rppd w=4u l=3.21u
+XRVC12d VT12_3 VT12 VSSA rppd w=4u l=3.21u
+XRVC13a VT12 VT13_1 VSSA rppd w=4u l=3.35u
+XRVC13b VT13_1 VT13_2 VSSA rppd w=4u l=3.35u
+XRVC13c VT13_2 VT13_3 VSSA rppd w=4u l=3.35u
+XRVC13d VT13_3 VT13 VSSA rppd w=4u l=3.35u
+XRVC14a VT13 VT14_1 VSSA rppd w=4u l=3.5u
+XRVC14b VT14_1 VT14_2 VSSA rppd w=4u l=3.5u
+XRVC14c VT14_2 VT14_3 VSSA rppd w=4u l=3.5u
+XRVC14d VT14_3 VT14 VSSA rppd w=4u l=3.5u
+XRVC15a VT14 VT15_1 VSSA rppd w=4u l=3.65u
+XRVC15b VT15_1 VT15_2 VSSA rppd w=4u l=3.65u
+XRVC15c VT15_2 VT15_3 VSSA rppd w=4u l=3.65u
+XRVC15d VT15_3 VT15 VSSA rppd w=4u l=3.65u
 XSVC0 VT0 SELB0 VDDA VDDA sg13_hv_pmos w=120u l=0.5u ng=8  ; quarter of the R1 switch: same Ron / R
 XSVC1 VT1 SELB1 VDDA VDDA sg13_hv_pmos w=120u l=0.5u ng=8
 XSVC2 VT2 SELB2 VDDA VDDA sg13_hv_pmos w=120u l=0.5u ng=8
