@@ -3,7 +3,7 @@ VENV := .venv
 PY := $(VENV)/bin/python
 CONFIG := signoff/saffron.toml
 
-.PHONY: setup sim test signoff tone clean
+.PHONY: setup layout sim test signoff tone clean
 
 # tools on the machine, Python packages in a local venv
 setup: $(VENV)/.done
@@ -13,8 +13,13 @@ $(VENV)/.done:
 	$(VENV)/bin/pip install --quiet --no-cache-dir numpy scipy numba pytest matplotlib
 	touch $@
 
+# drawn first-integrator core, from the kit's PCells
+layout:
+	mkdir -p build/gds
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/int1_core.py
+
 # main job: the whole modulator at tt, density printed, bitstream plot written
-sim: setup
+sim: setup layout
 	signoff sim $(CONFIG) mod_dc --corner tt --samples 0
 	$(PY) tools/plot_mod_dc.py build/signoff/saffron.sim.mod_dc/spec/mod_dc/tt/mod_dc.dat doc/plots/mod_dc_tt.png
 
@@ -25,7 +30,7 @@ test: setup
 tone: setup
 	. $(VENV)/bin/activate && signoff sim long/saffron_long.toml mod_tone --corner tt --samples 0
 
-signoff: setup
+signoff: setup layout
 	. $(VENV)/bin/activate && signoff run $(CONFIG)
 
 clean:

@@ -155,3 +155,19 @@ and corner; all are schematic runs.
   1.75 us). I_T1 and CM1 settle within 3 us; CM2 settles too (1 us means within 1 mV after 3 us), but its
   8-cycle window means carry a bit-pattern ripple of several mV, so windows keep falling more than 10 mV from the
   last one. This is the ripple that the first cut's bench could not show. Not fixed yet.
+
+## Layout (int1_core)
+
+- **Kit cells placed on their side.** The first script placed PCells with `DTrans(x, y)`. KLayout reads two
+  numbers there as a rotation code and a mirror flag, so every tie cell sat at the origin turned by 90 deg. Magic
+  then found a 70 nm PMOS and shorted every port in the pilot cell. Instances are now placed with
+  `DTrans(DVector(x, y))`.
+- **Latch-up reach.** With one well tie at one end of a device, the far fingers of the 480 um tap switches, the
+  quad devices and the CMFB1 current-source well were more than 20 um from an n-well tie (LU.a), and ML1 and ML2
+  were as far from a substrate tie (LU.b). Every such device or well now has a tie at each end.
+- **Substrate tie at the thick-oxide edge.** The ties beside the Rrep switches were 0.2 um from the edge of their
+  ThickGateOx cover, against 0.27 um (TGO.b). They moved out by 0.4 um.
+- **Two drops on one Metal3 track.** When the quad columns grew, an upper-row pin (SN) landed on the same x as the
+  drop of a VSSA rail from the array. The drops joined SN to VSSA, and LVS reported the nets SP, SN and RT15 as
+  unmatched. The script now checks every Metal3 drop against the others, picks a free x for the array's feeds
+  and rails, and stops on any conflict that is left.
