@@ -158,9 +158,9 @@ and corner; all are schematic runs.
 
 ## Layout (int1_core)
 
-- **Kit cells placed on their side.** The first script placed PCells with `DTrans(x, y)`. KLayout reads two
-  numbers there as a rotation code and a mirror flag, so every tie cell sat at the origin turned by 90 deg. Magic
-  then found a 70 nm PMOS and shorted every port in the pilot cell. Instances are now placed with
+- **Kit cells placed on their side.** The first script placed PCells with `DTrans(x, y)`. KLayout reads two numbers
+  there as a rotation code and a mirror flag, so every tie cell sat at the origin turned by 90 deg. Magic then found
+  a 70 nm PMOS in a pilot cell, with its drain, gate and source shorted. Instances are now placed with
   `DTrans(DVector(x, y))`.
 - **Latch-up reach.** With one well tie at one end of a device, the far fingers of the 480 um tap switches, the
   quad devices and the CMFB1 current-source well were more than 20 um from an n-well tie (LU.a), and ML1 and ML2
@@ -171,3 +171,8 @@ and corner; all are schematic runs.
   drop of a VSSA rail from the array. The drops joined SN to VSSA, and LVS reported the nets SP, SN and RT15 as
   unmatched. The script now checks every Metal3 drop against the others, picks a free x for the array's feeds
   and rails, and stops on any conflict that is left.
+- **Device probes lost on the extracted core.** int1_dc and int1_ac read quad and load quantities by device name
+  (`@n.xint1.xp1.nsg13_hv_pmos[ids]`, `[vdss]`, `@n.xint1.xml1...`). Magic extracts every finger as its own
+  device and renumbers them, so these names are gone once the core runs extracted, and at tt both runs were voided
+  (int1_ac's log still printed fu1_mhz = 2.03704). noise and quad_stb probe the same way. Not fixed yet: the
+  probes must move to quantities the extraction keeps.
