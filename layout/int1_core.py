@@ -234,7 +234,7 @@ for tail, pairs in (("TA", (("Y", "SENP", "SA1"), ("X", "VCM1", "SA2"))), ("TB",
         m = mos("pmosHV", x + 1.0, 0.0, 4, 1)
         mos_pins(m, d, g, s)
         x = m["right"] + 2.0
-    t = place("ntap1", x, 0.0, w="1u", l="2u")
+    place("ntap1", x, 0.0, w="1u", l="2u")
     pin(tail, x + 0.5, 1.0, "m1")
     well(well_x, -1.0, x + 2.0, m["top"] + 1.0)
     x += 2.0 + 3.0

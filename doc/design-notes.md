@@ -172,7 +172,7 @@ and corner; all are schematic runs.
   unmatched. The script now checks every Metal3 drop against the others, picks a free x for the array's feeds
   and rails, and stops on any conflict that is left.
 - **Device probes lost on the extracted core.** int1_dc and int1_ac read quad and load quantities by device name
-  (`@n.xint1.xp1.nsg13_hv_pmos[ids]`, `[vdss]`, `@n.xint1.xml1...`). Magic extracts every finger as its own
-  device and renumbers them, so these names are gone once the core runs extracted, and at tt both runs were voided
-  (int1_ac's log still printed fu1_mhz = 2.03704). noise and quad_stb probe the same way. Not fixed yet: the
-  probes must move to quantities the extraction keeps.
+  (`@n.xint1.xp1.nsg13_hv_pmos[ids]`, `[vdss]`, `@n.xint1.xml1...`). Magic extracts every finger as its own device
+  and renumbers them, so these names are gone once the core runs extracted. At tt int1_dc, int1_ac and quad_stb were
+  voided (int1_ac's log still printed fu1_mhz = 2.03704), and noise probes the same way. Not fixed yet: the probes
+  must move to quantities the extraction keeps.
