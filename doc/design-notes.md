@@ -173,6 +173,6 @@ and corner; all are schematic runs.
   and rails, and stops on any conflict that is left.
 - **Device probes lost on the extracted core.** int1_dc and int1_ac read quad and load quantities by device name
   (`@n.xint1.xp1.nsg13_hv_pmos[ids]`, `[vdss]`, `@n.xint1.xml1...`). Magic extracts every finger as its own device
-  and renumbers them, so these names are gone once the core runs extracted. At tt int1_dc, int1_ac and quad_stb were
-  voided (int1_ac's log still printed fu1_mhz = 2.03704), and noise probes the same way. Not fixed yet: the probes
+  and renumbers them, so these names are gone once the core runs extracted. At tt int1_dc, int1_ac, quad_stb and noise
+  were voided (the logs still printed fu1_mhz = 2.03704 and vn_uvrms = 32.0939). Not fixed yet: the probes
   must move to quantities the extraction keeps.
