@@ -3,7 +3,7 @@ VENV := .venv
 PY := $(VENV)/bin/python
 CONFIG := signoff/saffron.toml
 
-.PHONY: setup layout sim test signoff tone clean
+.PHONY: setup layout extract sim test signoff tone clean
 
 # tools on the machine, Python packages in a local venv
 setup: $(VENV)/.done
@@ -18,8 +18,15 @@ layout:
 	mkdir -p build/gds
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/int1_core.py
 
+# Magic's extraction of the core, fingers merged under the schematic's names for the benches.
+# It is taken through int1_core.toml because saffron.toml's extract gives back the merged netlist itself.
+extract: setup layout
+	signoff extract signoff/int1_core.toml int1_core
+	mkdir -p build/merged
+	$(PY) tools/merge_fingers.py build/extracted/int1_core.spice circuits/int1_core.spice -o build/merged/int1_core.spice
+
 # main job: the whole modulator at tt, density printed, bitstream plot written
-sim: setup layout
+sim: setup extract
 	signoff sim $(CONFIG) mod_dc --corner tt --samples 0
 	$(PY) tools/plot_mod_dc.py build/signoff/saffron.sim.mod_dc/spec/mod_dc/tt/mod_dc.dat doc/plots/mod_dc_tt.png
 
@@ -30,7 +37,7 @@ test: setup
 tone: setup
 	. $(VENV)/bin/activate && signoff sim long/saffron_long.toml mod_tone --corner tt --samples 0
 
-signoff: setup layout
+signoff: setup extract
 	. $(VENV)/bin/activate && signoff run $(CONFIG)
 
 clean:
