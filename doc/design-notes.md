@@ -174,5 +174,12 @@ and corner; all are schematic runs.
 - **Device probes lost on the extracted core.** int1_dc and int1_ac read quad and load quantities by device name
   (`@n.xint1.xp1.nsg13_hv_pmos[ids]`, `[vdss]`, `@n.xint1.xml1...`). Magic extracts every finger as its own device
   and renumbers them, so these names are gone once the core runs extracted. At tt int1_dc, int1_ac, quad_stb and noise
-  were voided (the logs still printed fu1_mhz = 2.03704 and vn_uvrms = 32.0939). Not fixed yet: the probes
-  must move to quantities the extraction keeps.
+  were voided (the logs still printed fu1_mhz = 2.03704 and vn_uvrms = 32.0939). The benches now simulate our own
+  netlist (`make extract`). tools/merge_fingers.py takes Magic's, joins the fingers that share model, l, gate,
+  bulk and the drain/source pair into one device with w, as, ad, ps and pd summed and ng set to the finger count,
+  and gives it the schematic instance's name. Every capacitor and resistor is copied as it is. The 1,304 fingers
+  become the schematic's 84 devices, and netgen matches the result to the schematic uniquely.
+- **Extraction of the configuration that uses it.** Once saffron.toml names the merged netlist as int1_core's
+  extraction, `signoff extract signoff/saffron.toml int1_core` writes that netlist back into build/extracted, not
+  Magic's. The merge would then read its own output, and on a fresh clone it has nothing to read. `make extract`
+  takes Magic's netlist through signoff/int1_core.toml, which stays on Magic's extraction.
