@@ -34,7 +34,7 @@ test: setup
 	$(PY) -m pytest -q tests
 
 # transistor SNDR of the whole loop, -6 dBFS tone, 4096 bits at tt (about two hours on one thread; not in CI)
-tone: setup
+tone: setup extract
 	. $(VENV)/bin/activate && signoff sim long/saffron_long.toml mod_tone --corner tt --samples 0
 
 signoff: setup extract

@@ -93,6 +93,7 @@ ngspice 45, the IHP SG13G2 kit under `$PDK_ROOT` and the `signoff` command must 
 ```
 make sim     # the whole modulator at tt: prints the density, writes doc/plots/mod_dc_tt.png
 make test    # the tests of the project's measurement code
+make extract # the drawn int1_core, Magic's extraction with its fingers merged under the schematic's names
 make tone    # the whole loop with a -6 dBFS tone, 4096 bits at tt: transistor SNDR (about two hours)
 ```
 
