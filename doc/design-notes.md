@@ -178,7 +178,10 @@ and corner; all are schematic runs.
   netlist (`make extract`). tools/merge_fingers.py takes Magic's, joins the fingers that share model, l, gate,
   bulk and the drain/source pair into one device with w, as, ad, ps and pd summed and ng set to the finger count,
   and gives it the schematic instance's name. Every capacitor and resistor is copied as it is. The 1,304 fingers
-  become the schematic's 84 devices, and netgen matches the result to the schematic uniquely.
+  become the schematic's 84 devices, and netgen matches the result to the schematic uniquely. At tt gm1_hd3 reads
+  -72.11 dBc and fu1 2.037 MHz, as on Magic's netlist. The first 1 us of mod_dc at tt takes 207 s on one thread
+  with the merged core and 178 s with the schematic core. With Magic's netlist the same deck had reached only
+  9.3 ns after 12 minutes, with steps of 10 to 20 ps.
 - **Extraction of the configuration that uses it.** Once saffron.toml names the merged netlist as int1_core's
   extraction, `signoff extract signoff/saffron.toml int1_core` writes that netlist back into build/extracted, not
   Magic's. The merge would then read its own output, and on a fresh clone it has nothing to read. `make extract`
