@@ -147,6 +147,7 @@ ngspice 45, the IHP SG13G2 kit under `$PDK_ROOT` and the `signoff` command must 
 ```
 make sim     # the whole modulator at tt: prints the density, writes doc/plots/mod_dc_tt.png
 make test    # the tests of the project's measurement code
+make extract # the drawn int1_core, Magic's extraction with its fingers merged under the schematic's names
 make tone    # the whole loop with a -6 dBFS tone, 4096 bits at tt: transistor SNDR (about two hours)
 make crossings  # each block's shortest bench at four crossings of the ranges (about an hour on 3 cores)
 make codes      # the whole modulator at trim codes 0 and 15 at ss_cold and ff_cold (about 30 minutes on 3 cores)

@@ -185,3 +185,34 @@ and corner; all are schematic runs.
   margin is -4.3 mV at VCMI 0.554 V. Not diagnosed yet.
 - **DAC1 switch at ff hot and 3.0 V.** dac_headroom reads -0.4 mV on DAC1's switch at code 2 (221.5 uA) at ff,
   85 C, 3.0 V with bcs passives. The stack was sized at ss_hot and code 2. Not fixed.
+
+## Layout (int1_core)
+
+- **Kit cells placed on their side.** The first script placed PCells with `DTrans(x, y)`. KLayout reads two numbers
+  there as a rotation code and a mirror flag, so every tie cell sat at the origin turned by 90 deg. Magic then found
+  a 70 nm PMOS in a pilot cell, with its drain, gate and source shorted. Instances are now placed with
+  `DTrans(DVector(x, y))`.
+- **Latch-up reach.** With one well tie at one end of a device, the far fingers of the 480 um tap switches, the
+  quad devices and the CMFB1 current-source well were more than 20 um from an n-well tie (LU.a), and ML1 and ML2
+  were as far from a substrate tie (LU.b). Every such device or well now has a tie at each end.
+- **Substrate tie at the thick-oxide edge.** The ties beside the Rrep switches were 0.2 um from the edge of their
+  ThickGateOx cover, against 0.27 um (TGO.b). They moved out by 0.4 um.
+- **Two drops on one Metal3 track.** When the quad columns grew, an upper-row pin (SN) landed on the same x as the
+  drop of a VSSA rail from the array. The drops joined SN to VSSA, and LVS reported the nets SP, SN and RT15 as
+  unmatched. The script now checks every Metal3 drop against the others, picks a free x for the array's feeds
+  and rails, and stops on any conflict that is left.
+- **Device probes lost on the extracted core.** int1_dc and int1_ac read quad and load quantities by device name
+  (`@n.xint1.xp1.nsg13_hv_pmos[ids]`, `[vdss]`, `@n.xint1.xml1...`). Magic extracts every finger as its own device
+  and renumbers them, so these names are gone once the core runs extracted. At tt int1_dc, int1_ac, quad_stb and noise
+  were voided (the logs still printed fu1_mhz = 2.03704 and vn_uvrms = 32.0939). The benches now simulate our own
+  netlist (`make extract`). tools/merge_fingers.py takes Magic's, joins the fingers that share model, l, gate,
+  bulk and the drain/source pair into one device with w, as, ad, ps and pd summed and ng set to the finger count,
+  and gives it the schematic instance's name. Every capacitor and resistor is copied as it is. The 1,304 fingers
+  become the schematic's 84 devices, and netgen matches the result to the schematic uniquely. At tt gm1_hd3 reads
+  -72.11 dBc and fu1 2.037 MHz, as on Magic's netlist. The first 1 us of mod_dc at tt takes 207 s on one thread
+  with the merged core and 178 s with the schematic core. With Magic's netlist the same deck had reached only
+  9.3 ns after 12 minutes, with steps of 10 to 20 ps.
+- **Extraction of the configuration that uses it.** Once saffron.toml names the merged netlist as int1_core's
+  extraction, `signoff extract signoff/saffron.toml int1_core` writes that netlist back into build/extracted, not
+  Magic's. The merge would then read its own output, and on a fresh clone it has nothing to read. `make extract`
+  takes Magic's netlist through signoff/int1_core.toml, which stays on Magic's extraction.
