@@ -80,23 +80,24 @@ xr2p_15 LP14 LP15 VSSA rppd w=2u l=3.668u  ; 506 Ohm, tap 15 at 13.16 kOhm
 
 * R2 tap switches, INP side
 * The wells sit on VDDA, not on T: 32 wells on the tail node let every common-mode step of v1 (a DAC1 edge)
-* charge them from the pair, and CM2 followed the transition count in 8-cycle windows by 9 mV peak to peak.
-xswp_0 LP0 SELB0 T VDDA sg13_hv_pmos w=300u l=0.5u  ; carries the 40 uA of its side; well on VDDA, see below
-xswp_1 LP1 SELB1 T VDDA sg13_hv_pmos w=300u l=0.5u
-xswp_2 LP2 SELB2 T VDDA sg13_hv_pmos w=300u l=0.5u
-xswp_3 LP3 SELB3 T VDDA sg13_hv_pmos w=300u l=0.5u
-xswp_4 LP4 SELB4 T VDDA sg13_hv_pmos w=300u l=0.5u
-xswp_5 LP5 SELB5 T VDDA sg13_hv_pmos w=300u l=0.5u
-xswp_6 LP6 SELB6 T VDDA sg13_hv_pmos w=300u l=0.5u
-xswp_7 LP7 SELB7 T VDDA sg13_hv_pmos w=300u l=0.5u
-xswp_8 LP8 SELB8 T VDDA sg13_hv_pmos w=300u l=0.5u
-xswp_9 LP9 SELB9 T VDDA sg13_hv_pmos w=300u l=0.5u
-xswp_10 LP10 SELB10 T VDDA sg13_hv_pmos w=300u l=0.5u
-xswp_11 LP11 SELB11 T VDDA sg13_hv_pmos w=300u l=0.5u
-xswp_12 LP12 SELB12 T VDDA sg13_hv_pmos w=300u l=0.5u
-xswp_13 LP13 SELB13 T VDDA sg13_hv_pmos w=300u l=0.5u
-xswp_14 LP14 SELB14 T VDDA sg13_hv_pmos w=300u l=0.5u
-xswp_15 LP15 SELB15 T VDDA sg13_hv_pmos w=300u l=0.5u
+* charge them from the pair (an off switch's gate over its well is full oxide capacitance), and CM2 followed the
+* transition count in 8-cycle windows by 9 mV peak to peak.
+xswp_0 LP0 SELB0 T VDDA sg13_hv_pmos w=500u l=0.5u ng=32  ; carries the 40 uA of its side; 500u for the body effect of a VDDA well
+xswp_1 LP1 SELB1 T VDDA sg13_hv_pmos w=500u l=0.5u ng=32
+xswp_2 LP2 SELB2 T VDDA sg13_hv_pmos w=500u l=0.5u ng=32
+xswp_3 LP3 SELB3 T VDDA sg13_hv_pmos w=500u l=0.5u ng=32
+xswp_4 LP4 SELB4 T VDDA sg13_hv_pmos w=500u l=0.5u ng=32
+xswp_5 LP5 SELB5 T VDDA sg13_hv_pmos w=500u l=0.5u ng=32
+xswp_6 LP6 SELB6 T VDDA sg13_hv_pmos w=500u l=0.5u ng=32
+xswp_7 LP7 SELB7 T VDDA sg13_hv_pmos w=500u l=0.5u ng=32
+xswp_8 LP8 SELB8 T VDDA sg13_hv_pmos w=500u l=0.5u ng=32
+xswp_9 LP9 SELB9 T VDDA sg13_hv_pmos w=500u l=0.5u ng=32
+xswp_10 LP10 SELB10 T VDDA sg13_hv_pmos w=500u l=0.5u ng=32
+xswp_11 LP11 SELB11 T VDDA sg13_hv_pmos w=500u l=0.5u ng=32
+xswp_12 LP12 SELB12 T VDDA sg13_hv_pmos w=500u l=0.5u ng=32
+xswp_13 LP13 SELB13 T VDDA sg13_hv_pmos w=500u l=0.5u ng=32
+xswp_14 LP14 SELB14 T VDDA sg13_hv_pmos w=500u l=0.5u ng=32
+xswp_15 LP15 SELB15 T VDDA sg13_hv_pmos w=500u l=0.5u ng=32
 
 * R2 ladder, INN side
 xr2n_0 SN LN0 VSSA rppd w=2u l=56.613u  ; 7307 Ohm, tap 0 at 7.30 kOhm
@@ -117,22 +118,22 @@ xr2n_14 LN13 LN14 VSSA rppd w=2u l=3.516u  ; 486 Ohm, tap 14 at 12.65 kOhm
 xr2n_15 LN14 LN15 VSSA rppd w=2u l=3.668u  ; 506 Ohm, tap 15 at 13.16 kOhm
 
 * R2 tap switches, INN side
-xswn_0 LN0 SELB0 T VDDA sg13_hv_pmos w=300u l=0.5u  ; as the INP side
-xswn_1 LN1 SELB1 T VDDA sg13_hv_pmos w=300u l=0.5u
-xswn_2 LN2 SELB2 T VDDA sg13_hv_pmos w=300u l=0.5u
-xswn_3 LN3 SELB3 T VDDA sg13_hv_pmos w=300u l=0.5u
-xswn_4 LN4 SELB4 T VDDA sg13_hv_pmos w=300u l=0.5u
-xswn_5 LN5 SELB5 T VDDA sg13_hv_pmos w=300u l=0.5u
-xswn_6 LN6 SELB6 T VDDA sg13_hv_pmos w=300u l=0.5u
-xswn_7 LN7 SELB7 T VDDA sg13_hv_pmos w=300u l=0.5u
-xswn_8 LN8 SELB8 T VDDA sg13_hv_pmos w=300u l=0.5u
-xswn_9 LN9 SELB9 T VDDA sg13_hv_pmos w=300u l=0.5u
-xswn_10 LN10 SELB10 T VDDA sg13_hv_pmos w=300u l=0.5u
-xswn_11 LN11 SELB11 T VDDA sg13_hv_pmos w=300u l=0.5u
-xswn_12 LN12 SELB12 T VDDA sg13_hv_pmos w=300u l=0.5u
-xswn_13 LN13 SELB13 T VDDA sg13_hv_pmos w=300u l=0.5u
-xswn_14 LN14 SELB14 T VDDA sg13_hv_pmos w=300u l=0.5u
-xswn_15 LN15 SELB15 T VDDA sg13_hv_pmos w=300u l=0.5u
+xswn_0 LN0 SELB0 T VDDA sg13_hv_pmos w=500u l=0.5u ng=32  ; as the INP side
+xswn_1 LN1 SELB1 T VDDA sg13_hv_pmos w=500u l=0.5u ng=32
+xswn_2 LN2 SELB2 T VDDA sg13_hv_pmos w=500u l=0.5u ng=32
+xswn_3 LN3 SELB3 T VDDA sg13_hv_pmos w=500u l=0.5u ng=32
+xswn_4 LN4 SELB4 T VDDA sg13_hv_pmos w=500u l=0.5u ng=32
+xswn_5 LN5 SELB5 T VDDA sg13_hv_pmos w=500u l=0.5u ng=32
+xswn_6 LN6 SELB6 T VDDA sg13_hv_pmos w=500u l=0.5u ng=32
+xswn_7 LN7 SELB7 T VDDA sg13_hv_pmos w=500u l=0.5u ng=32
+xswn_8 LN8 SELB8 T VDDA sg13_hv_pmos w=500u l=0.5u ng=32
+xswn_9 LN9 SELB9 T VDDA sg13_hv_pmos w=500u l=0.5u ng=32
+xswn_10 LN10 SELB10 T VDDA sg13_hv_pmos w=500u l=0.5u ng=32
+xswn_11 LN11 SELB11 T VDDA sg13_hv_pmos w=500u l=0.5u ng=32
+xswn_12 LN12 SELB12 T VDDA sg13_hv_pmos w=500u l=0.5u ng=32
+xswn_13 LN13 SELB13 T VDDA sg13_hv_pmos w=500u l=0.5u ng=32
+xswn_14 LN14 SELB14 T VDDA sg13_hv_pmos w=500u l=0.5u ng=32
+xswn_15 LN15 SELB15 T VDDA sg13_hv_pmos w=500u l=0.5u ng=32
 
 * fixed loads, degenerated for noise (12.5 uA per side, 0.4 V)
 xload_fixp0 OUTP NB RFP0 VSSA sg13_hv_nmos w=4u l=2u

@@ -154,7 +154,15 @@ and corner; all are schematic runs.
 - **Start-up still misses at tt.** The rebuilt start-up bench reads 18.5 us at tt in CI-3 (ss_cold 3.1 us, ss_hot 3.0 us, ff_cold
   1.75 us). I_T1 and CM1 settle within 3 us; CM2 settles too (1 us means within 1 mV after 3 us), but its
   8-cycle window means carry a bit-pattern ripple of several mV, so windows keep falling more than 10 mV from the
-  last one. This is the ripple that the first cut's bench could not show. Not fixed yet.
+  last one. This is the ripple that the first cut's bench could not show.
+- **Where the CM2 ripple came from.** At zero input the loop idles in a pattern that repeats every seven 8-cycle
+  windows, and CM2's window means (9.2 mV peak to peak at tt, 5 us of mod_dc at vin = 0) followed the number of
+  transitions in each window at +2.7 mV a transition. Each DAC1 edge steps v1's common mode, and Gm2's tail node
+  T must follow it, but T carried the wells of all 32 R2 tap switches, and an off switch's gate (at VDDA) over a
+  well at T is full oxide capacitance, about 0.7 pF each. The charge for every step was taken from the pair's
+  output current. The wells now sit on VDDA, which halved the ripple (4.9 mV), and the switches are 500u wide to
+  buy back the body effect in their on-resistance (Gm2 R2 read 0.9758 at ss_hot with 300u on VDDA, against
+  0.9754 at the row's low end). Neither the DAC2 gate fix nor the smaller comparator pair moved the ripple.
 - **Comparator kick on the second integrator.** Waveforms of mod_dc at tt showed V2P and V2N jumping together
   by 170 mV at every clock edge: the StrongARM input pair (10u/1u) draws its channel charge from them when the
   tail turns on and returns it at reset, and the only common-mode capacitance there is parasitic. CMFB2's X and
