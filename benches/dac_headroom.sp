@@ -84,7 +84,7 @@ foreach code 2 8 13
   let m_rc = v(vbd1) - v(xvtoi.xr) - @n.xvtoi.xrc.nsg13_hv_nmos[vdss]
   let m2_tail = v(xdac2.x) - v(xdac2.s) - @n.xdac2.xt.nsg13_hv_nmos[vdss]
   let m2_sw = v(d2p) - v(xdac2.x) - @n.xdac2.xsp.nsg13_hv_nmos[vdss]
-  let m_gen = v(vdda) - v(vbh) - @n.xvtoi.xgp0.nsg13_hv_pmos[vdss]
+  let m_gen = v(vdda) - v(xvtoi.vbhg) - @n.xvtoi.xgp0.nsg13_hv_pmos[vdss]
   let it1 = -i(vd1p)
   let it1_ua = 1e6*it1
   let vdeg = v(xdac1.s)

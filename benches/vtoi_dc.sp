@@ -96,6 +96,15 @@ echo "filter_pole_hz = $&filter_pole_hz"
 echo "good_v = $&good_v"
 echo "bypb_v = $&bypb_v"
 echo "chg_v = $&chg_v"
+* switch-level filter: VBHG into VBH, bypass open
+let vbh_err_mv = 1000*(v(xvtoi.vbhg) - v(vbh))
+let rpseudo_vbh_gohm = 1e-9/@n.xvtoi.xprh.nsg13_hv_pmos[gds]
+let cvbh_pf = 1e12*(@n.xvtoi.xcfh.nsg13_hv_nmos[cgg] + @n.xdrv.xf.nsg13_hv_nmos[cgg])
+let vbh_pole_hz = 1/(2*3.14159265*rpseudo_vbh_gohm*1e9*cvbh_pf*1e-12)
+echo "vbh_err_mv = $&vbh_err_mv"
+echo "rpseudo_vbh_gohm = $&rpseudo_vbh_gohm"
+echo "cvbh_pf = $&cvbh_pf"
+echo "vbh_pole_hz = $&vbh_pole_hz"
 * DAC1 headroom: OUTP from 1.0 V down to 0.7 V
 alter vd1p dc = 1.0
 op

@@ -74,17 +74,18 @@ XRC VBD1 VBC XR VSSA sg13_hv_nmos w=64u l=0.45u ng=4  ; 4 fingers of the 16u/0.4
 RW_VBD VBD1 VBD2 1  ; VBD2 pin, wire estimate
 
 * switch-level generator: one unit of current down a stack
-* VBH = VBC + Vgs of the dac_drive follower; VBC = V_X + Vgs of a switch; V_X = Vdeg + Vds(TG) + I R_a.
+* VBHG = VBC + Vgs of the dac_drive follower; VBC = V_X + Vgs of a switch; V_X = Vdeg + Vds(TG) + I R_a.
 * TG is a 1.25-width tail at the DAC tail's gate and current, so it sits in triode at about 0.55 Vov, and R_a
 * adds the rest of Vdsat plus margin.
-* The stack top (VBH, up to 2.4 V) has no room for the degenerated mirror at 3.0 V, so its unit current comes
-* from a fifth reference unit through a plain PMOS pair. Noise here does not reach the DAC current.
+* The stack top (VBHG, up to 2.4 V) has no room for the degenerated mirror at 3.0 V, so its unit current comes
+* from a fifth reference unit through a plain PMOS pair. That current's noise moves VBHG by tens of kOhm of
+* stack, and VBH sets the conducting switch's gate, the tail's cascode, so VBH is low-passed below.
 XRU SU VSSA VSSA rppd w=1u l=93u
 XUT XU VBD1 SU VSSA sg13_hv_nmos w=24u l=2u  ; fifth tail unit
 XUC PU NCN XU VSSA sg13_hv_nmos w=16u l=0.45u  ; switch replica on the op-amp cascode line, not VBC: no zero-current state
 XUP PU PU VDDA VDDA sg13_hv_pmos w=16u l=4u  ; diode
-XGP0 VBH PU VDDA VDDA sg13_hv_pmos w=16u l=4u  ; copy into the stack, Vdsat about 0.3 V
-XGF VBH VBH VBC VSSA sg13_hv_nmos w=40u l=1u  ; replica of half the dac_drive follower
+XGP0 VBHG PU VDDA VDDA sg13_hv_pmos w=16u l=4u  ; copy into the stack, Vdsat about 0.3 V
+XGF VBHG VBHG VBC VSSA sg13_hv_nmos w=40u l=1u  ; replica of half the dac_drive follower
 XGS VBC VBC GY VSSA sg13_hv_nmos w=16u l=0.45u  ; switch unit, diode
 * R_a in two halves: GM is the lowest tail drain that GOOD accepts
 XGRA1 GY GM VSSA rppd w=1u l=23.75u  ; R_a 12.3 kOhm in all, set for equal margins at ss_hot
@@ -113,11 +114,11 @@ XQC IQ QC XQ VSSA sg13_hv_nmos w=48u l=1u  ; cascode, 3x the generator diode
 * bias line decoupling
 XCBD VBD1 VSSA cap_cmim w=36u l=36u  ; 1.9 pF
 XCBC VBC VSSA cap_cmim w=36u l=36u  ; 1.9 pF
-XCBH VBH VSSA cap_cmim w=36u l=36u  ; 1.9 pF: the follower gate sees every gate-line edge
 
 * wire estimates
 CW_VBD VBD1 VSSA 20f
 CW_VBC VBC VSSA 20f
+CW_VBHG VBHG VSSA 10f
 CW_VBH VBH VSSA 20f
 
 * DAC gate filter: VBD1 through a pseudo-resistor into VBDF, pole 1 Hz to 4 Hz
@@ -130,6 +131,15 @@ XPRR PRG PRG VBD1 VBD1 sg13_hv_pmos w=100u l=2u ng=10  ; replica: 2 nA/sq, deep 
 XPR VBDF PRG VBD1 VBD1 sg13_hv_pmos w=0.3u l=30u  ; 1/5000 of the replica: R = Ut/(23 nA/5000), 1.3 to 4.3 GOhm
 XCF VSSA VBDF VSSA VSSA sg13_hv_nmos w=3000u l=2.5u ng=120  ; 30 pF, short fingers: channel resistance in series is noise on VBDF
 XBYP VBDF BYPB VBD1 VBD1 sg13_hv_pmos w=10u l=0.45u  ; bypass, Vsg = VBD1 when on
+
+* switch-level filter: VBHG through a second pseudo-resistor into VBH, pole 7 Hz to 25 Hz
+* VBH reaches the input at about 0.04 V/V (ss_hot), so 5 pF does: its in-band kT/C is 0.2 uV at the input.
+* Junctions on VBH sit in n-wells at VBHG, as on VBDF. The cap also takes the follower's kickback from VH.
+XPN4 PRH PN VSSA VSSA sg13_hv_nmos w=1u l=4u  ; 23 nA, drawn from the stack: VBHG moves about 1 mV
+XPRRH PRH PRH VBHG VBHG sg13_hv_pmos w=100u l=2u ng=10  ; replica as XPRR
+XPRH VBH PRH VBHG VBHG sg13_hv_pmos w=0.3u l=30u  ; as XPR: 1.3 to 4.3 GOhm
+XCFH VSSA VBH VSSA VSSA sg13_hv_nmos w=500u l=2.5u ng=20  ; 5 pF: VBHG's 10 uA slews it in about 1 us at start-up
+XBYH VBH BYPB VBHG VBHG sg13_hv_pmos w=10u l=0.45u  ; bypass on the same BYPB as XBYP
 
 * supply-good comparators, 2.5 uA tails from PB, each with a common-source stage: outputs low when good
 * REPT above VREF - 25 mV: the VREF side is twice as wide
