@@ -27,8 +27,8 @@ X1NP G1N DIN VH VH sg13_hv_pmos w=32u l=0.45u
 X1NN G1N DIN VL VSSA sg13_hv_nmos w=1u l=1u
 
 * DAC2 gate drivers, scaled to DAC2's gate line for the same edges as DAC1's
-* Keep the pull-down's gate small. A 1u/8u device coupled the DIP edge into the 40 fF line, held the
-* falling gate above VH for 4 ns and put the low-side switch into triode.
+* Keep the pull-down's gate small. A 1u/8u device coupled the DIP edge into the gate line, held the
+* falling gate above VH for 4 ns, so both switches conducted well past DAC1's crossing.
 X2PP G2P DIP VH VH sg13_hv_pmos w=5u l=0.45u  ; 1/6.4 of DAC1's: the 10 fF of wire is a larger share here
 X2PN G2P DIP VL VSSA sg13_hv_nmos w=0.3u l=1.8u  ; minimum width, fall matched to G1P at ss_hot
 X2NP G2N DIN VH VH sg13_hv_pmos w=5u l=0.45u

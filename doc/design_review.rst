@@ -167,13 +167,15 @@ Second round: the first cut on transistors
      - high
      - Low-swing switch drive; the conducting switch saturated and serving as the tail's cascode.
      - dac_charge (charge exchanged per transition with the outputs 0.37 V apart)
-     - DAC1 met at every corner (0.28 to 0.76 %); DAC2 1.13 % at ss_hot against 1 %, open
+     - met at every corner after the DAC2 driver repair (tt run and corner runs of ``signoff sim``):
+       DAC1 0.23 to 0.68 %, DAC2 0.24 to 0.67 %, worst at ss_hot; the planted fault dac1_rail_drive
+       (DAC1 driven rail to rail) must fail dac1_charge
    * - D2
      - Noise 126.6 uV at ss_hot, 117.7 uV of it the unfiltered reference chain.
      - high
      - One filtered gate node for both DAC tails with a start-up and code-change bypass; degenerated mirror.
      - noise (row noise, split by group)
-     - noise row met: 26.0 to 38.7 uV over the corners; the reference chain still gives 5.7 to 7.9 uV against its own 5 uV row, open
+     - noise row met: 25.4 to 37.9 uV over the corners; with VBH filtered too the reference chain gives 1.8 to 2.0 uV against its own 5 uV row (``signoff sim`` runs at each corner), met
    * - D3
      - Without the reference chain, 46.6 uV at ss_hot: a pass with 7 % margin at best.
      - high
@@ -375,5 +377,6 @@ Departures from the revision plan
 - The bypass of the gate-line filter opens 0.1 to 0.7 ms after the chain regulates, not 5 us: the delay is a
   23 nA current into 10 pF so that it also covers a reference that is still rising at the end of a slow ramp.
   The start-up row is unaffected, because the bypass holds VBDF on the regulated VBD until then.
-- Only the DAC tails' gate is filtered. The switch-level generator's noise still reaches the DAC current
-  through the switch gates, which is why the reference chain reads 5.7 to 7.9 uV instead of 3 uV.
+- Two lines are filtered, not one. The switch-level generator's noise reached the DAC current through the
+  switch gates (the conducting switch is the tail's cascode), so VBH has its own pseudo-resistor into 5 pF
+  beside the DAC tails' VBDF, on the same bypass. Without it the reference chain read 5.7 to 7.9 uV.

@@ -32,7 +32,9 @@ quad, and the DACs are built from one 10 uA unit (an NMOS tail on 24 kOhm of rpp
 its cascode; dac_drive gives the switches a low swing (about 0.7 to 1.3 V) so that they stay saturated through a
 transition. Both DAC tails take their gate from VBDF, a node filtered at about 2 Hz by a biased pseudo-resistor
 into 30 pF; a bypass holds VBDF on the reference leg's gate from power-up until the reference chain regulates
-(plus a delay of 0.1 to 0.7 ms), after any supply dip, and for about 5 us after every trim code change. With
+(plus a delay of 0.1 to 0.7 ms), after any supply dip, and for about 5 us after every trim code change. The
+switches' high level VBH comes through a second pseudo-resistor into 5 pF (7 to 25 Hz) on the same bypass,
+because the conducting switch is the tail's cascode and its gate noise reaches the DAC current. With
 VDDD absent, trim_ls selects code 8 from VDDA alone. Gm2 is a degenerated PMOS pair whose source is held by a
 local boost loop, so Gm2 R2 stays within 0.6 % over the corners at the code the trim picks.
 

@@ -155,3 +155,19 @@ and corner; all are schematic runs.
   1.75 us). I_T1 and CM1 settle within 3 us; CM2 settles too (1 us means within 1 mV after 3 us), but its
   8-cycle window means carry a bit-pattern ripple of several mV, so windows keep falling more than 10 mV from the
   last one. This is the ripple that the first cut's bench could not show. Not fixed yet.
+- **Switch-level line noise.** With the DAC gate line filtered, the reference chain still read 5.7 to 7.9 uV
+  against its 5 uV row (ss_hot worst). The per-device split at ss_hot put 7.5 uV of the 7.9 uV in the
+  switch-level generator: its plain PMOS pair (XGP0 4.16 uV, XUP 4.15 uV), the fifth tail unit (XRU 2.89 uV,
+  XUT 1.86 uV) and the stack below it (XGRT 2.53 uV, XGT 1.30 uV). The unit current's noise develops 185 uVrms
+  in band on VBH across the stack, and VBH sets the conducting switch's gate, which is the tail's cascode, so
+  it reaches the input at about 0.04 V/V. The generator now ends on its own node VBHG, and VBH is taken from
+  it through a second pseudo-resistor into 5 pF (pole 7 to 25 Hz), with a bypass on the same BYPB as VBDF, so
+  start-up and code changes see VBH at once. The reference chain reads 1.8 to 2.0 uV over the corners.
+- **DAC2 charge.** dac2_charge read 1.09 % at ss_hot. The bench split this into 0.24 % at the transitions and
+  0.85 % static, but the static part was a late transition: DAC2's exchange came 2 to 5 ns after DAC1's gate
+  crossing, outside the window taken around it. The 1u/8u pull-downs (8 um2 of gate, on a line with an eighth
+  of DAC1's switch gates) coupled the DIP edge into the falling gate, lifting it 0.3 V above VH, and took 4 ns
+  to bring it back. Both switches conducted with their common node at 0.69 V, which left the low side's switch
+  about 0.2 V of drain-source voltage. Pull-downs of
+  0.3u/2.4u gave 0.81 %, with the fall still slower than DAC1's; 0.3u/1.8u with 5u pull-ups follow DAC1's
+  gates within 10 mV and give 0.67 % at ss_hot and 0.39 % at tt.
