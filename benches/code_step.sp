@@ -55,6 +55,10 @@ VD1N d1n 0 {0.3*vdd}
 VD2P d2p 0 {0.3*vdd}
 VD2N d2n 0 {0.3*vdd}
 
+* Gear integration, as in the ref_* decks: with the default method the run stopped on 'timestep too small'
+* at the end of the code-change pulse after the 0 to 13 step (ss_cold, ff_cold).
+.options method=gear
+
 .control
 set num_threads=1
 save i(vd1p) i(viref) v(chg) v(vbd1) v(vbdf) v(xvtoi.bypb)

@@ -171,3 +171,7 @@ and corner; all are schematic runs.
   about 0.2 V of drain-source voltage. Pull-downs of
   0.3u/2.4u gave 0.81 %, with the fall still slower than DAC1's; 0.3u/1.8u with 5u pull-ups follow DAC1's
   gates within 10 mV and give 0.67 % at ss_hot and 0.39 % at tt.
+- **code_step stopped after the VBH filter.** With the second filter in vtoi, code_step stopped on 'timestep
+  too small' at 90.8 us at ss_cold and at 90.7 us at ff_cold, at the end of the code-change pulse after the 0 to
+  13 step; the waveforms up to the stop were smooth and the first step had passed. The deck now uses gear
+  integration like the ref_* decks, and at ss_cold the two steps settle within 0.05 % and 0.08 %.
