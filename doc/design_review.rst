@@ -169,7 +169,7 @@ Second round: the first cut on transistors
      - dac_charge (charge exchanged per transition with the outputs 0.37 V apart)
      - met at every corner after the DAC2 driver repair (tt run and corner runs of ``signoff sim``):
        DAC1 0.23 to 0.68 %, DAC2 0.24 to 0.67 %, worst at ss_hot; the planted fault dac1_rail_drive
-       (DAC1 driven rail to rail) must fail dac1_charge
+       (DAC1 driven rail to rail, gates crossing at 3.57 V at ff_cold) fails dac1_charge at every corner
    * - D2
      - Noise 126.6 uV at ss_hot, 117.7 uV of it the unfiltered reference chain.
      - high
