@@ -3,8 +3,9 @@
 .param ts=15.625n
 
 * trtol 3: with the default 7 the run stops on a collapsed timestep about 0.9 ns after a clock edge that
-* finds the StrongARM near metastability; gear steps of at most 0.5 ns, reltol 1e-3 and KLU for run time
-.options method=trap reltol=1e-3 rshunt=1e12 klu trtol=3
+* finds the StrongARM near metastability. No KLU: with the extracted core's capacitors in the matrix, KLU's
+* pivots left the starting operating point singular at ss_cold, ff_cold and in the mismatch samples.
+.options method=trap reltol=1e-3 rshunt=1e12 trtol=3
 
 * supplies
 Vdda vdda 0 {vdd}
@@ -26,7 +27,6 @@ Vref vrefsrc 0 0.8
 Rref vrefsrc vref 1k
 Ibias vdda ibias 10u
 Rbias vdda ibias 10Meg
-Cbias ibias 0 1p  ; pad and wire of the bias source
 Vclk clksrc 0 pulse(0 {vdd} {ts} 200p 200p {ts/2-200p} {ts})
 Rclk clksrc clk 50
 

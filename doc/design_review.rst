@@ -203,7 +203,9 @@ Second round: the first cut on transistors
      - 20 us run, 8-cycle windows, a trend check on the last quarter, a failing figure when not settled,
        IBIAS ramped with VDDA.
      - startup; benches/settle.py with known-answer tests
-     - rebuilt; it now shows the failure: 18.5 us at tt (CI-3), CM2 ripple in 8-cycle windows; open
+     - rebuilt; it showed 18.5 us at tt in CI-3 from CM2's ripple in 8-cycle windows, traced to the R2 tap
+       switches' wells on Gm2's tail node (design notes); with the wells on VDDA, the DAC2 gate fix and the
+       smaller comparator pair the row is met at every corner in CI-4 (README)
    * - D7
      - mod_dc's operating point fell back to ngspice's transient solution (SR latch metastable, D = DB).
      - medium
@@ -215,7 +217,8 @@ Second round: the first cut on transistors
      - high
      - Find the cause; the loop must run 4096 cycles at tt and ss_hot.
      - tone run (make target)
-     - cause found in the StrongARM (see the design notes): trtol 3; the tt tone run is recorded in the README, ss_hot not run
+     - cause found in the StrongARM (see the design notes): trtol 3; the loop decks now integrate trapezoidally
+       with 1 pF on the IBIAS pin; the tt tone run of commit a2257f8 is recorded in the README, ss_hot not run
    * - D9
      - The quad's own cross-coupled P3/P4 loop had no stability figure.
      - medium

@@ -36,7 +36,17 @@ into 30 pF; a bypass holds VBDF on the reference leg's gate from power-up until 
 switches' high level VBH comes through a second pseudo-resistor into 5 pF (7 to 25 Hz) on the same bypass,
 because the conducting switch is the tail's cascode and its gate noise reaches the DAC current. With
 VDDD absent, trim_ls selects code 8 from VDDA alone. Gm2 is a degenerated PMOS pair whose source is held by a
-local boost loop, so Gm2 R2 stays within 0.6 % over the corners at the code the trim picks.
+local boost loop, so Gm2 R2 stays within 0.6 % over the corners at the code the trim picks. The R2 tap switches sit
+in wells on VDDA rather than on the pair's tail node, so that a common-mode step of v1 at a DAC1 edge does not
+have to charge 32 wells through the pair, and the StrongARM's input pair is small (4u/0.5u) to keep its kick on
+v2 near 45 mV. The first integrator's core is drawn (`layout/int1_core.py`, kit PCells): the quad in common
+centroid with each device in its own n-well, and the four ladders (R1 on each side, Rrep and the VCMI replica)
+as one array of rppd strips in which every ladder has the same centroid in every row, with dummies. Rrep and the
+VCMI replica are four R1 strips in series a segment, so their ratio to R1 is exactly 4 by construction. Every
+bench that instantiates int1_core simulates its extraction (Magic's, with the fingers merged under the
+schematic's names by `tools/merge_fingers.py`).
+
+![int1_core layout](doc/plots/int1_core_layout.png)
 
 ## Results
 

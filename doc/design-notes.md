@@ -174,8 +174,15 @@ and corner; all are schematic runs.
   gear at the same reltol 1e-3, trtol 3 and 0.5 ns (182 s against 272 s), with the same 95 decisions and v1
   within 0.4 mV. reltol 2e-3 on top was 2.0 times faster but stopped on a collapsed step at the IBIAS pin after
   4.2 us of mod_dc and 1.4 us of start-up: that pin had only the diode's gate capacitance behind an ideal
-  current source. The loop decks now run trapezoidal at reltol 1e-3, and every transient bench gives the IBIAS
-  pin 1 pF of pad and wire.
+  current source. The loop decks now run trapezoidal at reltol 1e-3, and the start-up decks give the IBIAS pin
+  1 pF of pad and wire.
+- **Starting point on the extracted core.** With the extracted int1_core, mod_dc's initial operating point failed
+  at ss_cold, ff_cold and in four of the five mismatch samples (gmin and source stepping both gave up, with
+  singular-matrix warnings in int1_core's CMFB devices). The same deck converged with the core's 2,720 wiring
+  capacitors removed, and with the capacitors kept but KLU off, at every corner and sample. The capacitors add
+  entries that are zero at DC, and KLU's pivoting then leaves the matrix singular. mod_dc and mod_tone now use
+  ngspice's default solver; the start-up decks start from zero (uic) and keep KLU. 1 pF on IBIAS did not help the
+  operating point and is kept only in the start-up decks.
 
 ## Range crossings and end codes
 
