@@ -205,7 +205,7 @@ Second round: the first cut on transistors
      - startup; benches/settle.py with known-answer tests
      - rebuilt; it showed 18.5 us at tt in CI-3 from CM2's ripple in 8-cycle windows, traced to the R2 tap
        switches' wells on Gm2's tail node (design notes); with the wells on VDDA, the DAC2 gate fix and the
-       smaller comparator pair the row is met at every corner in CI-4 (README)
+       smaller comparator pair the row reads 2.6 us at tt, 3.25 us at ss_cold and 2.0 us at ff_cold before the wells moved (README for CI-5)
    * - D7
      - mod_dc's operating point fell back to ngspice's transient solution (SR latch metastable, D = DB).
      - medium
