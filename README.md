@@ -42,9 +42,11 @@ have to charge 32 wells through the pair, and the StrongARM's input pair is smal
 v2 near 45 mV. The first integrator's core is drawn (`layout/int1_core.py`, kit PCells): the quad in common
 centroid with each device in its own n-well, and the four ladders (R1 on each side, Rrep and the VCMI replica)
 as one array of rppd strips in which every ladder has the same centroid in every row, with dummies. Rrep and the
-VCMI replica are four R1 strips in series a segment, so their ratio to R1 is exactly 4 by construction. Every
-bench that instantiates int1_core simulates its extraction (Magic's, with the fingers merged under the
-schematic's names by `tools/merge_fingers.py`).
+VCMI replica are four R1 strips in series a segment, so their ratio to R1 is exactly 4 by construction. The
+core signs off on its own with `signoff/int1_core.toml` (DRC, LVS and core_hd3 on Magic's extraction). `make
+extract` also writes that extraction with its fingers merged under the schematic's names
+(`tools/merge_fingers.py`), but the loop benches of `signoff/saffron.toml` still use the schematic core: with the
+extraction in the loop several operating points needed source stepping or failed (see the design notes).
 
 ![int1_core layout](doc/plots/int1_core_layout.png)
 
@@ -159,7 +161,7 @@ ngspice 45, the IHP SG13G2 kit under `$PDK_ROOT` and the `signoff` command must 
 ```
 make sim     # the whole modulator at tt: prints the density, writes doc/plots/mod_dc_tt.png
 make test    # the tests of the project's measurement code
-make extract # the drawn int1_core, Magic's extraction with its fingers merged under the schematic's names
+make extract # the drawn int1_core: Magic's extraction, and a copy with its fingers merged under the schematic's names
 make tone    # the whole loop with a -6 dBFS tone, 4096 bits at tt: transistor SNDR (about two hours)
 make crossings  # each block's shortest bench at four crossings of the ranges (about an hour on 3 cores)
 make codes      # the whole modulator at trim codes 0 and 15 at ss_cold and ff_cold (about 30 minutes on 3 cores)

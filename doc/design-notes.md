@@ -183,6 +183,10 @@ and corner; all are schematic runs.
   entries that are zero at DC, and KLU's pivoting then leaves the matrix singular. mod_dc and mod_tone now use
   ngspice's default solver; the start-up decks start from zero (uic) and keep KLU. 1 pF on IBIAS did not help the
   operating point and is kept only in the start-up decks.
+- **Extracted core in the loop benches.** With the extracted int1_core in saffron.toml, the first full run also
+  spent more than 13 minutes in int1_dc's operating point at ss_cold and more than 20 in cmfb2_stb's at ff_cold,
+  and trim_dc at tt fell back to source stepping. The loop benches went back to the schematic core until those
+  operating points converge directly; the drawn core is signed off on its own meanwhile.
 
 ## Range crossings and end codes
 
