@@ -99,6 +99,28 @@ comparison with the ideal loop on the same points is not made yet; the ideal loo
 coefficients gives 58.4 dB at -6 dBFS on 2^16 points, so the gap is still about 8 dB, and the run at ss_hot is not
 made.
 
+### Runs on the current circuits
+
+The circuits changed after CI-3 (DAC2 drive, VBH filter, smaller comparator pair, R2 switch wells on VDDA) and
+the loop decks now integrate trapezoidally. These figures are from single `signoff sim` runs on schematic
+netlists (2026-12-23, 20:49 to 23:30), not from a full sign-off run:
+
+| Bench | Corner | Figure | Limit | Met |
+|---|---|---|---|---|
+| startup (before the R2 wells moved) | tt, ss_cold, ff_cold | 2.625, 3.25, 2.0 us | at most 10 | met |
+| mod_dc (before the R2 wells moved) | tt, ss_hot | density 0.630, 0.6325; 2.71 mW at tt | 0.61 to 0.64 | met |
+| noise, reference chain | tt, ss_cold, ss_hot, ff_cold | 1.93, 1.89, 2.02, 1.84 uVrms | at most 5 | met |
+| noise, whole input | tt, ss_cold, ss_hot, ff_cold | 31.6, 29.5, 37.9, 25.4 uVrms | at most 50 | met |
+| dac_charge, DAC1 / DAC2 | worst ss_hot | 0.680 / 0.670 % | at most 1 | met |
+| dac_headroom | worst ss_hot | 15.4 mV | at least 0 | met |
+| int2_dc, Gm2 R2 / int2 gain | ss_hot | 0.9789 / 47.4 dB | 0.9754 to 0.9902 / at least 40 | met |
+| cmfb2_stb / boost_stb | ss_hot | 60.2 / 70.1 deg | at least 55 / 60 | met |
+| comp_offset | tt, 16 samples | 6.91 mV sigma | printed | printed |
+| core_hd3 (int1_core.toml, extracted) | tt, ss_cold, ss_hot, ff_cold | -72.11, -79.74, -67.97, -75.74 dBc | at most -58 | met |
+
+The drawn core's configuration ended SIGNOFF PASS in CI-4 (`.ci/run` in a fresh clone of 5632a06, 2026-12-23
+from 22:50); that run's loop configuration was stopped after mod_dc's starting point failed on the extracted core.
+
 ### Crossings of the ranges
 
 `make crossings` runs each block's shortest bench once at four crossings of the specification's ranges that the
