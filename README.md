@@ -118,7 +118,7 @@ netlists (2026-12-23, 20:49 to 23:30), not from a full sign-off run:
 | comp_offset | tt, 16 samples | 6.91 mV sigma | printed | printed |
 | core_hd3 (int1_core.toml, extracted) | tt, ss_cold, ss_hot, ff_cold | -72.11, -79.74, -67.97, -75.74 dBc | at most -58 | met |
 
-The drawn core's configuration ended SIGNOFF PASS in CI-4 (`.ci/run` in a fresh clone of 5632a06, 2026-12-23
+The drawn core's configuration ended SIGNOFF PASS in CI-4 (`.ci/run` in a fresh clone of bdecf12, 2026-12-23
 from 22:50); that run's loop configuration was stopped after mod_dc's starting point failed on the extracted core.
 
 ### Crossings of the ranges
