@@ -121,7 +121,7 @@ netlists (2026-12-23, 20:49 to 23:30), not from a full sign-off run:
 CI-6, `.ci/run` in a fresh clone of 91260db (the circuits of this commit) started at 23:41 and had not finished
 when this was written. Its finished runs, on schematic netlists: gm1_hd3 -67.91 dBc worst (ss_hot), -71.93 to
 -72.16 dBc in the 8 samples; mod_dc density 0.6275 to 0.6300 at tt, ss_hot and ff_cold and in samples 1 and 3,
-2.689 mW at tt, loop-start checks within 3.5 mV and 0.28 V. The rest of CI-6 is not reported here.
+2.689 mW at tt, loop-start checks within 3.5 mV and 0.28 V; reference chain noise 1.84 to 2.02 uVrms over the four corners. The rest of CI-6 is not reported here.
 
 The drawn core's configuration ended SIGNOFF PASS in CI-4 (`.ci/run` in a fresh clone of bdecf12, 2026-12-23
 from 22:50); that run's loop configuration was stopped after mod_dc's starting point failed on the extracted core.
