@@ -90,17 +90,12 @@ def test_missing_device_errors(tmp_path):
     assert not output.exists()
 
 
-def test_width_mismatch_errors(tmp_path):
+@pytest.mark.parametrize("drawn, changed, name", [
+    ("XM2 OUTN INN T VSS sg13_hv_nmos w=10u", "XM2 OUTN INN T VSS sg13_hv_nmos w=12u", "XM2"),
+    ("XT2 T BIAS VSS VSS sg13_hv_nmos w=4u", "XT2 T BIAS VSS VSS sg13_hv_nmos w=6u", "XT"),
+], ids=["width_mismatch", "unequal_parallel_split"])
+def test_size_errors(tmp_path, drawn, changed, name):
     schematic = tmp_path / "schematic.spice"
-    schematic.write_text(SCHEMATIC.read_text().replace("XM2 OUTN INN T VSS sg13_hv_nmos w=10u",
-                                                       "XM2 OUTN INN T VSS sg13_hv_nmos w=12u"))
-    with pytest.raises(merge_fingers.MergeError, match="XM2"):
-        merge_fingers.merge(str(EXTRACTED), str(schematic))
-
-
-def test_unequal_parallel_split_errors(tmp_path):
-    schematic = tmp_path / "schematic.spice"
-    schematic.write_text(SCHEMATIC.read_text().replace("XT2 T BIAS VSS VSS sg13_hv_nmos w=4u",
-                                                       "XT2 T BIAS VSS VSS sg13_hv_nmos w=6u"))
-    with pytest.raises(merge_fingers.MergeError, match="XT"):
+    schematic.write_text(SCHEMATIC.read_text().replace(drawn, changed))
+    with pytest.raises(merge_fingers.MergeError, match=name):
         merge_fingers.merge(str(EXTRACTED), str(schematic))
