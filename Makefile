@@ -18,15 +18,14 @@ layout:
 	mkdir -p build/gds
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/int1_core.py
 
-# Magic's extraction of the core, fingers merged under the schematic's names for the benches.
-# It is taken through int1_core.toml because saffron.toml's extract gives back the merged netlist itself.
+# Magic's extraction of the core, and a copy with its fingers merged under the schematic's names
 extract: setup layout
 	signoff extract signoff/int1_core.toml int1_core
 	mkdir -p build/merged
 	$(PY) tools/merge_fingers.py build/extracted/int1_core.spice circuits/int1_core.spice -o build/merged/int1_core.spice
 
 # main job: the whole modulator at tt, density printed, bitstream plot written
-sim: setup extract
+sim: setup
 	signoff sim $(CONFIG) mod_dc --corner tt --samples 0
 	$(PY) tools/plot_mod_dc.py build/signoff/saffron.sim.mod_dc/spec/mod_dc/tt/mod_dc.dat doc/plots/mod_dc_tt.png
 
@@ -34,7 +33,7 @@ test: setup
 	$(PY) -m pytest -q tests
 
 # transistor SNDR of the whole loop, -6 dBFS tone, 4096 bits at tt (about two hours on one thread; not in CI)
-tone: setup extract
+tone: setup
 	. $(VENV)/bin/activate && signoff sim long/saffron_long.toml mod_tone --corner tt --samples 0
 
 # each block's shortest bench at the crossings of the specification's ranges (review D10; not in CI)
@@ -43,17 +42,17 @@ CROSSING_CORNERS := ss_cold_3v0 ff_hot_3v0 ss_bcs ff_wcs
 JOBS ?= 3
 
 # one signoff sim a crossing, so that every verdict printed belongs to one corner
-crossings: setup extract
+crossings: setup
 	. $(VENV)/bin/activate && $(PY) tools/run_cases.py --jobs 1 --cores $(JOBS) build/crossings \
 		long/crossings.toml $(CROSSING_BENCHES) $(CROSSING_CORNERS)
 
 # the whole modulator at trim codes 0 and 15 at ss_cold and ff_cold (review R2; 10 to 15 minutes a case)
 CODE_CASES := ss_cold@code=0 ff_cold@code=0 ss_cold@code=15 ff_cold@code=15
-codes: setup extract
+codes: setup
 	. $(VENV)/bin/activate && $(PY) tools/run_cases.py --jobs $(JOBS) --cores 1 build/codes \
 		$(CONFIG) mod_dc $(CODE_CASES)
 
-signoff: setup extract
+signoff: setup
 	. $(VENV)/bin/activate && signoff run $(CONFIG)
 
 clean:

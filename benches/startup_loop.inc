@@ -2,8 +2,8 @@
 .param ts=15.625n
 .param tramp=1u
 
-* solver settings as in mod_dc: with reltol 2e-3 and 1.5 ns steps the run stopped during the ramp at trtol 2
-* and 3, and the 0.5 ns steps ran faster than 1.5 ns
+* solver settings as in mod_dc, with KLU kept because the run starts from zero (uic): with reltol 2e-3 and
+* 1.5 ns steps the run stopped during the ramp at trtol 2 and 3, and the 0.5 ns steps ran faster than 1.5 ns
 .options method=trap reltol=1e-3 rshunt=1e12 klu trtol=3
 
 * supplies, bias current and reference ramp together; VDDD may start late
