@@ -45,6 +45,10 @@ Rsn srcn inn 1k
 * outputs held together (v2 = v2d applied here), their common mode left to CMFB2; resonator outputs held at 0.3 vdd
 * CMFB2 integrates its CM error, so a CM held by a source would drive its integrating node to a rail.
 Rh2 hold2 0 1G
+* the outputs' common mode starts from VCM2 (0.36 VDDA): without it the operating point failed through gmin
+* and source stepping at ff_cold (code 8) and at ss_cold (code 3); at ss_cold it gives the hold2 that a
+* transient into code 3 settles to (1.0786 V)
+.nodeset v(hold2)={0.36*vdd}
 Vhp hold2 outp {-v2d/2}
 Vhn hold2 outn {v2d/2}
 Vrp hold1 resp 0

@@ -3,7 +3,9 @@
 VDDA vdda 0 {vdd}
 * VDDD falls away after the count, while every pin is at 0 V (code 16 of the count)
 VDDD vddd 0 pwl(0 {vddd} 16u {vddd} 16.1u 0)
-.options method=gear
+* KLU: with the default solver the run stopped on a collapsed timestep (trouble with node t0) at ff_cold as the
+* VDDD detector tripped, VDDD falling through 0.5 V
+.options method=gear klu
 * trim inputs at VDDD levels through 1 kOhm, a binary count: code k during [k tc, (k+1) tc]
 .param tc=1u
 VT0 t0s 0 pulse(0 {vddd} {tc} 1n 1n {tc-1n} {2*tc})
