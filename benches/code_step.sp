@@ -55,10 +55,11 @@ VD1N d1n 0 {0.3*vdd}
 VD2P d2p 0 {0.3*vdd}
 VD2N d2n 0 {0.3*vdd}
 
-* Gear integration, as in the ref_* decks: with the default method the run stopped on 'timestep too small'
-* at the end of the code-change pulse after the 0 to 13 step (ss_cold, ff_cold). The gear run stopped too, at ff_cold
-* 90.7 us (trouble with node ibias) as the delayed code bits flipped, and still did with KLU, trap, reltol 1e-3
-* alone, abstol 1e-9 or steps of at most 100 ns; reltol 1e-3 (a tenth of the 1 % judged) with vntol 10 uV ran.
+* Gear integration, as in the ref_* decks: with the default method the run stopped on 'timestep too small' at
+* the end of the code-change pulse after the 0 to 13 step (ss_cold, ff_cold). The gear run stopped too, at
+* ff_cold 90.7 us (trouble with node ibias) as the delayed code bits flipped, and still did, or stopped earlier,
+* with KLU, trap, reltol 1e-3 alone, abstol 1e-9 or steps of at most 100 ns. reltol 1e-3 (a tenth of the 1 %
+* judged) with vntol 10 uV runs at both corners.
 .options method=gear reltol=1e-3 vntol=1e-5
 
 .control

@@ -6,7 +6,11 @@
 * bias block, IBIAS from the including deck
 Xbias vdda 0 ibias ibn vcm1 vcm2 bias
 Rbias vdda ibias 10Meg
-Cbias ibias 0 1p  ; pad and wire of the bias source
+* pad and wire of the bias source: 1 pF behind 100 Ohm. With the 1 pF on the pin itself the 100 us ramp stopped
+* on a collapsed timestep (trouble with node ibias) at tt (VDDA 1.1 V) and at ff_cold (1.27 V), and at ff_cold
+* still did with KLU or with vntol 10 uV
+Cbias ibp 0 1p
+Rbw ibp ibias 100
 
 * trim code 8 through 1 kOhm
 Xtrim vdda vddd 0 t0 t1 t2 t3
