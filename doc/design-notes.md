@@ -187,6 +187,61 @@ and corner; all are schematic runs.
   spent more than 13 minutes in int1_dc's operating point at ss_cold and more than 20 in cmfb2_stb's at ff_cold,
   and trim_dc at tt fell back to source stepping. The loop benches went back to the schematic core until those
   operating points converge directly; the drawn core is signed off on its own meanwhile.
+- **Switch-level line noise.** With the DAC gate line filtered, the reference chain still read 5.7 to 7.9 uV
+  against its 5 uV row (ss_hot worst). The per-device split at ss_hot put 7.5 uV of the 7.9 uV in the
+  switch-level generator: its plain PMOS pair (XGP0 4.16 uV, XUP 4.15 uV), the fifth tail unit (XRU 2.89 uV,
+  XUT 1.86 uV) and the stack below it (XGRT 2.53 uV, XGT 1.30 uV). The unit current's noise develops 185 uVrms
+  in band on VBH across the stack, and VBH sets the conducting switch's gate, which is the tail's cascode, so
+  it reaches the input at about 0.04 V/V. The generator now ends on its own node VBHG, and VBH is taken from
+  it through a second pseudo-resistor into 5 pF (pole 7 to 25 Hz), with a bypass on the same BYPB as VBDF, so
+  start-up and code changes see VBH at once. The reference chain reads 1.8 to 2.0 uV over the corners.
+- **DAC2 charge.** dac2_charge read 1.09 % at ss_hot. The bench split this into 0.24 % at the transitions and
+  0.85 % static, but the static part was a late transition: DAC2's exchange came 2 to 5 ns after DAC1's gate
+  crossing, outside the window taken around it. The 1u/8u pull-downs (8 um2 of gate, on a line with an eighth
+  of DAC1's switch gates) coupled the DIP edge into the falling gate, lifting it 0.3 V above VH, and took 4 ns
+  to bring it back. Both switches conducted with their common node at 0.69 V, which left the low side's switch
+  about 0.2 V of drain-source voltage. Pull-downs of
+  0.3u/2.4u gave 0.81 %, with the fall still slower than DAC1's; 0.3u/1.8u with 5u pull-ups follow DAC1's
+  gates within 10 mV and give 0.67 % at ss_hot and 0.39 % at tt.
+- **code_step stopped after the VBH filter.** With the second filter in vtoi, code_step stopped on 'timestep
+  too small' at 90.8 us at ss_cold and at 90.7 us at ff_cold, at the end of the code-change pulse after the 0 to
+  13 step; the waveforms up to the stop were smooth and the first step had passed. The deck now uses gear
+  integration like the ref_* decks, and at ss_cold the two steps settle within 0.05 % and 0.08 %.
+- **Five benches stopped in the landing run.** The landing CI of commit 8f563fa stopped in int2_dc (ss_cold and
+  ff_cold), trim_dc (ff_cold), code_step (ff_cold), ref_ramp100u (tt and ff_cold) and startup_vddd (ss_cold):
+  operating points that failed through gmin and source stepping, and transients that collapsed their timestep
+  at a logic event (the code-change delay bits flipping, the end of the code-change pulse, the VDDD detector
+  tripping, the comparator's first decisions during the ramp). The same failures came back here at the same
+  times, so the runs are deterministic. The waveforms up to each stop were smooth, and the node ngspice named
+  (ibias, t0) was never the one moving. Each change below was checked on the failing case and then on every
+  corner of its bench.
+  - int2_dc: the outputs' common mode now starts from VCM2 (a nodeset on the held node at 0.36 VDDA). Without
+    it the operating point at ss_cold and code 3 failed, although a transient into code 3 from the code-8 point
+    settled to a healthy state (hold2 1.0786 V, which the nodeset run reproduces). KLU moved the failure to
+    ff_cold, rshunt gave NaN at tt, 100 MOhm in place of the 1 GOhm hold moved it to ff_cold's first point, and
+    ngspice's transient operating point (optran) ended in a wrong state (hold2 0.057 V).
+  - trim_dc: KLU.
+  - code_step: reltol 1e-3 with vntol 10 uV (ngspice's default is 1 uV). At ff_cold it still stopped at 90.7
+    us, or earlier, with KLU, trap, reltol 1e-3 alone, abstol 1e-9, steps of at most 100 ns, a 1 pF pad on
+    IBIAS, or an ideal resistor in place of the IBN filter's rppd.
+  - ref_* (reduced reference deck): the bias source's 1 pF pad now sits behind 100 Ohm of wire instead of on
+    the pin. With it on the pin the 100 us ramp stopped at tt (VDDA 1.1 V) and at ff_cold (1.27 V); at ff_cold
+    it still did with KLU or with vntol 10 uV, and the 1 ms ramp stopped there too at the same VDDA with vntol.
+    The twelve ref runs settle at once (0 us) at all four corners.
+  - startup_vddd: trtol 7 (ngspice's default) in place of the start-up deck's 3. It stopped at 0.7 to 2.7 us
+    (ss_cold or ff_cold) without KLU, with gear, with vntol 10 uV and with the IBIAS pad behind 100 Ohm; the
+    last made the plain start-up stop at three corners, so that deck keeps the pad on the pin. Both corners
+    now settle (3.625 us at ss_cold, 3.0 us at ff_cold).
+  These settings were found by trial and are fragile: a change in a circuit can bring a stop back, and CI then
+  fails on it rather than passing it by.
+- **A runt on CHG at the end of a three-bit code change.** In code_step at ff_cold (the run with the settings
+  above) CHG falls at 90.709 us at the end of the pulse after the 0 to 13 step, rises again at 90.715 us and
+  falls at 90.718 us: a 7 ns runt that turns the bypass on and off once more. The three delayed bits' copies
+  fall within nanoseconds of each other, and CHG's NAND, fed by the slowly rising EQ of the last of them, kicks
+  that input back through its gate capacitance as it switches. The steps from 15 to 2 and from 2 to 0 and all
+  three steps at ss_cold give one clean pulse each. This is where the collapsed timesteps of code_step sat. The
+  step's I_T1 error from 10 us on still reads 0.057 % at ff_cold (1 % allowed). Not fixed: the delay inverters after the 4 pF
+  ramps want hysteresis, so that EQ switches sharply.
 
 ## Range crossings and end codes
 
@@ -235,24 +290,3 @@ and corner; all are schematic runs.
   extraction, `signoff extract signoff/saffron.toml int1_core` writes that netlist back into build/extracted, not
   Magic's. The merge would then read its own output, and on a fresh clone it has nothing to read. `make extract`
   takes Magic's netlist through signoff/int1_core.toml, which stays on Magic's extraction.
-  last one. This is the ripple that the first cut's bench could not show. Not fixed yet.
-- **Switch-level line noise.** With the DAC gate line filtered, the reference chain still read 5.7 to 7.9 uV
-  against its 5 uV row (ss_hot worst). The per-device split at ss_hot put 7.5 uV of the 7.9 uV in the
-  switch-level generator: its plain PMOS pair (XGP0 4.16 uV, XUP 4.15 uV), the fifth tail unit (XRU 2.89 uV,
-  XUT 1.86 uV) and the stack below it (XGRT 2.53 uV, XGT 1.30 uV). The unit current's noise develops 185 uVrms
-  in band on VBH across the stack, and VBH sets the conducting switch's gate, which is the tail's cascode, so
-  it reaches the input at about 0.04 V/V. The generator now ends on its own node VBHG, and VBH is taken from
-  it through a second pseudo-resistor into 5 pF (pole 7 to 25 Hz), with a bypass on the same BYPB as VBDF, so
-  start-up and code changes see VBH at once. The reference chain reads 1.8 to 2.0 uV over the corners.
-- **DAC2 charge.** dac2_charge read 1.09 % at ss_hot. The bench split this into 0.24 % at the transitions and
-  0.85 % static, but the static part was a late transition: DAC2's exchange came 2 to 5 ns after DAC1's gate
-  crossing, outside the window taken around it. The 1u/8u pull-downs (8 um2 of gate, on a line with an eighth
-  of DAC1's switch gates) coupled the DIP edge into the falling gate, lifting it 0.3 V above VH, and took 4 ns
-  to bring it back. Both switches conducted with their common node at 0.69 V, which left the low side's switch
-  about 0.2 V of drain-source voltage. Pull-downs of
-  0.3u/2.4u gave 0.81 %, with the fall still slower than DAC1's; 0.3u/1.8u with 5u pull-ups follow DAC1's
-  gates within 10 mV and give 0.67 % at ss_hot and 0.39 % at tt.
-- **code_step stopped after the VBH filter.** With the second filter in vtoi, code_step stopped on 'timestep
-  too small' at 90.8 us at ss_cold and at 90.7 us at ff_cold, at the end of the code-change pulse after the 0 to
-  13 step; the waveforms up to the stop were smooth and the first step had passed. The deck now uses gear
-  integration like the ref_* decks, and at ss_cold the two steps settle within 0.05 % and 0.08 %.
