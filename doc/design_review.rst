@@ -195,7 +195,7 @@ Second round: the first cut on transistors
      - high
      - A VDDD detector in trim_ls forces code 8 from VDDA alone.
      - trim_dc (row trim_vddd_absent), startup_vddd (row startup_vddd_late)
-     - trim_dc met at every corner; startup_vddd in the sign-off run
+     - trim_dc met at every corner; startup_vddd 3.625 us at ss_cold and 3.0 us at ff_cold (trtol 7)
    * - D6
      - The start-up bench stopped at 7 us and searched back from 6.75 us, so it could never print over
        5.85 us; IBIAS ideal from t = 0.
@@ -205,7 +205,8 @@ Second round: the first cut on transistors
      - startup; benches/settle.py with known-answer tests
      - rebuilt; it showed 18.5 us at tt in CI-3 from CM2's ripple in 8-cycle windows, traced to the R2 tap
        switches' wells on Gm2's tail node (design notes); with the wells on VDDA, the DAC2 gate fix and the
-       smaller comparator pair the row reads 2.6 us at tt, 3.25 us at ss_cold and 2.0 us at ff_cold before the wells moved (README for CI-5)
+       smaller comparator pair the row reads 2.6 us at tt, 3.25 us at ss_cold and 2.0 us at ff_cold before the wells moved;
+       at ss_hot the deck stops on a collapsed timestep at 0.673 us (CI-7), so the row is pending
    * - D7
      - mod_dc's operating point fell back to ngspice's transient solution (SR latch metastable, D = DB).
      - medium
@@ -217,8 +218,9 @@ Second round: the first cut on transistors
      - high
      - Find the cause; the loop must run 4096 cycles at tt and ss_hot.
      - tone run (make target)
-     - cause found in the StrongARM (see the design notes): trtol 3; the loop decks now integrate trapezoidally
-       with 1 pF on the IBIAS pin; the tt tone run of commit a2257f8 is recorded in the README, ss_hot not run
+     - cause found in the StrongARM (see the design notes): trtol 3; the tt tone run of commit a2257f8 (gear
+       with KLU) ran 4196 cycles (README). Open again: with the loop deck trapezoidal and without KLU, the tt
+       tone run of commit e82b30e stopped at cycle 1001 (15.64 us, collapsed timestep); ss_hot not run
    * - D9
      - The quad's own cross-coupled P3/P4 loop had no stability figure.
      - medium
@@ -255,7 +257,8 @@ Second round: the first cut on transistors
      - high
      - Diagnose with the tone run and the block benches.
      - make tone
-     - not run yet
+     - open: commit a2257f8 gave 50.0 dB SNDR at -6 dBFS at tt (README), about 8 dB under the ideal loop's
+       58.4 dB with the first cut's coefficients on 2^16 points; not compared on the same points yet
 
 Third round: the revision plan
 ------------------------------

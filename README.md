@@ -99,32 +99,26 @@ comparison with the ideal loop on the same points is not made yet; the ideal loo
 coefficients gives 58.4 dB at -6 dBFS on 2^16 points, so the gap is still about 8 dB, and the run at ss_hot is not
 made.
 
-### Runs on the current circuits
+### Runs of this revision's bench fixes
 
-The circuits changed after CI-3 (DAC2 drive, VBH filter, smaller comparator pair, R2 switch wells on VDDA) and
-the loop decks now integrate trapezoidally. These figures are from single `signoff sim` runs on schematic
-netlists (2026-12-23, 20:49 to 23:30), not from a full sign-off run:
+The landing run of 8f563fa gave no figure for int2_dc, trim_dc, code_step, ref_ramp100u and startup_vddd at
+some corners (collapsed timesteps and failed operating points; design notes). After the bench changes of
+3d51698 to 06efd02 (no circuit changed) each bench was run at every corner of its rows with `signoff sim`
+(2026-12-24, 02:30 to 04:15, schematic netlists):
 
-| Bench | Corner | Figure | Limit | Met |
+| Bench | Corners | Figures | Limit | Met |
 |---|---|---|---|---|
-| startup (before the R2 wells moved) | tt, ss_cold, ff_cold | 2.625, 3.25, 2.0 us | at most 10 | met |
-| mod_dc (before the R2 wells moved) | tt, ss_hot | density 0.630, 0.6325; 2.71 mW at tt | 0.61 to 0.64 | met |
-| noise, reference chain | tt, ss_cold, ss_hot, ff_cold | 1.93, 1.89, 2.02, 1.84 uVrms | at most 5 | met |
-| noise, whole input | tt, ss_cold, ss_hot, ff_cold | 31.6, 29.5, 37.9, 25.4 uVrms | at most 50 | met |
-| dac_charge, DAC1 / DAC2 | worst ss_hot | 0.680 / 0.670 % | at most 1 | met |
-| dac_headroom | worst ss_hot | 15.4 mV | at least 0 | met |
-| int2_dc, Gm2 R2 / int2 gain | ss_hot | 0.9789 / 47.4 dB | 0.9754 to 0.9902 / at least 40 | met |
-| cmfb2_stb / boost_stb | ss_hot | 60.2 / 70.1 deg | at least 55 / 60 | met |
-| comp_offset | tt, 16 samples | 6.91 mV sigma | printed | printed |
-| core_hd3 (int1_core.toml, extracted) | tt, ss_cold, ss_hot, ff_cold | -72.11, -79.74, -67.97, -75.74 dBc | at most -58 | met |
+| int2_dc | tt, ss_cold, ss_hot, ff_cold | Gm2 R2 at the trimmed code 0.9829, 0.9840, 0.9789, 0.9840; int2 gain 49.0, 47.4, 47.4, 49.8 dB | 0.9754 to 0.9902; at least 40 dB | met |
+| trim_dc | tt, ss_cold, ss_hot, ff_cold | 0 decode errors, 0 errors without VDDD | 0 | met |
+| code_step | ss_cold, ff_cold | 15 to 2: 0.049, 0.011 %; 0 to 13: 0.079, 0.057 % | at most 1 % | met |
+| ref_ramp100u, ref_ramp1m, ref_dip | tt, ss_cold, ss_hot, ff_cold | settled at once (0 us) in all twelve runs | at most 10 us | met |
+| startup_vddd | ss_cold, ff_cold | 3.625, 3.0 us | at most 10 us | met |
+| int1_dc, int1_ac | tt, ss_cold, ss_hot, ff_cold | quad headroom 26.4 mV worst (ss_cold); f_u1 2.041 MHz at tt | at least 0; 1.836 to 2.244 MHz | met |
 
-CI-6, `.ci/run` in a fresh clone of 91260db (the circuits of this commit) started at 23:41 and had not finished
-when this was written. Its finished runs, on schematic netlists: gm1_hd3 -67.91 dBc worst (ss_hot), -71.93 to
--72.16 dBc in the 8 samples; mod_dc density 0.6275 to 0.6300 at tt, ss_hot and ff_cold and in samples 1 and 3,
-2.689 mW at tt, loop-start checks within 3.5 mV and 0.28 V; reference chain noise 1.84 to 2.02 uVrms over the four corners. The rest of CI-6 is not reported here.
-
-The drawn core's configuration ended SIGNOFF PASS in CI-4 (`.ci/run` in a fresh clone of bdecf12, 2026-12-23
-from 22:50); that run's loop configuration was stopped after mod_dc's starting point failed on the extracted core.
+The tone run of `make tone` on e82b30e (the circuits of 8f563fa, trapezoidal loop deck) stopped at tt on a
+collapsed timestep at 15.64 us, cycle 1001 of 4196, so it gave no SNDR; D8 is open again.
+A second tone run at tt with gear integration in place of the trapezoidal rule (a scratch copy of mod_tone) was
+stopped by hand after 69 minutes so that CI-7 had every core; it gave no figure.
 
 ### Crossings of the ranges
 
@@ -153,6 +147,10 @@ with 133 uA in each side. The causes are not diagnosed yet. The DAC1 switch marg
 failure: the worst of the sign-off corners is 13 mV (ss_hot, code 2), and at ff_hot_3v0 the code-2 tail carries
 221.5 uA. The closest passes are boost_pm at 61.3 deg against 60 (ff_wcs) and dac2_charge at 0.90 % against 1 %
 (ff_hot_3v0). Every missed case stands in `signoff/pending` as a crossing_ row.
+
+On 06efd02 (the int2_dc nodeset and trim_dc's KLU) int2_dc and trim_dc were run again at ss_bcs (2026-12-24,
+04:38 to 05:05): trim_dc's operating point and its transient fallback still failed, and int2_dc took its first
+two operating points from the transient fallback, failed the third and was stopped after 24 minutes.
 
 ### Trim codes 0 and 15
 

@@ -232,6 +232,9 @@ and corner; all are schematic runs.
     (ss_cold or ff_cold) without KLU, with gear, with vntol 10 uV and with the IBIAS pad behind 100 Ohm; the
     last made the plain start-up stop at three corners, so that deck keeps the pad on the pin. Both corners
     now settle (3.625 us at ss_cold, 3.0 us at ff_cold).
+  - startup at ss_hot: CI-7 found it stopped at 0.673 us into the ramp (trouble with node ibias) on the deck
+    that runs at the other three corners. trtol 7 gets ss_hot past that point but stops tt, ss_cold and ff_cold
+    at 1.0 to 2.3 us, so no setting tried runs all four; the row is pending with its attempts.
   These settings were found by trial and are fragile: a change in a circuit can bring a stop back, and CI then
   fails on it rather than passing it by.
 - **A runt on CHG at the end of a three-bit code change.** In code_step at ff_cold (the run with the settings
@@ -241,7 +244,10 @@ and corner; all are schematic runs.
   that input back through its gate capacitance as it switches. The steps from 15 to 2 and from 2 to 0 and all
   three steps at ss_cold give one clean pulse each. This is where the collapsed timesteps of code_step sat. The
   step's I_T1 error from 10 us on still reads 0.057 % at ff_cold (1 % allowed). Not fixed: the delay inverters after the 4 pF
-  ramps want hysteresis, so that EQ switches sharply.
+  ramps want hysteresis, so that EQ switches sharply. A first try, each delay inverter replaced by a six-device
+  Schmitt trigger (2u/1u pairs, 1u and 0.5u feedback devices) in a scratch copy, made code_step at ff_cold stop
+  earlier, at 11.24 us, as the first pulse's delayed bits flipped (CHG still high): the collapsed timesteps
+  follow the delayed bits' flips, whatever the gate that makes them.
 
 ## Range crossings and end codes
 
