@@ -205,8 +205,8 @@ Second round: the first cut on transistors
      - startup; benches/settle.py with known-answer tests
      - rebuilt; it showed 18.5 us at tt in CI-3 from CM2's ripple in 8-cycle windows, traced to the R2 tap
        switches' wells on Gm2's tail node (design notes); with the wells on VDDA, the DAC2 gate fix and the
-       smaller comparator pair the row reads 2.6 us at tt, 3.25 us at ss_cold and 2.0 us at ff_cold before the wells moved;
-       at ss_hot the deck stops on a collapsed timestep at 0.673 us (CI-7), so the row is pending
+       smaller comparator pair the bench reads 3.5 us at tt, 3.875 us at ss_cold and 3.0 us at ff_cold in CI-7;
+       at ss_hot the deck stops on a collapsed timestep at 0.673 us, so the row is pending
    * - D7
      - mod_dc's operating point fell back to ngspice's transient solution (SR latch metastable, D = DB).
      - medium

@@ -10,20 +10,26 @@ run named by RUN_TEXT. The figures are copied from signoff's own table; this
 script only picks the locked rows and adds the netlist and the run.
 """
 import csv
+import re
 import sys
 import tomllib
 from pathlib import Path
+
+
+def split_cells(line):
+    """Cells of a Markdown table line; a pipe escaped as \\| belongs to its cell."""
+    return [c.strip().replace("\\|", "|") for c in re.split(r"(?<!\\)\|", line.strip().strip("|"))]
 
 
 def read_signoff_table(path):
     """Rows of signoff's table.md keyed by their description ('about')."""
     rows = {}
     lines = Path(path).read_text().splitlines()
-    header = [c.strip() for c in lines[0].strip("|").split("|")]
+    header = split_cells(lines[0])
     for line in lines[2:]:
         if not line.startswith("|"):
             continue
-        cells = [c.strip() for c in line.strip().strip("|").split("|")]
+        cells = split_cells(line)
         if len(cells) != len(header):
             raise SystemExit(f"unparsed line in {path}: {line}")
         rows[cells[0]] = dict(zip(header, cells))

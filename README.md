@@ -52,44 +52,52 @@ extraction in the loop several operating points needed source stepping or failed
 
 ## Results
 
-The figures below are from **CI-3**, `.ci/run` in a fresh clone of commit 1edfb0e with an empty HOME on 8 cores
-(2026-12-23, started 15:50). Its lock check failed, because the locked limits of the drawn core were not yet
-copied beside the configuration (done in the next commit); every bench still ran. When this table was written
-(17:00 to 17:15) the start-up benches were still running, so the table was taken from the finished runs' own
-outputs in that clone's build folder, not from signoff's final table. The figure is
-the worst over the four corners (tt; ss_cold and ss_hot at 3.0 V; ff_cold at 3.6 V) or over the mismatch samples,
-as the row asks. Every figure is from schematic netlists: the first integrator's core is not drawn yet, so the HD3
-rows, which name the extracted core, are shown on the schematic.
+The figures below are from **CI-7**, `.ci/run` in a fresh clone of commit 06efd02 with an empty HOME on 8 cores
+(2026-12-24, from 04:15; the loop configuration's spec section took 5795 s, and a tone run and a start-up case
+shared the cores for part of it). The table is written by `tools/results_table.py` from that run's own table. The
+figure is the worst over the four corners (tt; ss_cold and ss_hot at 3.0 V; ff_cold at 3.6 V) or over the
+mismatch samples, as the row asks. The loop configuration runs the schematic core (the drawn core is signed off
+on its own: core_hd3 -67.97 dBc worst on the extraction, DRC, LVS and its fault, SIGNOFF PASS in CI-7).
+
+CI-7's loop configuration ended in an error on one row: start-up at ss_hot stopped on a collapsed timestep
+0.673 us into the ramp, so the startup row has no figure. At the other three corners the bench's own script,
+run on CI-7's output files after the run, reads 3.5 us (tt), 3.875 us (ss_cold) and 3.0 us (ff_cold). The row is
+now in `signoff/pending` with its attempts; it was added after CI-7, whose spec section therefore ended ERROR.
 
 | Row | Limit | Figure | Unit | Corner | Netlist | Status | Run |
 |---|---|---|---|---|---|---|---|
-| hd3_gm1 | at most -58 | -67.91 | dBc | ss_hot | schematic | met on the schematic | CI-3 |
-| hd3_gm1_mismatch | at most -58 | -71.93 | dBc | tt sample 1 | schematic | met on the schematic | CI-3 |
-| hd3_gm1_stretch | at most -66 | -67.91 | dBc | ss_hot | schematic | met on the schematic (stretch) | CI-3 |
-| density_tt | 0.61 to 0.64 | 0.6300 | | tt | schematic | met | CI-3 |
-| density | 0.61 to 0.64 | 0.6325 | | ss_hot | schematic | met | CI-3 |
-| density_mismatch | 0.61 to 0.64 | 0.6225 to 0.6325 | | tt samples 5 and 3 | schematic | met | CI-3 |
-| power | at most 5 | 2.671 | mW | tt | schematic | met | CI-3 |
-| ugf_trimmed | at most 5 | - | % | - | - | not built (trim procedure) | - |
-| ugf_untrimmed | printed | - | % | - | - | not built | - |
-| sndr | at least 55 | - | dB | - | - | not built (model) | - |
-| sndr_stretch | at least 60 | - | dB | - | - | not built | - |
-| model_agree | at most 0.01 | - | | - | - | not built | - |
-| noise | at most 50 | 38.70 | uVrms | ss_hot | schematic (.noise estimate) | met | CI-3 |
-| cmfb1_pm | at least 55 | 86.17 | deg | ss_hot | schematic | met | CI-3 |
-| cmfb2_pm | at least 55 | 64.95 | deg | ff_cold | schematic | met | CI-3 |
-| vtoi_pm | at least 55 | 82.38 | deg | ff_cold | schematic | met | CI-3 |
-| startup | at most 10 | 18.5 | us | tt (ss_cold 3.1, ss_hot 3.0, ff_cold 1.75) | schematic | missed | CI-3 |
-| comp_offset | printed | 2.92 | mV | tt, sigma of 16 samples | schematic | printed (stretch) | CI-3 |
-| logic_* (7 rows) | see the limits | - | | - | - | not built (trim register) | - |
+| hd3_gm1 | at most -58 | -67.91 | dBc | ss_hot | schematic | met on the schematic | CI-7 |
+| hd3_gm1_mismatch | at most -58 | -71.93 | dBc | tt sample 1 | schematic | met on the schematic | CI-7 |
+| hd3_gm1_stretch | at most -66 | -67.91 | dBc | ss_hot | schematic | met on the schematic (stretch) | CI-7 |
+| density_tt | at least 0.61, at most 0.64 | 0.6275 |  | tt | schematic | met on the schematic | CI-7 |
+| density | at least 0.61, at most 0.64 | 0.63 |  | ss_hot | schematic | met on the schematic | CI-7 |
+| density_mismatch | at least 0.61, at most 0.64 | 0.6325 |  | tt sample 2 | schematic | met on the schematic | CI-7 |
+| power | at most 5 | 2.6893 | mW | tt | schematic | met on the schematic | CI-7 |
+| ugf_trimmed | at most 5 | - | % | - | - | not measured | CI-7 |
+| ugf_untrimmed | no limit | - | % | - | - | not measured (stretch) | CI-7 |
+| sndr | at least 55 | - | dB | - | - | not measured | CI-7 |
+| sndr_stretch | at least 60 | - | dB | - | - | not measured (stretch) | CI-7 |
+| model_agree | at most 0.01 | - |  | - | - | not measured | CI-7 |
+| noise | at most 50 | 37.96 | uVrms | ss_hot | schematic | met on the schematic | CI-7 |
+| cmfb1_pm | at least 55 | 86.293 | deg | ss_hot | schematic | met on the schematic | CI-7 |
+| cmfb2_pm | at least 55 | 61.992 | deg | ss_cold | schematic | met on the schematic | CI-7 |
+| vtoi_pm | at least 55 | 82.393 | deg | ff_cold | schematic | met on the schematic | CI-7 |
+| startup | at most 10 | - | us | - | - | not measured | CI-7 |
+| comp_offset | no limit | 6.9062 | mV | tt, sigma of 16 samples | schematic | measured on the schematic (stretch) | CI-7 |
+| logic_bench | at most 0 | - |  | - | - | not measured | CI-7 |
+| logic_reset | at most 0 | - |  | - | - | not measured | CI-7 |
+| logic_route | at most 0 | - |  | - | - | not measured | CI-7 |
+| logic_setup_slow | at least 0 | - | ns | - | - | not measured | CI-7 |
+| logic_hold_slow | at least 0 | - | ns | - | - | not measured | CI-7 |
+| logic_setup_fast | at least 0 | - | ns | - | - | not measured | CI-7 |
+| logic_hold_fast | at least 0 | - | ns | - | - | not measured | CI-7 |
 
-Project rows in the same run, worst case: noise split at ss_hot R1 17.9, DAC1 20.0, loads 15.8, quad 12.5, int2
-17.6 and the reference chain 7.9 uV (its own row, 5 uV, is not met); DAC1's exchanged charge 0.72 % and DAC2's
-1.09 % (ss_hot; DAC2 is not met); DAC stack margin 13 mV (ss_hot, code 2); quad headroom 27 mV (ss_cold); Gm2 R2
-0.9787 to 0.9840 at the trimmed codes; int2 gain 47.4 dB; code steps 15 to 2 within 0.09 % after 10 us; the 100 us
-and 1 ms ramps and the dip to 2.6 V settled at once; loop-start checks at cycle 100 within 7.7 mV and 0.46 V;
-f_u1 2.041 MHz at tt; start-up with VDDD 5 us late 3.0 us at ss_cold and 1.9 us at ff_cold. The start-up row is missed at tt: I_T1 and CM1 settle within 3 us, but the second
-integrator's CM carries a bit-pattern ripple of several mV in 8-cycle windows. Everything not met or not built is a row of `signoff/pending`.
+Project rows in the same run, worst case: DAC1's and DAC2's exchanged charge 0.68 % and 0.67 % (ss_hot); DAC
+stack margin 14.3 mV (ss_hot); quad headroom 26.4 mV (ss_cold); Gm2 R2 0.9789 to 0.9840 at the trimmed codes;
+int2 gain 47.4 dB; boost margin 62.1 deg (ff_cold); reference chain noise 1.84 to 2.02 uVrms; code steps within
+0.079 % after 10 us; the 100 us and 1 ms ramps and the dip to 2.6 V settled at once; loop-start checks at cycle
+100 within 3.5 mV and 0.28 V; f_u1 2.041 MHz at tt; start-up with VDDD 5 us late 3.625 us at ss_cold and 3.0 us at
+ff_cold. Everything not met or not built is a row of `signoff/pending`.
 
 The whole loop converts a -6 dBFS tone too. `make tone` (mod_tone at tt, 4096 bits after 100 settling cycles,
 Hann window, bin 19 of 4096, on commit a2257f8, which is this revision before the gate-line filter and the int2
