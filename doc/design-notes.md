@@ -233,8 +233,8 @@ and corner; all are schematic runs.
     last made the plain start-up stop at three corners, so that deck keeps the pad on the pin. Both corners
     now settle (3.625 us at ss_cold, 3.0 us at ff_cold).
   - startup at ss_hot: CI-7 found it stopped at 0.673 us into the ramp (trouble with node ibias) on the deck
-    that runs at the other three corners. trtol 7 gets ss_hot past that point but stops tt, ss_cold and ff_cold
-    at 1.0 to 2.3 us, so no setting tried runs all four; the row is pending with its attempts.
+    that runs at the other three corners. trtol 7 gets ss_hot through (3.75 us to settle) but stops tt, ss_cold
+    and ff_cold at 1.0 to 2.3 us, so no setting tried runs all four; the row is pending with its attempts.
   These settings were found by trial and are fragile: a change in a circuit can bring a stop back, and CI then
   fails on it rather than passing it by.
 - **A runt on CHG at the end of a three-bit code change.** In code_step at ff_cold (the run with the settings
