@@ -53,8 +53,8 @@ extraction in the loop several operating points needed source stepping or failed
 ## Results
 
 The figures below are from **CI-7**, `.ci/run` in a fresh clone of commit 06efd02 with an empty HOME on 8 cores
-(2026-12-24, from 04:15; the loop configuration's spec section took 5795 s, and a tone run and a start-up case
-shared the cores for part of it). The table is written by `tools/results_table.py` from that run's own table. The
+(2026-12-24, 04:15 to 06:40, 8710 s in all: 145 minutes, with a tone run and start-up cases sharing the cores for
+part of it; the loop configuration's spec section took 5795 s and its fault 1589 s). The table is written by `tools/results_table.py` from that run's own table. The
 figure is the worst over the four corners (tt; ss_cold and ss_hot at 3.0 V; ff_cold at 3.6 V) or over the
 mismatch samples, as the row asks. The loop configuration runs the schematic core (the drawn core is signed off
 on its own: core_hd3 -67.97 dBc worst on the extraction, DRC, LVS and its fault, SIGNOFF PASS in CI-7).
@@ -62,7 +62,8 @@ on its own: core_hd3 -67.97 dBc worst on the extraction, DRC, LVS and its fault,
 CI-7's loop configuration ended in an error on one row: start-up at ss_hot stopped on a collapsed timestep
 0.673 us into the ramp, so the startup row has no figure. At the other three corners the bench's own script,
 run on CI-7's output files after the run, reads 3.5 us (tt), 3.875 us (ss_cold) and 3.0 us (ff_cold). The row is
-now in `signoff/pending` with its attempts; it was added after CI-7, whose spec section therefore ended ERROR.
+now in `signoff/pending` with its attempts; it was added after CI-7, whose loop configuration therefore ended
+SIGNOFF FAIL (its planted fault was caught).
 
 | Row | Limit | Figure | Unit | Corner | Netlist | Status | Run |
 |---|---|---|---|---|---|---|---|
