@@ -3,7 +3,7 @@ VENV := .venv
 PY := $(VENV)/bin/python
 CONFIG := signoff/saffron.toml
 
-.PHONY: setup layout extract sim test signoff tone crossings codes clean
+.PHONY: setup layout extract sim test signoff tone ideal crossings codes clean
 
 # tools on the machine, Python packages in a local venv
 setup: $(VENV)/.done
@@ -35,6 +35,11 @@ test: setup
 # transistor SNDR of the whole loop, -6 dBFS tone, 4096 bits at tt (about two hours on one thread; not in CI)
 tone: setup
 	. $(VENV)/bin/activate && signoff sim long/saffron_long.toml mod_tone --corner tt --samples 0
+
+# the loop's equations on the tone run's conditions, design coefficients unless given (IDEAL_ARGS="--rz-gm2 0.8")
+IDEAL_ARGS ?=
+ideal: setup
+	cd model && NUMBA_NUM_THREADS=1 ../$(PY) -m saffron.tone $(IDEAL_ARGS)
 
 # each block's shortest bench at the crossings of the specification's ranges (review D10; not in CI)
 CROSSING_BENCHES := int1_dc,cmfb1_stb,quad_stb,int2_dc,cmfb2_stb,boost_stb,comp_edge,vtoi_dc,vtoi_stb,dac_headroom,dac_charge,trim_dc,noise

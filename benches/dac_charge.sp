@@ -70,7 +70,10 @@ V2N s2n 0 {0.36*vdd-side*0.185}
 VA2P s2p d2p 0
 VA2N s2n d2n 0
 
-.options method=gear
+* gear at reltol 1e-3 with steps of at most 50 ps: against reltol 1e-4 and 10 ps steps (CI-8) the charges at tt
+* moved from 0.3769 to 0.3781 % (DAC1) and from 0.3926 to 0.3936 % (DAC2); the run took 113 s against 169 s
+* for reltol 1e-4 with 50 ps steps, on a loaded machine
+.options method=gear reltol=1e-3
 .ic v(xcomp.q)=0 v(xcomp.qb)={vdd} v(xcomp.l)=0 v(xcomp.lb)={vdd} v(d)=0 v(db)={vdd}
 
 .control
@@ -78,7 +81,7 @@ set num_threads=1
 save clk d db g1p g1n g2p g2n i(va1p) i(va1n) i(va2p) i(va2n)
 let tstop = 2e-9 + 12*15.625e-9 + 1e-9
 * run a: OUTP above OUTN; run b: swapped
-tran 5p $&tstop 0 10p
+tran 5p $&tstop 0 50p
 let gate1 = v(g1p) - v(g1n)
 wrdata dac_charge_a.dat i(va1p) i(va1n) i(va2p) i(va2n) gate1
 meas tran gh max v(g1p) from=64.5n to=189.5n
@@ -92,7 +95,7 @@ echo "gate_low_v = $&gate_low_v"
 echo "gate_cross_v = $&gate_cross_v"
 alterparam side=-1
 reset
-tran 5p $&tstop 0 10p
+tran 5p $&tstop 0 50p
 let gate1 = v(g1p) - v(g1n)
 wrdata dac_charge_b.dat i(va1p) i(va1n) i(va2p) i(va2n) gate1
 .endc

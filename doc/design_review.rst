@@ -256,9 +256,11 @@ Second round: the first cut on transistors
        the circuit's coefficients.
      - high
      - Diagnose with the tone run and the block benches.
-     - make tone
-     - open: commit a2257f8 gave 50.0 dB SNDR at -6 dBFS at tt (README), about 8 dB under the ideal loop's
-       58.4 dB with the first cut's coefficients on 2^16 points; not compared on the same points yet
+     - make tone; make ideal (the loop's equations, model/saffron); tools/loop_fit.py on mod_dc
+     - open: the loop's equations with the circuit's coefficients at tt give 60.6 dB on the tone run's 4096
+       bits at the planned 0.535 Ts delay, but the DAC edge comes at 0.60 to 0.65 Ts, where they give 53 to
+       57 dB; a2257f8 gave 50.0 dB on transistors. Rz Gm2 0.8 would recover about 2 to 4 dB in the equations;
+       tried in a copy, not kept because the start-up decks stopped (design notes)
 
 Third round: the revision plan
 ------------------------------

@@ -52,46 +52,48 @@ extraction in the loop several operating points needed source stepping or failed
 
 ## Results
 
-The figures below are from **CI-7**, `.ci/run` in a fresh clone of commit 06efd02 with an empty HOME on 8 cores
-(2026-12-24, 04:15 to 06:40, 8710 s in all: 145 minutes, with a tone run and start-up cases sharing the cores for
-part of it; the loop configuration's spec section took 5795 s and its fault 1589 s). The table is written by `tools/results_table.py` from that run's own table. The
-figure is the worst over the four corners (tt; ss_cold and ss_hot at 3.0 V; ff_cold at 3.6 V) or over the
-mismatch samples, as the row asks. The loop configuration runs the schematic core (the drawn core is signed off
-on its own: core_hd3 -67.97 dBc worst on the extraction, DRC, LVS and its fault, SIGNOFF PASS in CI-7).
+The figures below are from **CI-9**, `.ci/run` in a fresh clone of commit 3992b58 with an empty HOME on 8 cores
+(2026-12-24, 17:38 to 19:20, 6061 s in all: 101 minutes, with about 15 minutes of single-deck dac_charge runs
+sharing the cores). Both configurations ran at once: the drawn core's took 2886 s for its spec section, the
+loop's 5621 s for its spec section and 381 s for its fault. The table is written by `tools/results_table.py`
+from that run's own table. The figure is the worst over the four corners (tt; ss_cold and ss_hot at 3.0 V;
+ff_cold at 3.6 V) or over the mismatch samples, as the row asks. The loop configuration runs the schematic core
+(the drawn core is signed off on its own: core_hd3 on the extraction, DRC, LVS and its fault, SIGNOFF PASS in
+CI-9).
 
-CI-7's loop configuration ended in an error on one row: start-up at ss_hot stopped on a collapsed timestep
-0.673 us into the ramp, so the startup row has no figure. At the other three corners the bench's own script,
-run on CI-7's output files after the run, reads 3.5 us (tt), 3.875 us (ss_cold) and 3.0 us (ff_cold). The row is
-now in `signoff/pending` with its attempts; it was added after CI-7, whose loop configuration therefore ended
-SIGNOFF FAIL (its planted fault was caught).
+CI-9's loop configuration ended SIGNOFF OPEN: every item that failed is a row of `signoff/pending`. Start-up at
+ss_hot still stops on a collapsed timestep 0.673 us into the ramp, so the startup row has no figure and stays
+pending; at the other three corners the bench's own script, run on CI-9's output files after the run, reads
+3.5 us (tt), 3.875 us (ss_cold) and 3.0 us (ff_cold). The project CI limits a run to 7200 s;
+the aim of the issues is 30 minutes (the ci_time row of `signoff/pending`).
 
 | Row | Limit | Figure | Unit | Corner | Netlist | Status | Run |
 |---|---|---|---|---|---|---|---|
-| hd3_gm1 | at most -58 | -67.91 | dBc | ss_hot | schematic | met on the schematic | CI-7 |
-| hd3_gm1_mismatch | at most -58 | -71.93 | dBc | tt sample 1 | schematic | met on the schematic | CI-7 |
-| hd3_gm1_stretch | at most -66 | -67.91 | dBc | ss_hot | schematic | met on the schematic (stretch) | CI-7 |
-| density_tt | at least 0.61, at most 0.64 | 0.6275 |  | tt | schematic | met on the schematic | CI-7 |
-| density | at least 0.61, at most 0.64 | 0.63 |  | ss_hot | schematic | met on the schematic | CI-7 |
-| density_mismatch | at least 0.61, at most 0.64 | 0.6325 |  | tt sample 2 | schematic | met on the schematic | CI-7 |
-| power | at most 5 | 2.6893 | mW | tt | schematic | met on the schematic | CI-7 |
-| ugf_trimmed | at most 5 | - | % | - | - | not measured | CI-7 |
-| ugf_untrimmed | no limit | - | % | - | - | not measured (stretch) | CI-7 |
-| sndr | at least 55 | - | dB | - | - | not measured | CI-7 |
-| sndr_stretch | at least 60 | - | dB | - | - | not measured (stretch) | CI-7 |
-| model_agree | at most 0.01 | - |  | - | - | not measured | CI-7 |
-| noise | at most 50 | 37.96 | uVrms | ss_hot | schematic | met on the schematic | CI-7 |
-| cmfb1_pm | at least 55 | 86.293 | deg | ss_hot | schematic | met on the schematic | CI-7 |
-| cmfb2_pm | at least 55 | 61.992 | deg | ss_cold | schematic | met on the schematic | CI-7 |
-| vtoi_pm | at least 55 | 82.393 | deg | ff_cold | schematic | met on the schematic | CI-7 |
-| startup | at most 10 | - | us | - | - | not measured | CI-7 |
-| comp_offset | no limit | 6.9062 | mV | tt, sigma of 16 samples | schematic | measured on the schematic (stretch) | CI-7 |
-| logic_bench | at most 0 | - |  | - | - | not measured | CI-7 |
-| logic_reset | at most 0 | - |  | - | - | not measured | CI-7 |
-| logic_route | at most 0 | - |  | - | - | not measured | CI-7 |
-| logic_setup_slow | at least 0 | - | ns | - | - | not measured | CI-7 |
-| logic_hold_slow | at least 0 | - | ns | - | - | not measured | CI-7 |
-| logic_setup_fast | at least 0 | - | ns | - | - | not measured | CI-7 |
-| logic_hold_fast | at least 0 | - | ns | - | - | not measured | CI-7 |
+| hd3_gm1 | at most -58 | -67.91 | dBc | ss_hot | schematic | met on the schematic | CI-9 |
+| hd3_gm1_mismatch | at most -58 | -71.93 | dBc | tt sample 1 | schematic | met on the schematic | CI-9 |
+| hd3_gm1_stretch | at most -66 | -67.91 | dBc | ss_hot | schematic | met on the schematic (stretch) | CI-9 |
+| density_tt | at least 0.61, at most 0.64 | 0.6275 |  | tt | schematic | met on the schematic | CI-9 |
+| density | at least 0.61, at most 0.64 | 0.63 |  | ss_hot | schematic | met on the schematic | CI-9 |
+| density_mismatch | at least 0.61, at most 0.64 | 0.6325 |  | tt sample 2 | schematic | met on the schematic | CI-9 |
+| power | at most 5 | 2.6893 | mW | tt | schematic | met on the schematic | CI-9 |
+| ugf_trimmed | at most 5 | - | % | - | - | not measured | CI-9 |
+| ugf_untrimmed | no limit | - | % | - | - | not measured (stretch) | CI-9 |
+| sndr | at least 55 | - | dB | - | - | not measured | CI-9 |
+| sndr_stretch | at least 60 | - | dB | - | - | not measured (stretch) | CI-9 |
+| model_agree | at most 0.01 | - |  | - | - | not measured | CI-9 |
+| noise | at most 50 | 37.96 | uVrms | ss_hot | schematic | met on the schematic | CI-9 |
+| cmfb1_pm | at least 55 | 86.293 | deg | ss_hot | schematic | met on the schematic | CI-9 |
+| cmfb2_pm | at least 55 | 61.992 | deg | ss_cold | schematic | met on the schematic | CI-9 |
+| vtoi_pm | at least 55 | 82.393 | deg | ff_cold | schematic | met on the schematic | CI-9 |
+| startup | at most 10 | - | us | - | - | not measured | CI-9 |
+| comp_offset | no limit | 6.9062 | mV | tt, sigma of 16 samples | schematic | measured on the schematic (stretch) | CI-9 |
+| logic_bench | at most 0 | - |  | - | - | not measured | CI-9 |
+| logic_reset | at most 0 | - |  | - | - | not measured | CI-9 |
+| logic_route | at most 0 | - |  | - | - | not measured | CI-9 |
+| logic_setup_slow | at least 0 | - | ns | - | - | not measured | CI-9 |
+| logic_hold_slow | at least 0 | - | ns | - | - | not measured | CI-9 |
+| logic_setup_fast | at least 0 | - | ns | - | - | not measured | CI-9 |
+| logic_hold_fast | at least 0 | - | ns | - | - | not measured | CI-9 |
 
 Project rows in the same run, worst case: DAC1's and DAC2's exchanged charge 0.68 % and 0.67 % (ss_hot); DAC
 stack margin 14.3 mV (ss_hot); quad headroom 26.4 mV (ss_cold); Gm2 R2 0.9789 to 0.9840 at the trimmed codes;
@@ -103,10 +105,21 @@ ff_cold. Everything not met or not built is a row of `signoff/pending`.
 The whole loop converts a -6 dBFS tone too. `make tone` (mod_tone at tt, 4096 bits after 100 settling cycles,
 Hann window, bin 19 of 4096, on commit a2257f8, which is this revision before the gate-line filter and the int2
 noise repair; not in CI) gave an SNDR of 50.0 dB in 1 MHz at -6.12 dBFS, with a transition density of 0.370 and
-v1 within 0.51 V differential (run time 122 minutes on one thread). The first cut gave 41.9 dB at -12 dBFS. The
-comparison with the ideal loop on the same points is not made yet; the ideal loop with the first cut's
-coefficients gives 58.4 dB at -6 dBFS on 2^16 points, so the gap is still about 8 dB, and the run at ss_hot is not
-made.
+v1 within 0.51 V differential (run time 122 minutes on one thread). The first cut gave 41.9 dB at -12 dBFS.
+
+`make ideal` runs the loop's state equations (`model/saffron/loop.py`) on the same conditions. With the design
+coefficients they give 59.5 dB on the 4096 bits and 58.6 dB on 2^16 bits (55.2 dB without the resonator). With
+the circuit's own coefficients at tt (f_u1 2.037 MHz from int1_ac, w2 Ts 0.405, Rz Gm2 0.612, V_FS2/V_FS 0.255
+and Gm_r/Gm1 0.0357 from int2_dc, 2026-12-24, schematic netlists except int1_ac on the extracted core) they give
+60.6 dB at the planned delay of 0.535 Ts. The transistor loop's DAC edge comes later, at 0.60 Ts (ff_cold) to
+0.65 Ts (ss_cold), from `tools/loop_fit.py` on mod_dc's waveforms, and at 0.60 and 0.65 Ts the equations give
+57.0 and 53.0 dB. So most of the gap to the transistors is the loop delay, and the 3 dB aim is not met yet. Rz
+Gm2 = 0.8 would bring the equations back to about 58.7 dB at that delay. A copy with Rz = 8.2 kOhm converted
++0.25 FS at tt, ff_cold and ss_cold (code 15), but its start-up decks stopped, so it is not kept (design notes).
+`make tone` on the current circuits with gear integration (commit 2901764's circuits, 2026-12-24, schematic
+netlists, one thread each beside other runs) ran all 4196 cycles at both corners: 52.88 dB at -5.77 dBFS with a
+transition density of 0.468 at tt, and 56.70 dB at -5.56 dBFS with 0.593 at ss_hot. At tt that is 7.7 dB under
+the equations' 60.6 dB at the planned delay, so the 3 dB aim is not met.
 
 ### Runs of this revision's bench fixes
 
@@ -182,7 +195,9 @@ The loop has not settled by cycle 100 at code 0: the second integrator's CM stil
 holds at both corners all the same. signoff did not judge start_cm1_mv at ss_cold, code 0, because 0.27 mV looked
 to it like a figure printed without its prefix; the mod_dc bench now lists its CM shifts as printed in mV. At
 ss_cold, code 15, the run stopped on a collapsed timestep 36 ns into the transient ("trouble with node ibias"),
-so it gave no figure. A copy of that generated deck with KLU off, run outside signoff as a diagnostic, converted to
+so it gave no figure. The loop deck has since dropped KLU, and on a copy with Rz = 8.2 kOhm (not kept) this case
+ran to the end (density 0.6250, CM shifts 0.56 and 1.43 mV, |v1| within 0.12 V, 2.03 mW); it has not been run
+again on the circuits as they stand. A copy of that generated deck with KLU off, run outside signoff as a diagnostic, converted to
 the end and read a density of 0.6275, CM shifts of 0.08 and 0.94 mV and |v1| within 0.13 V (2.02 mW), so the
 circuit works at that case and the stop is the solver's (see the design notes). Power at these cases is 2.69 to 3.71 mW, against the 5 mW row that is held at
 tt.
@@ -197,6 +212,7 @@ make sim     # the whole modulator at tt: prints the density, writes doc/plots/m
 make test    # the tests of the project's measurement code
 make extract # the drawn int1_core: Magic's extraction, and a copy with its fingers merged under the schematic's names
 make tone    # the whole loop with a -6 dBFS tone, 4096 bits at tt: transistor SNDR (about two hours)
+make ideal   # the loop's equations on the tone run's conditions (IDEAL_ARGS="--rz-gm2 0.8" and so on)
 make crossings  # each block's shortest bench at four crossings of the ranges (about an hour on 3 cores)
 make codes      # the whole modulator at trim codes 0 and 15 at ss_cold and ff_cold (about 30 minutes on 3 cores)
 ```

@@ -187,6 +187,12 @@ and corner; all are schematic runs.
   spent more than 13 minutes in int1_dc's operating point at ss_cold and more than 20 in cmfb2_stb's at ff_cold,
   and trim_dc at tt fell back to source stepping. The loop benches went back to the schematic core until those
   operating points converge directly; the drawn core is signed off on its own meanwhile.
+  A second try with mod_dc off KLU ran mod_dc at ss_cold and ff_cold on the extraction (density 0.6275 at both,
+  loop-start checks met) and int1_dc and int1_ac at tt (Gm1 R1 0.995, f_u1 2.037 MHz). int1_dc at ss_cold was
+  still in its operating points after 30 minutes, each of them through gmin stepping, and the noise deck put R1
+  and the replica resistors under "rest" (R1's share read 0 at ss_hot). Magic names the ladder segments afresh
+  and the finger merge copies resistors as they are, so the noise split and the reference_noise row cannot find
+  them. The loop benches stay on the schematic core.
 - **Switch-level line noise.** With the DAC gate line filtered, the reference chain still read 5.7 to 7.9 uV
   against its 5 uV row (ss_hot worst). The per-device split at ss_hot put 7.5 uV of the 7.9 uV in the
   switch-level generator: its plain PMOS pair (XGP0 4.16 uV, XUP 4.15 uV), the fifth tail unit (XRU 2.89 uV,
@@ -248,6 +254,26 @@ and corner; all are schematic runs.
   Schmitt trigger (2u/1u pairs, 1u and 0.5u feedback devices) in a scratch copy, made code_step at ff_cold stop
   earlier, at 11.24 us, as the first pulse's delayed bits flipped (CHG still high): the collapsed timesteps
   follow the delayed bits' flips, whatever the gate that makes them.
+- **Loop delay longer than planned.** The loop was designed for a delay of 0.55 Ts with Rz Gm2 = 0.6. A fit of v1's
+  change over each period to the bits before and after the DAC edge (tools/loop_fit.py on mod_dc's waveforms)
+  puts the DAC edge at 0.65 Ts at ss_cold and 0.60 Ts at ff_cold. The retiming latch accounts for 0.535 Ts
+  (Ts/2 plus 0.55 ns from the falling clock edge to the D/DB crossing in comp_edge), and the low-swing DAC
+  drive adds the rest, about 1.5 ns. The v2 waveform agrees: averaged over the periods in which the bit
+  changes, v2 first moves about 35 mV the wrong way between the falling edge and the DAC edge, then steps by
+  Rz I_T2 within about 2 ns. In the loop's equations (model/saffron) a delay of 0.62 to 0.66 Ts costs 2 to 4 dB
+  of SQNR at Rz Gm2 = 0.6, and Rz Gm2 = 0.8 brings it back to about 58.7 dB on 2^16 bits (four tone bins and
+  three phases averaged). With the circuit's own coefficients at tt (f_u1 from int1_ac, w2 Ts, Rz Gm2, V_FS2 and
+  Gm_r from int2_dc) the equations give 60.6 dB on the tone run's 4096 bits at a delay of 0.535 Ts, 57.0 dB at
+  0.60 Ts and 53.0 dB at 0.65 Ts.
+- **Rz raised in a copy, not kept.** A copy with Rz = 8.2 kOhm (rppd halves of 15.66 um, Rz Gm2 0.799 in int2_dc
+  at tt) raised the transition density at +0.25 FS from 0.37 to 0.50 at ff_cold and read 0.59 at tt (mod_dc),
+  with the density and loop-start checks met at tt, ff_cold and ss_cold at code 15 (the last ran to the end).
+  The fitted delay at tt was 0.64 Ts. code_step at ff_cold and cmfb2_stb at ss_cold were unchanged. But the
+  start-up deck at tt stopped at 2.68 us (trouble with node ibn) and startup_vddd at ss_cold at 8.74 us
+  (ibias), both of which ran before, so Rz stays at 6.2 kOhm until the start-up decks run on their own merits.
+  In the same copy, with IBN's 1.65 pF MOS gate capacitor replaced by a 1.63 pF cap_cmim, the start-up deck at tt
+  ran past the stop. The kit notes that SG13G2's MOS models often stop this way; the MOS capacitors on IBN, VBDF
+  and VBH are candidates.
 
 ## Range crossings and end codes
 
@@ -296,3 +322,52 @@ and corner; all are schematic runs.
   extraction, `signoff extract signoff/saffron.toml int1_core` writes that netlist back into build/extracted, not
   Magic's. The merge would then read its own output, and on a fresh clone it has nothing to read. `make extract`
   takes Magic's netlist through signoff/int1_core.toml, which stays on Magic's extraction.
+
+## Sign-off time and the start-up solver (revision 3)
+
+- **CI over its time.** The landing run of 08f96aa did not finish within the project CI's 7200 s: the drawn
+  core's configuration (1326 s, four core_hd3 runs on eight cores) ran before the loop's, whose spec section took
+  4489 s, and the loop's planted fault (dac_charge again at four corners) had not ended. dac_charge ran gear at the
+  sign-off reltol of 1e-4 with steps of at most 10 ps over 24 clock cycles; at reltol 1e-3 and 50 ps it gives
+  0.3781 % against 0.3769 % (DAC1) and 0.3936 % against 0.3926 % (DAC2) at tt, in 113 s against 169 s for
+  1e-4 at 50 ps on the same loaded machine, and the planted rail-to-rail drive still reads 100 % at tt. .ci/run
+  again starts both configurations at once, so the core's four runs share the cores with the loop's.
+- **Start-up solver, fourth round.** Each of these stopped on a collapsed timestep ("trouble with node ibias")
+  at one or more of the six start-up cases (startup at four corners, startup_vddd at ss_cold and ff_cold):
+  reltol 5e-3 with vntol 50 uV and abstol 10 pA (ss_cold and ss_hot settled, 3.625 and 3.75 us; tt and ff_cold
+  stopped at 1.8 and 1.1 us, startup_vddd at 6.2 and 1.1 us); the same with 2 fF wire-load estimates on the
+  comparator's fourteen internal nodes (stopped in all five cases run, 0.4 to 7.3 us); the same without the
+  estimates and with damped trapezoidal steps (xmu 0.3; stopped in all six, 0.67 to 3.4 us). On the shortest
+  failing case (startup_vddd at ff_cold with the estimates, stopped at 0.41 us) trtol 1, chgtol 1e-16 and xmu 0.3
+  each ran past 1.5 us, and itl4 100, gear and the default sparse solver did not. The decks keep reltol 1e-3 and
+  trtol 3, under which tt, ss_cold and ff_cold (startup) and both startup_vddd cases complete; ss_hot stays
+  pending.
+- **Looser tolerances give a wrong loop.** mod_dc with reltol 5e-3, vntol 50 uV, abstol 10 pA and xmu 0.3 ran
+  1.6 times faster over 1.5 us at tt, but over the whole deck the comparator decided one way only at every corner
+  and in every mismatch sample (density 1, no transitions, start_cm2 17 to 55 mV), where the deck at reltol 1e-3
+  reads 0.6275 to 0.6325. Whatever the start-up decks print under those tolerances is therefore not trusted
+  either (they printed 3.625 and 3.75 us at ss_cold and ss_hot); the loop decks stay at reltol 1e-3.
+- **Where the DAC edge is late (D13).** On the dac_charge deck at tt with CLKIN's falling edge as zero, D or DB
+  crosses mid-supply at 0.74 to 0.91 ns (clock buffer 0.26, the comparator's CLKB 0.09, retiming latch and D
+  drivers), the two DAC1 gate lines cross at 1.96 ns and DAC1's current changes sides at 2.01 to 2.07 ns: the
+  edge is at 0.63 Ts, as tools/loop_fit.py finds on mod_dc (0.64 Ts), against the 0.535 Ts of the plan. At ss_hot
+  the current crosses at 2.83 to 2.93 ns. Most of the extra time is in dac_drive: the input inverters rise through a
+  2u PMOS, so the falling side's 32u driver PMOS stays on and holds its gate line at VH while the rising line
+  climbs; the lines cross only near VH (1.16 V of a 0.69 to 1.29 V swing), on the slow end of the rising line's
+  approach to VH. Doubling the driver PMOS made it later (current crossing 2.49 to 2.56 ns), because the same weak
+  inverter then turns the larger device off more slowly. Inverter PMOS 8u: 1.61 to 1.63 ns with the pull-down
+  at 2u/1u; inverter PMOS 16u and the pull-down at 2u/0.45u: 1.46 to 1.48 ns at tt (0.59 Ts), lines crossing at
+  1.02 V, and the exchanged charge falls at every corner (DAC1 0.195, 0.215, 0.246 and 0.171 % at tt, ss_cold,
+  ss_hot and ff_cold against 0.378 % at tt and 0.682 % at ss_hot now; DAC2 at most 0.545 %). This copy is not
+  in the circuits yet: every loop deck (mod_dc, both start-up decks, the tone run) has to be run again on it, and
+  the start-up decks have stopped on collapsed timesteps after smaller changes (Rz 8.2 kOhm). The equations give
+  about 57 dB at 0.60 Ts with the circuit's other coefficients, so the Rz change is still needed on top of it.
+  With this copy (commit 9c1442b on the branch dac-drive-fast, outside the landed branch; its CI run, CI-10, was
+  stopped before its end) mod_dc read a density of 0.625 to 0.6325 at
+  every corner and in four mismatch samples, with loop-start checks within 3.1 mV and 0.31 V, and
+  tools/loop_fit.py puts the DAC edge at 0.600 Ts (tt), 0.607 (ss_cold), 0.578 (ff_cold) and 0.632 (ss_hot),
+  against 0.643 and 0.651 at tt and ss_cold on the landed circuits (CI-9's mod_dc files). But in the same run
+  the start-up decks stopped on collapsed timesteps in five of the six cases (startup at ss_cold 0.55 us, ff_cold 0.67 us, ss_hot
+  1.33 us; startup_vddd at ss_cold 0.80 us and ff_cold 0.75 us; tt had not ended when CI-10 was stopped), where the
+  landed circuits stop only at ss_hot. As with Rz 8.2 kOhm, a change at the comparator's load moves the start-up
+  decks' solver stops; the faster drive waits for a start-up deck that completes.
