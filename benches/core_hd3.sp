@@ -59,8 +59,8 @@ Ch2 v2p v2n 10u
 .control
 set num_threads=1
 save i(vop) i(von)
-* two periods to settle, then three whole periods written (coherent: 3 cycles in the window)
-tran 5n 16.6666667u 6.6666667u 5n
+* one period to settle, then two whole periods written on a 3.333 ns grid (coherent: 2000 points, 2 cycles)
+tran 3.3333333n 10u 3.3333333u 5n
 linearize
 let iout = i(vop) - i(von)
 wrdata gm1_hd3_iout.txt iout

@@ -325,7 +325,7 @@ and corner; all are schematic runs.
 
 ## Sign-off time and the start-up solver (revision 3)
 
-- **CI over its time.** The landing run of 08f96aa did not finish within the project CI's 7200 s: the drawn
+- **CI over its time.** The landing run of revision 3's first commit did not finish within the project CI's 7200 s: the drawn
   core's configuration (1326 s, four core_hd3 runs on eight cores) ran before the loop's, whose spec section took
   4489 s, and the loop's planted fault (dac_charge again at four corners) had not ended. dac_charge ran gear at the
   sign-off reltol of 1e-4 with steps of at most 10 ps over 24 clock cycles; at reltol 1e-3 and 50 ps it gives
@@ -362,8 +362,7 @@ and corner; all are schematic runs.
   in the circuits yet: every loop deck (mod_dc, both start-up decks, the tone run) has to be run again on it, and
   the start-up decks have stopped on collapsed timesteps after smaller changes (Rz 8.2 kOhm). The equations give
   about 57 dB at 0.60 Ts with the circuit's other coefficients, so the Rz change is still needed on top of it.
-  With this copy (commit 9c1442b on the branch dac-drive-fast, outside the landed branch; its CI run, CI-10, was
-  stopped before its end) mod_dc read a density of 0.625 to 0.6325 at
+  With this copy (a branch of revision 3 that was not kept; its CI run, CI-10, was stopped before its end) mod_dc read a density of 0.625 to 0.6325 at
   every corner and in four mismatch samples, with loop-start checks within 3.1 mV and 0.31 V, and
   tools/loop_fit.py puts the DAC edge at 0.600 Ts (tt), 0.607 (ss_cold), 0.578 (ff_cold) and 0.632 (ss_hot),
   against 0.643 and 0.651 at tt and ss_cold on the landed circuits (CI-9's mod_dc files). But in the same run
