@@ -3,9 +3,11 @@
 .param ts=15.625n
 
 * trtol 3: with the default 7 the run stops on a collapsed timestep about 0.9 ns after a clock edge that
-* finds the StrongARM near metastability. No KLU: with the extracted core's capacitors in the matrix, KLU's
-* pivots left the starting operating point singular at ss_cold, ff_cold and in the mismatch samples.
-.options method=trap reltol=1e-3 rshunt=1e12 trtol=3
+* finds the StrongARM near metastability. KLU: the same timesteps and iterations as the default solver, with
+* matrix factoring and solving at half the time (mod_dc at tt, 1 us: 84.5 s against 110.5 s on one thread);
+* it was left out while the loop held the extracted core, whose capacitors left KLU's starting operating
+* point singular; on the schematic core the operating point converges at every corner and mismatch sample.
+.options method=trap reltol=1e-3 rshunt=1e12 trtol=3 klu
 
 * supplies
 Vdda vdda 0 {vdd}
