@@ -3,11 +3,11 @@
 .param ts=15.625n
 
 * trtol 3: with the default 7 the run stops on a collapsed timestep about 0.9 ns after a clock edge that
-* finds the StrongARM near metastability. KLU: the same timesteps and iterations as the default solver, with
-* matrix factoring and solving at half the time (mod_dc at tt, 1 us: 84.5 s against 110.5 s on one thread);
-* it was left out while the loop held the extracted core, whose capacitors left KLU's starting operating
-* point singular; on the schematic core the operating point converges at every corner and mismatch sample.
-.options method=trap reltol=1e-3 rshunt=1e12 trtol=3 klu
+* finds the StrongARM near metastability. No KLU: with the extracted core's capacitors in the matrix, KLU's
+* pivots left the starting operating point singular at ss_cold, ff_cold and in the mismatch samples; on the
+* schematic core KLU is a quarter faster a run, but at ss_hot the run stopped on a collapsed timestep at
+* 1.97 us (trouble with node ibias, as in the start-up decks)
+.options method=trap reltol=1e-3 rshunt=1e12 trtol=3
 
 * supplies
 Vdda vdda 0 {vdd}

@@ -370,3 +370,40 @@ and corner; all are schematic runs.
   1.33 us; startup_vddd at ss_cold 0.80 us and ff_cold 0.75 us; tt had not ended when CI-10 was stopped), where the
   landed circuits stop only at ss_hot. As with Rz 8.2 kOhm, a change at the comparator's load moves the start-up
   decks' solver stops; the faster drive waits for a start-up deck that completes.
+
+## Sign-off time (revision 4)
+
+- **Sparse solver in the loop decks.** mod_dc cut to 1 us at tt on one thread (ngspice's rusage): 110.5 s with
+  the default solver, 84.5 s with KLU, over the same 7752 timepoints (1450 of them rejected) and 27,547
+  iterations; device loading is 82.8 s of the first run (75 %), matrix factoring falls from 16.4 to 8.1 s and
+  solving from 5.8 to 2.6 s. KLU had been left out of mod_loop.inc while the loop held the extracted core (its
+  starting operating point went singular); on the schematic core, mod_dc's operating point converges with KLU at
+  all four corners and in all five mismatch samples (samples 2 and 5 after a singular-matrix warning on the first
+  direct try, then by dynamic gmin stepping, as at every corner). The start-up decks already used KLU.
+- **KLU in the HD3 decks fails.** With gear and KLU, core_hd3 stopped at the initial timepoint at all four corners
+  and gm1_hd3 at tt ("timestep too small", singular matrix at VBD1 and in the V-to-I's pseudo-resistor); the HD3
+  decks keep the default solver.
+- **HD3 windows.** gm1_hd3 and core_hd3 write two whole periods of the 300 kHz tone after one period of settling,
+  in place of three: 22 % less time a gm1_hd3 run, with the same figures (gm1_hd3 -67.91 dBc at ss_hot and -72.03
+  at tt; core_hd3 on the extraction -67.97 dBc at ss_hot). benches/hd3.py first accepted a window within 0.01
+  periods of whole periods; a window that much short of two periods read -64.63 dBc where the whole one reads
+  -68.0, so it now accepts 1e-4 periods, with a test of a slightly short window and one of a second harmonic.
+- **A sine clock is slower.** CLK as a 64 MHz sine through 50 Ohm in place of the 200 ps pulse: mod_dc over 1 us
+  at tt took 120 s against 110.5 s; fewer accepted timepoints (4847) but more iterations each. Not used.
+- **What a run costs.** One thread a run, eight runs at once on the otherwise idle machine: core_hd3 on the
+  extraction 312 s (tt), 212 s (ss_hot), 681 s (ff_cold) and 903 s (ss_cold); dac_charge 354 s and int2_dc 381 s
+  at ss_cold (nine operating points, each by gmin stepping); code_step 288 s (ss_cold) and 160 s (ff_cold);
+  comp_offset's 16 samples 535 s together; noise 59 s and ref_ramp1m 96 s at ss_hot; the other single runs 21 to
+  58 s. A loop cycle costs about 1.3 s with KLU, so a mod_dc run (509 cycles) is about 11 minutes and a start-up
+  run (1280 cycles) about 28. The loop configuration is about 440 core-minutes and the core's about 35.
+- **Order of the runs.** signoff starts the runs of its spec section in the order of the rows (the locked rows
+  first), on as many threads as -j gives. With -j 8 the three start-up runs that complete began about 40 minutes
+  into the loop's section in CI-9, and startup_vddd (a project row, near the end) later still, so these runs set
+  the end. .ci/run now gives the loop's configuration -j 64: every long transient starts at the beginning and
+  the kernel shares the eight cores among the runs, which ends the section near its total work divided by the
+  cores. A run's time-out counts wall time, which the sharing stretches, so signoff/saffron.toml sets patience 3.
+- **Faster DAC drive with trtol 1.** The faster dac_drive copy of revision 3 (inverter PMOS 16u, pull-down
+  2u/0.45u) with trtol 1 in the start-up decks: startup_vddd at ff_cold still stopped on a collapsed timestep, at
+  1.798 us. On the same copy (schematic runs) mod_dc at tt read a density of 0.63 and 2.7095 mW with the DAC edge
+  at 0.600 Ts (tools/loop_fit.py), and dac_charge read 0.1951 % and 0.3313 % (DAC1, DAC2) at tt and 0.2463 % and
+  0.5445 % at ss_hot. The copy stays out of the circuits until a start-up deck completes on it.
