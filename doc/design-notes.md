@@ -373,13 +373,14 @@ and corner; all are schematic runs.
 
 ## Sign-off time (revision 4)
 
-- **Sparse solver in the loop decks.** mod_dc cut to 1 us at tt on one thread (ngspice's rusage): 110.5 s with
-  the default solver, 84.5 s with KLU, over the same 7752 timepoints (1450 of them rejected) and 27,547
-  iterations; device loading is 82.8 s of the first run (75 %), matrix factoring falls from 16.4 to 8.1 s and
-  solving from 5.8 to 2.6 s. KLU had been left out of mod_loop.inc while the loop held the extracted core (its
-  starting operating point went singular); on the schematic core, mod_dc's operating point converges with KLU at
-  all four corners and in all five mismatch samples (samples 2 and 5 after a singular-matrix warning on the first
-  direct try, then by dynamic gmin stepping, as at every corner). The start-up decks already used KLU.
+- **Sparse solver in the loop decks, tried and taken out.** mod_dc cut to 1 us at tt on one thread (ngspice's
+  rusage): 110.5 s with the default solver, 84.5 s with KLU, over the same 7752 timepoints (1450 of them
+  rejected) and 27,547 iterations; device loading is 82.8 s of the first run (75 %), matrix factoring falls from
+  16.4 to 8.1 s and solving from 5.8 to 2.6 s. On the schematic core mod_dc's operating point converges with KLU
+  at all four corners and in all five mismatch samples. But over the whole deck in CI-11 the run at ss_hot
+  stopped on a collapsed timestep at 1.97 us (trouble with node ibias, as in the start-up decks), so density,
+  power and the loop-start rows had no figure there; without KLU the same run completes (CI-9). mod_loop.inc
+  keeps the default solver. The start-up decks have used KLU since revision 2.
 - **KLU in the HD3 decks fails.** With gear and KLU, core_hd3 stopped at the initial timepoint at all four corners
   and gm1_hd3 at tt ("timestep too small", singular matrix at VBD1 and in the V-to-I's pseudo-resistor); the HD3
   decks keep the default solver.
