@@ -52,55 +52,56 @@ extraction in the loop several operating points needed source stepping or failed
 
 ## Results
 
-The figures below are from **CI-9**, `.ci/run` in a fresh clone of commit 3992b58 with an empty HOME on 8 cores
-(2026-12-24, 17:38 to 19:20, 6061 s in all: 101 minutes, with about 15 minutes of single-deck dac_charge runs
-sharing the cores). Both configurations ran at once: the drawn core's took 2886 s for its spec section, the
-loop's 5621 s for its spec section and 381 s for its fault. The table is written by `tools/results_table.py`
-from that run's own table. The figure is the worst over the four corners (tt; ss_cold and ss_hot at 3.0 V;
-ff_cold at 3.6 V) or over the mismatch samples, as the row asks. The loop configuration runs the schematic core
-(the drawn core is signed off on its own: core_hd3 on the extraction, DRC, LVS and its fault, SIGNOFF PASS in
-CI-9).
+The figures below are from **CI-13**, `.ci/run` in a fresh clone of commit a0cdfe9 with an empty HOME on 8 cores
+(2026-12-25, 03:07 to 04:25, 4662 s in all: 78 minutes, nothing else running). Both configurations ran at once,
+the loop's with 64 runs at a time and every run but the start-up ones at nice 10: the loop's took 4249 s for its
+spec section and 346 s for its fault, and ended SIGNOFF OPEN. The drawn core's ended SIGNOFF FAIL in CI-13: two of
+its four core_hd3 runs had not finished after signoff's 60 minutes beside the loop's runs, so it now has patience 3
+as the loop's has (commit b2170b5). In CI-11 (a fresh clone of aecf79c, the same core decks, 2026-12-25) it
+ended SIGNOFF PASS, with core_hd3 on the extraction at -72.11 (tt), -79.74 (ss_cold), -67.97 (ss_hot) and
+-75.74 dBc (ff_cold). The table is written by `tools/results_table.py` from CI-13's own table. The figure is the
+worst over the four corners (tt; ss_cold and ss_hot at 3.0 V; ff_cold at 3.6 V) or over the mismatch samples, as
+the row asks. The loop configuration runs the schematic core.
 
-CI-9's loop configuration ended SIGNOFF OPEN: every item that failed is a row of `signoff/pending`. Start-up at
-ss_hot still stops on a collapsed timestep 0.673 us into the ramp, so the startup row has no figure and stays
-pending; at the other three corners the bench's own script, run on CI-9's output files after the run, reads
-3.5 us (tt), 3.875 us (ss_cold) and 3.0 us (ff_cold). The project CI limits a run to 7200 s;
-the aim of the issues is 30 minutes (the ci_time row of `signoff/pending`).
+Every item of the loop configuration that failed in CI-13 is a row of `signoff/pending`. Start-up at ss_hot still
+stops on a collapsed timestep 0.673 us into the ramp, so the startup row has no figure and stays pending; at the
+other three corners the bench prints 3.5 us (tt), 3.875 us (ss_cold) and 3.0 us (ff_cold) in CI-13's run folders.
+The project CI limits a run to 7200 s; the aim of the issues is 30 minutes (the ci_time row of `signoff/pending`).
 
 | Row | Limit | Figure | Unit | Corner | Netlist | Status | Run |
 |---|---|---|---|---|---|---|---|
-| hd3_gm1 | at most -58 | -67.91 | dBc | ss_hot | schematic | met on the schematic | CI-9 |
-| hd3_gm1_mismatch | at most -58 | -71.93 | dBc | tt sample 1 | schematic | met on the schematic | CI-9 |
-| hd3_gm1_stretch | at most -66 | -67.91 | dBc | ss_hot | schematic | met on the schematic (stretch) | CI-9 |
-| density_tt | at least 0.61, at most 0.64 | 0.6275 |  | tt | schematic | met on the schematic | CI-9 |
-| density | at least 0.61, at most 0.64 | 0.63 |  | ss_hot | schematic | met on the schematic | CI-9 |
-| density_mismatch | at least 0.61, at most 0.64 | 0.6325 |  | tt sample 2 | schematic | met on the schematic | CI-9 |
-| power | at most 5 | 2.6893 | mW | tt | schematic | met on the schematic | CI-9 |
-| ugf_trimmed | at most 5 | - | % | - | - | not measured | CI-9 |
-| ugf_untrimmed | no limit | - | % | - | - | not measured (stretch) | CI-9 |
-| sndr | at least 55 | - | dB | - | - | not measured | CI-9 |
-| sndr_stretch | at least 60 | - | dB | - | - | not measured (stretch) | CI-9 |
-| model_agree | at most 0.01 | - |  | - | - | not measured | CI-9 |
-| noise | at most 50 | 37.96 | uVrms | ss_hot | schematic | met on the schematic | CI-9 |
-| cmfb1_pm | at least 55 | 86.293 | deg | ss_hot | schematic | met on the schematic | CI-9 |
-| cmfb2_pm | at least 55 | 61.992 | deg | ss_cold | schematic | met on the schematic | CI-9 |
-| vtoi_pm | at least 55 | 82.393 | deg | ff_cold | schematic | met on the schematic | CI-9 |
-| startup | at most 10 | - | us | - | - | not measured | CI-9 |
-| comp_offset | no limit | 6.9062 | mV | tt, sigma of 16 samples | schematic | measured on the schematic (stretch) | CI-9 |
-| logic_bench | at most 0 | - |  | - | - | not measured | CI-9 |
-| logic_reset | at most 0 | - |  | - | - | not measured | CI-9 |
-| logic_route | at most 0 | - |  | - | - | not measured | CI-9 |
-| logic_setup_slow | at least 0 | - | ns | - | - | not measured | CI-9 |
-| logic_hold_slow | at least 0 | - | ns | - | - | not measured | CI-9 |
-| logic_setup_fast | at least 0 | - | ns | - | - | not measured | CI-9 |
-| logic_hold_fast | at least 0 | - | ns | - | - | not measured | CI-9 |
+| hd3_gm1 | at most -58 | -67.91 | dBc | ss_hot | schematic | met on the schematic | CI-13 |
+| hd3_gm1_mismatch | at most -58 | -71.93 | dBc | tt sample 1 | schematic | met on the schematic | CI-13 |
+| hd3_gm1_stretch | at most -66 | -67.91 | dBc | ss_hot | schematic | met on the schematic (stretch) | CI-13 |
+| density_tt | at least 0.61, at most 0.64 | 0.6275 |  | tt | schematic | met on the schematic | CI-13 |
+| density | at least 0.61, at most 0.64 | 0.63 |  | ss_hot | schematic | met on the schematic | CI-13 |
+| density_mismatch | at least 0.61, at most 0.64 | 0.6325 |  | tt sample 2 | schematic | met on the schematic | CI-13 |
+| power | at most 5 | 2.6893 | mW | tt | schematic | met on the schematic | CI-13 |
+| ugf_trimmed | at most 5 | - | % | - | - | not measured | CI-13 |
+| ugf_untrimmed | no limit | - | % | - | - | not measured (stretch) | CI-13 |
+| sndr | at least 55 | - | dB | - | - | not measured | CI-13 |
+| sndr_stretch | at least 60 | - | dB | - | - | not measured (stretch) | CI-13 |
+| model_agree | at most 0.01 | - |  | - | - | not measured | CI-13 |
+| noise | at most 50 | 37.96 | uVrms | ss_hot | schematic | met on the schematic | CI-13 |
+| cmfb1_pm | at least 55 | 86.293 | deg | ss_hot | schematic | met on the schematic | CI-13 |
+| cmfb2_pm | at least 55 | 61.992 | deg | ss_cold | schematic | met on the schematic | CI-13 |
+| vtoi_pm | at least 55 | 82.393 | deg | ff_cold | schematic | met on the schematic | CI-13 |
+| startup | at most 10 | - | us | - | - | not measured | CI-13 |
+| comp_offset | no limit | 6.9062 | mV | tt, sigma of 16 samples | schematic | measured on the schematic (stretch) | CI-13 |
+| logic_bench | at most 0 | - |  | - | - | not measured | CI-13 |
+| logic_reset | at most 0 | - |  | - | - | not measured | CI-13 |
+| logic_route | at most 0 | - |  | - | - | not measured | CI-13 |
+| logic_setup_slow | at least 0 | - | ns | - | - | not measured | CI-13 |
+| logic_hold_slow | at least 0 | - | ns | - | - | not measured | CI-13 |
+| logic_setup_fast | at least 0 | - | ns | - | - | not measured | CI-13 |
+| logic_hold_fast | at least 0 | - | ns | - | - | not measured | CI-13 |
 
-Project rows in the same run, worst case: DAC1's and DAC2's exchanged charge 0.68 % and 0.67 % (ss_hot); DAC
-stack margin 14.3 mV (ss_hot); quad headroom 26.4 mV (ss_cold); Gm2 R2 0.9789 to 0.9840 at the trimmed codes;
-int2 gain 47.4 dB; boost margin 62.1 deg (ff_cold); reference chain noise 1.84 to 2.02 uVrms; code steps within
-0.079 % after 10 us; the 100 us and 1 ms ramps and the dip to 2.6 V settled at once; loop-start checks at cycle
-100 within 3.5 mV and 0.28 V; f_u1 2.041 MHz at tt; start-up with VDDD 5 us late 3.625 us at ss_cold and 3.0 us at
-ff_cold. Everything not met or not built is a row of `signoff/pending`.
+Project rows in CI-13, worst case (the same figures as CI-9's): DAC1's and DAC2's exchanged charge 0.68 % and
+0.67 % (ss_hot); DAC stack margin 14.3 mV (ss_hot); quad headroom 26.4 mV (ss_cold); Gm2 R2 0.9789 to 0.9840 at
+the trimmed codes; int2 gain 47.4 dB; boost margin 62.1 deg (ff_cold); reference chain noise 1.84 to 2.02 uVrms;
+code steps within 0.079 % after 10 us; the 100 us and 1 ms ramps and the dip to 2.6 V settled at once; loop-start
+checks at cycle 100 within 3.5 mV and 0.28 V; f_u1 2.041 MHz at tt; start-up with VDDD 5 us late 3.625 us at
+ss_cold and 3.0 us at ff_cold. Everything not met or not built is a row of `signoff/pending`.
 
 The whole loop converts a -6 dBFS tone too. `make tone` (mod_tone at tt, 4096 bits after 100 settling cycles,
 Hann window, bin 19 of 4096, on commit a2257f8, which is this revision before the gate-line filter and the int2

@@ -395,14 +395,23 @@ and corner; all are schematic runs.
   extraction 312 s (tt), 212 s (ss_hot), 681 s (ff_cold) and 903 s (ss_cold); dac_charge 354 s and int2_dc 381 s
   at ss_cold (nine operating points, each by gmin stepping); code_step 288 s (ss_cold) and 160 s (ff_cold);
   comp_offset's 16 samples 535 s together; noise 59 s and ref_ramp1m 96 s at ss_hot; the other single runs 21 to
-  58 s. A loop cycle costs about 1.3 s with KLU, so a mod_dc run (509 cycles) is about 11 minutes and a start-up
-  run (1280 cycles) about 28. The loop configuration is about 440 core-minutes and the core's about 35.
+  58 s. A loop cycle costs about 1.7 s on an idle core (1.3 s with KLU), so a mod_dc run (509 cycles) is about 15
+  minutes and a start-up run (1280 cycles, KLU) about 28. The loop configuration is about 480 core-minutes on
+  idle cores and the core's about 35.
 - **Order of the runs.** signoff starts the runs of its spec section in the order of the rows (the locked rows
   first), on as many threads as -j gives. With -j 8 the three start-up runs that complete began about 40 minutes
   into the loop's section in CI-9, and startup_vddd (a project row, near the end) later still, so these runs set
-  the end. .ci/run now gives the loop's configuration -j 64: every long transient starts at the beginning and
-  the kernel shares the eight cores among the runs, which ends the section near its total work divided by the
-  cores. A run's time-out counts wall time, which the sharing stretches, so signoff/saffron.toml sets patience 3.
+  the end (6061 s in all). .ci/run now gives the loop's configuration -j 64, so every long transient starts at
+  the beginning and the kernel shares the eight cores among the runs; a run's time-out counts wall time, which
+  the sharing stretches, so both configurations set patience 3. In CI-11 (with KLU in mod_dc) the start-up runs,
+  at an equal share, ended last, at about 42 CPU-minutes each after 76 minutes; the whole run took 5345 s. In
+  CI-13 every run but the start-up ones was set to nice 10 (the runs' order and figures unchanged): the start-up
+  runs had 68 to 80 % of a core, not all of one (nice 10 weighs a ninth of nice 0, and some fifty runs shared
+  the cores with them), and ended after about 50 minutes; mod_dc's nine runs, at 5 CPU-minutes each by then,
+  ended at 74 minutes, and the run took 4662 s. The loop's configuration is about 600 CPU-minutes when its runs
+  share the cores (about 480 on idle cores: a loaded core does about three quarters of an idle one's work), so
+  no order of its runs ends it under an hour on eight cores; only fewer or cheaper loop cycles will. In CI-13 the
+  drawn core's runs, niced too, had no patience set and two of them reached signoff's 60 minutes.
 - **Faster DAC drive with trtol 1.** The faster dac_drive copy of revision 3 (inverter PMOS 16u, pull-down
   2u/0.45u) with trtol 1 in the start-up decks: startup_vddd at ff_cold still stopped on a collapsed timestep, at
   1.798 us. On the same copy (schematic runs) mod_dc at tt read a density of 0.63 and 2.7095 mW with the DAC edge
