@@ -56,12 +56,14 @@ The figures below are from **CI-13**, `.ci/run` in a fresh clone of commit a0cdf
 (2026-12-25, 03:07 to 04:25, 4662 s in all: 78 minutes, nothing else running). Both configurations ran at once,
 the loop's with 64 runs at a time and every run but the start-up ones at nice 10: the loop's took 4249 s for its
 spec section and 346 s for its fault, and ended SIGNOFF OPEN. The drawn core's ended SIGNOFF FAIL in CI-13: two of
-its four core_hd3 runs had not finished after signoff's 60 minutes beside the loop's runs, so it now has patience 3
-as the loop's has (commit b2170b5). In CI-11 (a fresh clone of aecf79c, the same core decks, 2026-12-25) it
-ended SIGNOFF PASS, with core_hd3 on the extraction at -72.11 (tt), -79.74 (ss_cold), -67.97 (ss_hot) and
--75.74 dBc (ff_cold). The table is written by `tools/results_table.py` from CI-13's own table. The figure is the
-worst over the four corners (tt; ss_cold and ss_hot at 3.0 V; ff_cold at 3.6 V) or over the mismatch samples, as
-the row asks. The loop configuration runs the schematic core.
+its four core_hd3 runs had not finished after signoff's 60 minutes beside the loop's runs, so it now has patience
+3 as the loop's has (commit b2170b5). CI-14, a fresh clone of b2170b5 run the same way, took 4569 s: the loop's
+spec section 4131 s and its fault 384 s (SIGNOFF OPEN), the core's spec section 3964 s (SIGNOFF PASS; core_hd3 on
+the extraction -72.11 (tt), -79.74 (ss_cold), -67.97 (ss_hot) and -75.74 dBc (ff_cold)). In CI-11 (a fresh clone
+of aecf79c, the same core decks, 2026-12-25) it ended SIGNOFF PASS, with core_hd3 on the extraction at -72.11
+(tt), -79.74 (ss_cold), -67.97 (ss_hot) and -75.74 dBc (ff_cold). The table is written by `tools/results_table.py`
+from CI-13's own table. The figure is the worst over the four corners (tt; ss_cold and ss_hot at 3.0 V; ff_cold at
+3.6 V) or over the mismatch samples, as the row asks. The loop configuration runs the schematic core.
 
 Every item of the loop configuration that failed in CI-13 is a row of `signoff/pending`. Start-up at ss_hot still
 stops on a collapsed timestep 0.673 us into the ramp, so the startup row has no figure and stays pending; at the
