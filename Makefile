@@ -3,7 +3,7 @@ VENV := .venv
 PY := $(VENV)/bin/python
 CONFIG := signoff/saffron.toml
 
-.PHONY: setup layout extract sim test signoff tone ideal crossings codes clean
+.PHONY: setup layout extract sim test signoff tone ideal crossings codes stress trace clean
 
 # tools on the machine, Python packages in a local venv
 setup: $(VENV)/.done
@@ -56,6 +56,16 @@ CODE_CASES := ss_cold@code=0 ff_cold@code=0 ss_cold@code=15 ff_cold@code=15
 codes: setup
 	. $(VENV)/bin/activate && $(PY) tools/run_cases.py --jobs $(JOBS) --cores 1 build/codes \
 		$(CONFIG) mod_dc $(CODE_CASES)
+
+# the comparator near metastability at the four corners, under the loop decks' solver settings (not in CI)
+stress: setup
+	. $(VENV)/bin/activate && signoff sim long/saffron_long.toml comp_stress --corner tt,ss_cold,ss_hot,ff_cold -j $(JOBS)
+
+# pass-through wrapper around the kit's PSP library that reports wild Newton iterates (design notes)
+trace: build/osdi_trace.so
+build/osdi_trace.so: tools/osdi_trace.c
+	mkdir -p build
+	cc -O2 -Wall -shared -fPIC -o $@ $< -ldl
 
 signoff: setup
 	. $(VENV)/bin/activate && signoff run $(CONFIG)

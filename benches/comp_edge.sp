@@ -54,9 +54,13 @@ Cdout dout 0 50f
 
 .control
 set num_threads=1
-save vdda clk d db xcomp.sap xcomp.san
+save vdda clk d db xcomp.sap xcomp.san inp inn cm
 tran 5p 195n 0 10p
 let sad = v(xcomp.sap) - v(xcomp.san)
+* kick: the inputs' common-mode excursion from VCM2 behind the 1 kOhm and 1 pF source, after the first edge
+let kick = abs((v(inp) + v(inn))/2 - v(cm))
+meas tran kick_max max kick from=10n to=195n
+let kick_mv = kick_max*1e3
 let sda = v(xcomp.san) - v(xcomp.sap)
 let vh = 0.5*v(vdda)
 let vhalf = vh[0]
@@ -127,6 +131,7 @@ if ok > 0
   echo "t_latch_ns = $&t_latch_ns"
   echo "tres_max_ns = $&tres_max_ns"
   echo "vcross_min_v = $&vxmin"
+  echo "kick_mv = $&kick_mv"
 else
   echo "comp_edge: a decision or an edge was not found"
 end

@@ -2,12 +2,9 @@
 
 .param ts=15.625n
 
-* trtol 3: with the default 7 the run stops on a collapsed timestep about 0.9 ns after a clock edge that
-* finds the StrongARM near metastability. No KLU: with the extracted core's capacitors in the matrix, KLU's
-* pivots left the starting operating point singular at ss_cold, ff_cold and in the mismatch samples; on the
-* schematic core KLU is a quarter faster a run, but at ss_hot the run stopped on a collapsed timestep at
-* 1.97 us (trouble with node ibias, as in the start-up decks)
-.options method=trap reltol=1e-3 rshunt=1e12 trtol=3
+* No KLU: with the extracted core's capacitors in the matrix, KLU's pivots left the starting operating point
+* singular at ss_cold, ff_cold and in the mismatch samples
+.include benches/loop_solver.inc
 
 * supplies
 Vdda vdda 0 {vdd}

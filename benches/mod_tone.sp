@@ -1,8 +1,6 @@
 * mod_tone: whole modulator with a -6 dBFS tone on the coherent bin 19 of 4096, for the transistor SNDR
 .param vin=0 vamp=0.401 fin=296.875k
 .include benches/mod_loop.inc
-* gear: the trapezoidal loop deck stopped at cycle 1001 of this run at tt
-.options method=gear
 
 .control
 set num_threads=1

@@ -1,4 +1,5 @@
-"""Start-up settling of the DAC reference current and both integrator common modes (startup.dat)."""
+"""Start-up settling of the DAC reference current and both integrator common modes, judged after the release of
+the DAC gate filter's bypass (startup.dat)."""
 import os
 import sys
 
@@ -10,7 +11,7 @@ HELD_WINDOWS = 4
 IT1_TOLERANCE = 0.01
 CM_TOLERANCE = 0.010
 DRIFT_SPAN = 10e-6
-COLUMNS = ("vdda", "it1", "iref", "cm1", "cm2", "vrep")
+COLUMNS = ("vdda", "it1", "iref", "cm1", "cm2", "vrep", "bypb")
 
 
 def window_means(time, values, start, width):
@@ -68,6 +69,26 @@ def supply_good_time(time, vdda, share=0.9):
     return time[k] + (level - vdda[k]) * (time[k + 1] - time[k]) / (vdda[k + 1] - vdda[k])
 
 
+def release_time(time, bypb, vdda):
+    """Last time the bypass gate rises through half of VDDA (the filter is released), or None if it ends low."""
+    high = bypb > vdda / 2
+    if not high[-1]:
+        return None
+    rising = np.nonzero(~high[:-1] & high[1:])[0]
+    return time[rising[-1] + 1] if rising.size else time[0]
+
+
+def release_step(time, it1, release, span=HELD_WINDOWS * WINDOW):
+    """I_T1's relative step at the release: the mean over `span` after the window that holds the release edge,
+    against the mean over `span` before the edge. None when the record ends before the second span does."""
+    after = release + WINDOW
+    if time[-1] < after + span or release - span < time[0]:
+        return None
+    before_mean = window_means(time, it1, release - span, span)[1][0]
+    after_mean = window_means(time, it1, after, span)[1][0]
+    return after_mean / before_mean - 1
+
+
 def read_run(path):
     data = np.loadtxt(path, ndmin=2)
     if data.shape[1] != 2 * len(COLUMNS) or data.shape[0] < 10 or not np.all(np.isfinite(data)):
@@ -80,13 +101,22 @@ def read_run(path):
 
 def main():
     time, run = read_run(os.path.join(os.environ.get("SIGNOFF_DIR", "."), "startup.dat"))
-    start = supply_good_time(time, run.pop("vdda"))
+    vdda = run.pop("vdda")
+    start = supply_good_time(time, vdda)
+    release = release_time(time, run.pop("bypb"), vdda)
+    step = None if release is None else release_step(time, run["it1"], release)
     settle, settled = settle_time(time, run["it1"], run["cm1"], run["cm2"], start)
     finals = {name: window_means(time, values, time[-1] - WINDOW, WINDOW)[1][-1] for name, values in run.items()}
     reached = intended_state(**finals)
+
+    # the settled state counts only when the filter was released and the record held it afterwards
+    released = step is not None
     print(f"settled = {int(settled)}")
     print(f"reached = {int(reached)}")
-    print(f"settle_us = {settle * 1e6 if reached else 1000:.4g}")
+    print(f"released = {int(released)}")
+    print(f"settle_us = {settle * 1e6 if reached and released else 1000:.4g}")
+    print(f"release_us = {(release - start) * 1e6 if released else 1000:.4g}")
+    print(f"release_step_pct = {abs(step) * 100 if released else 100:.4g}")
     print(f"it1_final_ua = {finals['it1'] * 1e6:.5g}")
     print(f"cm1_final_mv = {finals['cm1'] * 1e3:.4g}")
     print(f"cm2_final_mv = {finals['cm2'] * 1e3:.4g}")

@@ -2,9 +2,7 @@
 .param ts=15.625n
 .param tramp=1u
 
-* solver settings as in mod_dc, with KLU kept because the run starts from zero (uic): with reltol 2e-3 and
-* 1.5 ns steps the run stopped during the ramp at trtol 2 and 3, and the 0.5 ns steps ran faster than 1.5 ns
-.options method=trap reltol=1e-3 rshunt=1e12 klu trtol=3
+.include benches/loop_solver.inc
 
 * supplies, bias current and reference ramp together; VDDD may start late
 Vdda vdda 0 pwl(0 0 {tramp} {vdd})
@@ -50,7 +48,9 @@ Xdac1 vdda dac1gnd v1p v1n g1p g1n vbdf dac1
 Vit1 dac1gnd 0 0
 Xdac2 vdda 0 v2p v2n g2p g2n vbdf dac2
 Xclk vdda 0 clk clki clkbi clkbuf
-Vclk clksrc 0 pulse(0 {vdd} {ts} 200p 200p {ts/2-200p} {ts})
+* clock source on VDDA: its edges reach the ramping supply, no higher
+Vclku clku 0 pulse(0 1 {ts} 200p 200p {ts/2-200p} {ts})
+Bclk clksrc 0 v=v(clku)*v(vdda)
 Rclk clksrc clk 50
 Xcomp vdda 0 v2p v2n clki d db comparator
 Xdout vdda 0 d dout dout_buf

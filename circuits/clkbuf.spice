@@ -15,4 +15,8 @@ xclkb1_p CB1 CI VDDA VDDA sg13_hv_pmos w=4u l=0.45u  ; twice W for equal edges
 xclkb_n CLKB CB1 VSSA VSSA sg13_hv_nmos w=6u l=0.45u  ; same drive as CLK
 xclkb_p CLKB CB1 VDDA VDDA sg13_hv_pmos w=12u l=0.45u  ; twice W for equal edges
 
+* wire estimates
+CW_CI CI VSSA 2f
+CW_CB1 CB1 VSSA 2f
+
 .ends clkbuf

@@ -75,4 +75,30 @@ xdrv_d2p D DI VDDA VDDA sg13_hv_pmos w=16u l=0.45u  ; fast rise into both DACs a
 xdrv_b2n DB DBI VSSA VSSA sg13_hv_nmos w=4u l=0.45u  ; slow fall: D and DB never both low
 xdrv_b2p DB DBI VDDA VDDA sg13_hv_pmos w=16u l=0.45u  ; fast rise into both DACs and dout_buf
 
+* wiring capacitance, estimated for a compact cell (about 10 um of Metal1/Metal2 a latch node)
+* The latch and stack nodes need it in simulation as well: without charge there, the step control lets a slow
+* decision's Newton iterates run away (to 1e12 V, where PSP returns NaN).
+CW_SAN SAN VSSA 5f  ; four drains, four gates and the reset switch
+CW_SAP SAP VSSA 5f
+CW_P1 P1 VSSA 2f
+CW_P2 P2 VSSA 2f
+CW_TS TS VSSA 2f
+CW_S S VSSA 2f
+CW_R R VSSA 2f
+CW_Q Q VSSA 2f
+CW_QB QB VSSA 2f
+CW_SRQ1 SRQ1 VSSA 1f
+CW_SRQB1 SRQB1 VSSA 1f
+CW_SG SG VSSA 2f
+CW_RG RG VSSA 2f
+CW_RTS1 RTS1 VSSA 1f
+CW_RTR1 RTR1 VSSA 1f
+CW_L L VSSA 2f
+CW_LB LB VSSA 2f
+CW_RTL1 RTL1 VSSA 1f
+CW_RTLB1 RTLB1 VSSA 1f
+CW_DI DI VSSA 2f
+CW_DBI DBI VSSA 2f
+CW_CLKB CLKB VSSA 2f
+
 .ends comparator

@@ -35,6 +35,8 @@ X2NP G2N DIN VH VH sg13_hv_pmos w=5u l=0.45u
 X2NN G2N DIN VL VSSA sg13_hv_nmos w=0.3u l=1.8u
 
 * wire estimates
+CW_DIP DIP VSSA 2f
+CW_DIN DIN VSSA 2f
 CW_G1P G1P VSSA 20f
 CW_G1N G1N VSSA 20f
 CW_G2P G2P VSSA 10f

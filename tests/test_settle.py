@@ -84,26 +84,73 @@ def write_run(path, columns):
     np.savetxt(path, np.column_stack(blocks))
 
 
+def bypass_gate(vdda, release):
+    """The bypass gate as vtoi drives it: low (bypass on) until the release, then at VDDA."""
+    return np.where(TIME >= release, vdda, 0.0)
+
+
+def run_script(tmp_path, columns):
+    write_run(tmp_path / "startup.dat", columns)
+    out = subprocess.run([sys.executable, str(SCRIPT)], cwd=tmp_path, env={"SIGNOFF_DIR": str(tmp_path)},
+                         capture_output=True, text=True, check=True).stdout
+    return dict(line.split(" = ") for line in out.splitlines())
+
+
 def test_script_prints_figures(tmp_path):
     vdda = np.clip(TIME / 1e-6, 0, 1) * 3.3
     it1 = exponential(160e-6, 0, 1e-6)
     iref = it1 / 4
     zero = np.zeros_like(TIME)
-    write_run(tmp_path / "startup.dat", [vdda, it1, iref, zero, zero, zero])
-    out = subprocess.run([sys.executable, str(SCRIPT)], cwd=tmp_path, env={"SIGNOFF_DIR": str(tmp_path)},
-                         capture_output=True, text=True, check=True).stdout
-    figures = dict(line.split(" = ") for line in out.splitlines())
+    figures = run_script(tmp_path, [vdda, it1, iref, zero, zero, zero, bypass_gate(vdda, 15e-6)])
     assert figures["reached"] == "1"
+    assert figures["released"] == "1"
     assert float(figures["settle_us"]) == pytest.approx(1.0 + 4.605 - 0.9, abs=0.2)
+    assert float(figures["release_us"]) == pytest.approx(15.0 - 0.9, abs=0.01)
+    assert float(figures["release_step_pct"]) == pytest.approx(0.0, abs=1e-3)
 
 
 def test_dead_chain_prints_the_failing_figure(tmp_path):
     vdda = np.clip(TIME / 1e-6, 0, 1) * 3.3
     zero = np.zeros_like(TIME)
-    write_run(tmp_path / "startup.dat", [vdda, zero, zero, zero, zero, zero])
-    out = subprocess.run([sys.executable, str(SCRIPT)], cwd=tmp_path, env={"SIGNOFF_DIR": str(tmp_path)},
-                         capture_output=True, text=True, check=True).stdout
-    assert "settle_us = 1000" in out
+    figures = run_script(tmp_path, [vdda, zero, zero, zero, zero, zero, bypass_gate(vdda, 9e-6)])
+    assert figures["settle_us"] == "1000"
+
+
+def test_a_bypass_never_released_fails(tmp_path):
+    vdda = np.clip(TIME / 1e-6, 0, 1) * 3.3
+    it1 = exponential(160e-6, 0, 1e-6)
+    zero = np.zeros_like(TIME)
+    figures = run_script(tmp_path, [vdda, it1, it1 / 4, zero, zero, zero, zero])
+    assert figures["released"] == "0"
+    assert figures["settle_us"] == "1000"
+    assert figures["release_step_pct"] == "100"
+
+
+def test_a_release_too_near_the_end_fails(tmp_path):
+    # four held windows and the release's own window must follow the release: 0.625 us
+    vdda = np.clip(TIME / 1e-6, 0, 1) * 3.3
+    it1 = exponential(160e-6, 0, 1e-6)
+    zero = np.zeros_like(TIME)
+    figures = run_script(tmp_path, [vdda, it1, it1 / 4, zero, zero, zero, bypass_gate(vdda, 19.5e-6)])
+    assert figures["released"] == "0"
+    assert figures["settle_us"] == "1000"
+
+
+@pytest.mark.parametrize("step", [0.003, 0.006, -0.003])
+def test_release_step_known_answers(step):
+    it1 = np.where(TIME >= 10e-6, 160e-6 * (1 + step), 160e-6)
+    assert settle.release_step(TIME, it1, 10e-6) == pytest.approx(step, rel=1e-3)
+
+
+def test_a_settle_that_waits_for_the_release_is_late(tmp_path):
+    # I_T1 is 2 % off until the filter is released at 10 us: the figure is after the release
+    vdda = np.clip(TIME / 1e-6, 0, 1) * 3.3
+    it1 = np.where(TIME >= 10e-6, 160e-6, 156.8e-6)
+    zero = np.zeros_like(TIME)
+    figures = run_script(tmp_path, [vdda, it1, it1 / 4, zero, zero, zero, bypass_gate(vdda, 10e-6)])
+    assert figures["released"] == "1"
+    assert float(figures["settle_us"]) >= 10.0 - 0.9
+    assert float(figures["release_step_pct"]) == pytest.approx(100 * (160 / 156.8 - 1), rel=1e-3)
 
 
 @pytest.mark.parametrize("content", [None, "", "0 1 0 2\n1 1 1 2\n"])

@@ -417,3 +417,38 @@ and corner; all are schematic runs.
   1.798 us. On the same copy (schematic runs) mod_dc at tt read a density of 0.63 and 2.7095 mW with the DAC edge
   at 0.600 Ts (tools/loop_fit.py), and dac_charge read 0.1951 % and 0.3313 % (DAC1, DAC2) at tt and 0.2463 % and
   0.5445 % at ss_hot. The copy stays out of the circuits until a start-up deck completes on it.
+
+## Solver stops found (revision 5)
+
+- **Newton divergence in the comparator.** The stops that named node ibias (or clkin, t0) were traced with a
+  pass-through wrapper around the kit's PSP library (`tools/osdi_trace.c`, `make trace`), which reports every
+  device evaluation that sees a node outside the supply range. On the comparator stress deck (`benches/comp_stress.sp`:
+  1280 decisions within 0.5 mV of metastability, trapezoidal, reltol 1e-3, default trtol and chgtol) at ss_hot,
+  the run stopped at 4.080 us: ngspice tried a 415 ps step from a point where the StrongARM was still resolving
+  slowly; over the next Newton iterations the SR latch (xsr_q_na), the retiming gates and the local CLKB
+  inverter reached 2e4 V, then 2e9 V, and from the 30th iteration PSP returned NaN. Every retry at a step cut by
+  eight started from that NaN solution (an OSDI device has no predictor of its own; it reads the last iterate),
+  so the step fell to 6e-22 s. Wild iterates are common (SAN and SAP at -70 V at 0.19 us, recovered); only the
+  ones that reach PSP's overflow are fatal. The kit's PSP source has no $limit, so nothing bounds a Newton step.
+- **Cause and fix.** A latch node of a few fF holds a few fC, and ngspice's default chgtol of 10 fC lets the
+  truncation-error control accept a step across a regeneration with the node's whole swing inside its error
+  budget; with the step near or above the regeneration time constant the implicit step equation is nearly
+  singular and Newton runs away. chgtol 0.1 fC (`benches/loop_solver.inc`, shared by every clocked deck) keeps
+  the step inside the regeneration. The comparator's internal nodes, dac_drive's inverters, the clock buffer and
+  dout_buf now carry wiring estimates as well (5 fF on SAN and SAP, 1 to 2 fF elsewhere).
+- **Settings tried on the stress deck** (with the wiring estimates; schematic; 20 us, one run a corner):
+
+  | settings | tt | ss_cold | ss_hot | ff_cold |
+  |---|---|---|---|---|
+  | default (trtol 7, chgtol 10 fC) | - | - | stopped at 4.08 us | - |
+  | trtol 3 (the landed loop decks' setting) | stopped at 0.42 us | stopped at 10.5 us | ran | stopped at 0.09 us |
+  | trtol 2 | stopped at 0.83 us | ran | stopped at 4.47 us | stopped at 0.45 us |
+  | chgtol 1 fC | - | - | stopped at 3.25 us | - |
+  | chgtol 0.1 fC | ran | ran | ran | ran |
+
+  trtol 3 had let the loop decks run at three corners only because the loop rarely holds v2 within a millivolt
+  for long; the start-up ramp does. chgtol 0.1 fC costs about a quarter more a loop cycle (mod_dc's first 1 us
+  at tt: 229 s against 181 s with trtol 3, both beside other runs).
+- **Workarounds taken out.** KLU and trtol 3 in the start-up decks and trtol 3 in mod_loop.inc give way to the
+  shared settings; gear in mod_tone goes too. The start-up screens (3 us, chgtol 0.1 fC, no KLU) ran at tt,
+  ss_cold and ss_hot, where the same deck at ngspice's defaults had stopped at ss_hot at 0.876 us.
