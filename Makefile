@@ -18,14 +18,18 @@ layout:
 	mkdir -p build/gds
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/int1_core.py
 
-# Magic's extraction of the core, and a copy with its fingers merged under the schematic's names
+# Magic's extraction of the core, then the netlist that saffron.toml simulates: fingers merged and resistors
+# named as in the schematic, resistor bodies folded onto their ends (the bodies are read from Magic's .ext).
+# It goes through int1_core.toml because saffron.toml's extract gives back the merged netlist itself.
+MAGIC := build/magic/int1_core/cells/int1_core
 extract: setup layout
-	signoff extract signoff/int1_core.toml int1_core
+	signoff extract --out build/magic/int1_core signoff/int1_core.toml int1_core
 	mkdir -p build/merged
-	$(PY) tools/merge_fingers.py build/extracted/int1_core.spice circuits/int1_core.spice -o build/merged/int1_core.spice
+	$(PY) tools/merge_fingers.py build/extracted/int1_core.spice circuits/int1_core.spice \
+		--magic-ext $(MAGIC)/flat.ext --magic-spice $(MAGIC)/flat.spice -o build/merged/int1_core.spice
 
 # main job: the whole modulator at tt, density printed, bitstream plot written
-sim: setup
+sim: setup extract
 	signoff sim $(CONFIG) mod_dc --corner tt --samples 0
 	$(PY) tools/plot_mod_dc.py build/signoff/saffron.sim.mod_dc/spec/mod_dc/tt/mod_dc.dat doc/plots/mod_dc_tt.png
 
@@ -33,7 +37,7 @@ test: setup
 	$(PY) -m pytest -q tests
 
 # transistor SNDR of the whole loop, -6 dBFS tone, 4096 bits at tt (about two hours on one thread; not in CI)
-tone: setup
+tone: setup extract
 	. $(VENV)/bin/activate && signoff sim long/saffron_long.toml mod_tone --corner tt --samples 0
 
 # the loop's equations on the tone run's conditions, design coefficients unless given (IDEAL_ARGS="--rz-gm2 0.8")
@@ -47,17 +51,17 @@ CROSSING_CORNERS := ss_cold_3v0 ff_hot_3v0 ss_bcs ff_wcs
 JOBS ?= 3
 
 # one signoff sim a crossing, so that every verdict printed belongs to one corner
-crossings: setup
+crossings: setup extract
 	. $(VENV)/bin/activate && $(PY) tools/run_cases.py --jobs 1 --cores $(JOBS) build/crossings \
 		long/crossings.toml $(CROSSING_BENCHES) $(CROSSING_CORNERS)
 
 # the whole modulator at trim codes 0 and 15 at ss_cold and ff_cold (review R2; 10 to 15 minutes a case)
 CODE_CASES := ss_cold@code=0 ff_cold@code=0 ss_cold@code=15 ff_cold@code=15
-codes: setup
+codes: setup extract
 	. $(VENV)/bin/activate && $(PY) tools/run_cases.py --jobs $(JOBS) --cores 1 build/codes \
 		$(CONFIG) mod_dc $(CODE_CASES)
 
-signoff: setup
+signoff: setup extract
 	. $(VENV)/bin/activate && signoff run $(CONFIG)
 
 clean:

@@ -9,7 +9,7 @@ GROUPS = (
     ("quad", re.compile(r"^xint1\.xp[1-4]\.")),
     ("loads", re.compile(r"^xint1\.(xml\d|xrl\d)\.")),
     ("dac1", re.compile(r"^xdac1\.")),
-    ("reference", re.compile(r"^(xvtoi|xbias)\.|^xint1\.(xrrep|xsrep)\d+\.")),
+    ("reference", re.compile(r"^(xvtoi|xbias)\.|^xint1\.(xrrep\d+[a-d]|xsrep\d+)\.")),
     ("int2", re.compile(r"^(xint2|xdac2|xc2)\.")),
 )
 # the int2 group by device function, printed beside the groups above

@@ -12,6 +12,9 @@ import merge_fingers  # noqa: E402
 CASES = ROOT / "tests" / "cases"
 EXTRACTED = CASES / "merge_extracted.spice"
 SCHEMATIC = CASES / "merge_schematic.spice"
+MAGIC_EXT = CASES / "merge_magic.ext"
+MAGIC_SPICE = CASES / "merge_magic.spice"
+BODIES = ("net_1_2", "net_3_9", "net_6_n2_5", "net_8_9")
 
 
 def cards(text):
@@ -23,9 +26,36 @@ def params(card):
             for key, value in (field.split("=", 1) for field in card if "=" in field)}
 
 
+def capacitors(text):
+    """{frozenset of the two nodes: farads}"""
+    found = {}
+    for card in cards(text).values():
+        if card[0][0] == "C":
+            pair = frozenset((card[1], card[2]))
+            found[pair] = found.get(pair, 0.0) + float(card[3])
+    return found
+
+
+def attached(found, node):
+    return sum(farads for pair, farads in found.items() if node in pair)
+
+
+def run_merge(extracted=EXTRACTED, schematic=SCHEMATIC, magic_ext=MAGIC_EXT, magic_spice=MAGIC_SPICE):
+    return merge_fingers.merge(str(extracted), str(schematic), magic_ext and str(magic_ext),
+                               magic_spice and str(magic_spice))
+
+
+def changed(tmp_path, source, old, new):
+    path = tmp_path / source.name
+    text = source.read_text()
+    assert old in text
+    path.write_text(text.replace(old, new))
+    return path
+
+
 @pytest.fixture(scope="module")
 def merged():
-    return merge_fingers.merge(str(EXTRACTED), str(SCHEMATIC))
+    return merge_fingers.merge(str(EXTRACTED), str(SCHEMATIC), str(MAGIC_EXT), str(MAGIC_SPICE))
 
 
 def test_first_line_names_generator(merged):
@@ -66,36 +96,120 @@ def test_parallel_devices_split(merged):
         assert sizes["ng"] == 1
 
 
-def test_capacitors_and_resistors_kept(merged):
+def test_resistors_take_schematic_names(merged):
     found = cards(merged)
-    assert found["Cw0"] == ["Cw0", "OUTP", "OUTN", "1.5e-15"]
-    assert found["Cw1"] == ["Cw1", "t", "VSS", "2.25e-15"]
+    # X8 is drawn from bias to the chain's inner node; XRB0b keeps the schematic's order
+    assert found["XRB0a"][1:5] == ["VDD", "net_5_0", "VSS", "rppd"]
+    assert found["XRB0b"][1:5] == ["net_5_0", "bias", "VSS", "rppd"]
+    assert found["XRT"][1:5] == ["t", "VSS", "VSS", "rppd"]
+    assert params(found["XRB0b"])["l"] == pytest.approx(20e-6)
+    assert not {"X6", "X7", "X8", "X9"} & set(found)
+    assert merged.count(" rppd ") == 3
     assert found["X5"] == ["X5", "OUTP", "OUTN", "cap_cmim", "l=5u", "w=5u"]
-    assert found["X6"][:4] == ["X6", "t", "VSS", "VSS"]
-    assert merged.count("sg13_hv_nmos") == 4
+
+
+def test_bodies_folded_onto_ends(merged):
+    found = capacitors(merged)
+    assert not any(body in merged for body in BODIES)
+    assert "Rfloat" not in merged
+    # substrate: half of each body's 4 fF at each end, and the two bodies share net_5_0
+    assert found[frozenset(("VDD", "VSS"))] == pytest.approx(2e-15)
+    assert found[frozenset(("bias", "VSS"))] == pytest.approx(2e-15)
+    assert found[frozenset(("net_5_0", "VSS"))] == pytest.approx(4e-15)
+    # half of X6's body joins t to itself and is dropped
+    assert found[frozenset(("t", "VSS"))] == pytest.approx(2.25e-15 + 0.5e-15)
+    # coupling to the resistor's own end: the other half is left across the resistor
+    assert found[frozenset(("VDD", "net_5_0"))] == pytest.approx(3e-17 + 0.5e-17)
+    # body to body: a quarter at each pair of ends
+    assert found[frozenset(("VDD", "bias"))] == pytest.approx(0.5e-17)
+    assert found[frozenset(("bias", "net_5_0"))] == pytest.approx(0.5e-17)
+
+
+def test_coupling_kept(merged):
+    found = capacitors(merged)
+    assert found[frozenset(("OUTP", "VDD"))] == pytest.approx(5e-17)
+    assert found[frozenset(("OUTP", "net_5_0"))] == pytest.approx(5e-17)
+    assert found[frozenset(("OUTN", "VSS"))] == pytest.approx(2e-17)
+    assert found[frozenset(("OUTN", "OUTP"))] == pytest.approx(1.5e-15)
+
+
+@pytest.mark.parametrize("node", ["OUTP", "OUTN"])
+def test_capacitance_conserved_off_the_resistors(merged, node):
+    assert attached(capacitors(merged), node) == pytest.approx(attached(capacitors(EXTRACTED.read_text()), node))
+
+
+def test_only_self_couplings_lost(merged):
+    before = sum(capacitors(EXTRACTED.read_text()).values())
+    # Cw7 half on VSS to VSS, Cw5 half on VDD to VDD, Cw4 a quarter on net_5_0 to itself
+    assert sum(capacitors(merged).values()) == pytest.approx(before - 0.5e-15 - 3e-17 - 0.5e-17)
+
+
+def test_command_writes_file(tmp_path):
+    output = tmp_path / "merged.spice"
+    result = subprocess.run([sys.executable, str(ROOT / "tools" / "merge_fingers.py"), str(EXTRACTED), str(SCHEMATIC),
+                             "--magic-ext", str(MAGIC_EXT), "--magic-spice", str(MAGIC_SPICE), "-o", str(output)],
+                            capture_output=True, text=True)
+    assert result.returncode == 0, result.stderr
+    assert "XRB0a" in output.read_text()
 
 
 def test_missing_device_errors(tmp_path):
-    schematic = tmp_path / "schematic.spice"
-    text = SCHEMATIC.read_text().replace(".ends pair", "XM3 OUTN INP T VSS sg13_hv_nmos w=10u l=1u\n.ends pair")
-    schematic.write_text(text)
+    schematic = changed(tmp_path, SCHEMATIC, ".ends pair", "XM3 OUTN INP T VSS sg13_hv_nmos w=10u l=1u\n.ends pair")
     with pytest.raises(merge_fingers.MergeError, match="XM3"):
-        merge_fingers.merge(str(EXTRACTED), str(schematic))
+        run_merge(schematic=schematic)
 
     output = tmp_path / "merged.spice"
     result = subprocess.run([sys.executable, str(ROOT / "tools" / "merge_fingers.py"), str(EXTRACTED),
-                             str(schematic), "-o", str(output)], capture_output=True, text=True)
+                             str(schematic), "--magic-ext", str(MAGIC_EXT), "--magic-spice", str(MAGIC_SPICE),
+                             "-o", str(output)], capture_output=True, text=True)
     assert result.returncode != 0
     assert "XM3" in result.stderr
     assert not output.exists()
 
 
-@pytest.mark.parametrize("drawn, changed, name", [
+@pytest.mark.parametrize("drawn, changed_to, name", [
     ("XM2 OUTN INN T VSS sg13_hv_nmos w=10u", "XM2 OUTN INN T VSS sg13_hv_nmos w=12u", "XM2"),
     ("XT2 T BIAS VSS VSS sg13_hv_nmos w=4u", "XT2 T BIAS VSS VSS sg13_hv_nmos w=6u", "XT"),
-], ids=["width_mismatch", "unequal_parallel_split"])
-def test_size_errors(tmp_path, drawn, changed, name):
-    schematic = tmp_path / "schematic.spice"
-    schematic.write_text(SCHEMATIC.read_text().replace(drawn, changed))
+    ("XRB0b BT_1 BIAS VSS rppd w=1u l=20u", "XRB0b BT_1 BIAS VSS rppd w=1u l=40u", "XRB0b"),
+], ids=["width_mismatch", "unequal_parallel_split", "resistor_length"])
+def test_size_errors(tmp_path, drawn, changed_to, name):
+    schematic = changed(tmp_path, SCHEMATIC, drawn, changed_to)
     with pytest.raises(merge_fingers.MergeError, match=name):
-        merge_fingers.merge(str(EXTRACTED), str(schematic))
+        run_merge(schematic=schematic)
+
+
+def test_bodies_need_magic_files(tmp_path):
+    with pytest.raises(merge_fingers.MergeError, match="only capacitors"):
+        run_merge(magic_ext=None, magic_spice=None)
+
+
+def test_missing_magic_file_fails(tmp_path):
+    with pytest.raises(OSError):
+        run_merge(magic_ext=tmp_path / "absent.ext")
+
+
+def test_body_missing_from_ext_fails(tmp_path):
+    magic_ext = changed(tmp_path, MAGIC_EXT, 'device rsubckt rppd 600 1800', 'device rsubckt nothing 600 1800')
+    with pytest.raises(merge_fingers.MergeError, match="net_3_9"):
+        run_merge(magic_ext=magic_ext)
+
+
+def test_garbled_ext_fails(tmp_path):
+    magic_ext = changed(tmp_path, MAGIC_EXT, '"a_200_400#" 0 0 "VDD" 200 0', '"a_200_400#" 0 0 VDD 200 0')
+    with pytest.raises(merge_fingers.MergeError, match="cannot read"):
+        run_merge(magic_ext=magic_ext)
+
+
+def test_ext_without_scale_fails(tmp_path):
+    magic_ext = changed(tmp_path, MAGIC_EXT, "scale 1000 1 0.5\n", "")
+    with pytest.raises(merge_fingers.MergeError, match="scale"):
+        run_merge(magic_ext=magic_ext)
+
+
+def test_misaligned_magic_netlist_fails(tmp_path):
+    magic_spice = changed(tmp_path, MAGIC_SPICE, "X7 VDD a_1000_0# VSS rppd l=20u w=1u\n", "")
+    with pytest.raises(merge_fingers.MergeError, match="devices"):
+        run_merge(magic_spice=magic_spice)
+    magic_spice = changed(tmp_path, MAGIC_SPICE, "X7 VDD a_1000_0# VSS rppd l=20u", "X7 VDD a_1000_0# VSS rppd l=2u")
+    with pytest.raises(merge_fingers.MergeError, match="X7"):
+        run_merge(magic_spice=magic_spice)

@@ -28,7 +28,7 @@ def test_groups_add_in_power():
         "xint1.xr1c0.nr1": 3e-6, "xint1.xr1d3.nr1": 4e-6,
         "xint1.xp1.nsg13_hv_pmos": 2e-6,
         "xdac1.xt.nsg13_hv_nmos": 2e-6,
-        "xvtoi.xmd.nsg13_hv_pmos": 1e-6, "xint1.xrrep3.nr1": 1e-6,
+        "xvtoi.xmd.nsg13_hv_pmos": 1e-6, "xint1.xrrep3b.nr1": 0.6e-6, "xint1.xsrep3.nsg13_hv_nmos": 0.8e-6,
         "xint1.xml1.nsg13_hv_nmos": 1e-6,
         "xint2.xin_p.nsg13_hv_pmos": 6e-6,
         "xcomp.xsa_inp.nsg13_hv_nmos": 0.5e-6,

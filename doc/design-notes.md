@@ -417,3 +417,48 @@ and corner; all are schematic runs.
   1.798 us. On the same copy (schematic runs) mod_dc at tt read a density of 0.63 and 2.7095 mW with the DAC edge
   at 0.600 Ts (tools/loop_fit.py), and dac_charge read 0.1951 % and 0.3313 % (DAC1, DAC2) at tt and 0.2463 % and
   0.5445 % at ss_hot. The copy stays out of the circuits until a start-up deck completes on it.
+
+## Extracted core in the loop configuration (revision 4)
+
+- **Resistor bodies in Magic's netlist.** Magic writes each rppd's body as a node of its own that only capacitors
+  touch (200 of them in int1_core, 0.91 of the 5.09 pF of wiring), and signoff ties every such node to ground
+  by 1e15 Ohm. That conductance is below ngspice's pivot tolerance, so every operating point on the extraction
+  went through gmin stepping (int1_dc at ss_cold had not finished after 30 minutes). tools/merge_fingers.py now
+  folds each body onto its own resistor's two ends and drops the ties. The body is a line with its capacitance
+  spread along it, so we give half of every body capacitor to each end (the pi section of that line). A
+  coupling from body to body lands as four quarters, and the half that would join an end to itself is dropped.
+  Each node off the resistors keeps all its capacitance. The netlist holds 4.87 pF: the 0.22 pF lost is 147 fF
+  that joined the 32 shorted dummies' bodies to VSSA, 68 fF of bodies to their own ends, and 2 fF of
+  body-to-body quarters on a shared end. The dummies themselves are left out, since all three of their terminals are on VSSA.
+- **Which resistor a body belongs to.** Magic's SPICE netlist does not name a resistor's body, and the
+  couplings do not tell it either. Taking the resistor whose two ends couple most to the body picked a
+  neighbouring strip of the same four-strip segment for two of the 200 bodies (a VCMI replica strip couples
+  more to VT0 than to its own upper end). Magic's .ext does name it: each `device rsubckt rppd` line gives the
+  body as its gate node and then the two ends. `make extract` therefore keeps Magic's folder
+  (build/magic/int1_core) and passes flat.ext and flat.spice to the merge. The ends' names are taken from the
+  device cards, which Magic's netlist and signoff's extraction write in the same order (checked card by card).
+  A body name is Magic's lower-left corner in signoff's form (a_21000_n26616# becomes net_105_n133_08 at
+  5 nm a unit), and the merge stops if a capacitor-only node is not a body in the .ext.
+- **Schematic names on the resistors.** Magic names the ladder segments afresh, so the noise split put R1 and
+  Rrep under "rest". The merge now matches series chains of resistors between nodes that something other than
+  a resistor touches (CT3 to CT4 is one resistor, RT0 to RT1 is four strips), by their two end nets and each
+  segment's w and l within 1 %, and names each drawn strip after the schematic's (XR1C0 to XR1D15, XRREP0a
+  to XRREP15d, XRVC0a to XRVC15d). Any chain that fits no schematic chain stops the merge.
+- **The noise split missed Rrep on the schematic too.** benches/noise_split.py matched `xrrep` followed by
+  digits only, while the schematic names the strips XRREP0a to XRREP15d, so Rrep went to "rest" on both
+  netlists. The pattern now takes the strip letter. Rrep adds almost nothing to reference_noise
+  (1.929 uVrms at tt on the extraction, before and after).
+- **No wire estimates inside the core.** circuits/int1_core.spice never carried any. The top level's V1P and
+  V1N estimates (15 fF each) are for the nets between int1_core, C1, int2 and DAC1, so they stay.
+- **Gmin stepping at ss_cold on the schematic.** int1_dc's first operating point at ss_cold takes 7.9 s on one
+  thread, all of it in gmin stepping: the direct Newton iteration from zero reaches NaN within a few steps
+  (ngspice reports node ibias). To find the node, we gave the deck a .nodeset at the converged solution for
+  every node and removed them group by group, with gmin and source stepping off. Every nodeset present:
+  direct convergence in 1.4 s. Without int1_core's 349 nodes: direct (1.7 s). Without the bias cell's
+  internal nodes: direct. Without IBIAS and IBN: fails (either one alone may go, since 50 kOhm joins them). Without the
+  V-to-I's or trim_ls's nodes: fails. With only IBIAS and IBN set: fails. IBIAS is the bias cell's diode fed
+  by the bench's 10 uA source, and at 0 V and -40 C the diode conducts nothing, so the only conductance on
+  that node is the 10 MOhm beside the source and the first Newton step puts IBIAS near 100 V. The V-to-I's
+  comparator and timer logic and trim_ls's level shifters and latches need a starting state as well. No node
+  of int1_core is involved, so int1_core is not changed. A nodeset on IBN in the bias cell, with the V-to-I's
+  and trim_ls's starting states, would let the direct iteration converge. Those cells are outside this change.
