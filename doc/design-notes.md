@@ -460,5 +460,6 @@ and corner; all are schematic runs.
   by the bench's 10 uA source, and at 0 V and -40 C the diode conducts nothing, so the only conductance on
   that node is the 10 MOhm beside the source and the first Newton step puts IBIAS near 100 V. The V-to-I's
   comparator and timer logic and trim_ls's level shifters and latches need a starting state as well. No node
-  of int1_core is involved, so int1_core is not changed. A nodeset on IBN in the bias cell, with the V-to-I's
+  of int1_core is involved, so int1_core is not changed. The run logs agree: every operating point of int1_dc
+  goes through gmin stepping at tt as well, on the schematic and on the extraction alike. A nodeset on IBN in the bias cell, with the V-to-I's
   and trim_ls's starting states, would let the direct iteration converge. Those cells are outside this change.
