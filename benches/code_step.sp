@@ -18,9 +18,11 @@ RT0 t0s t0 1k
 RT1 t1s t1 1k
 RT2 t2s t2 1k
 RT3 t3s t3 1k
-XTRIM vdda vddd 0 t0 t1 t2 t3
+XTRIM vddat vddd 0 t0 t1 t2 t3
 + sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14 sel15
 + selb0 selb1 selb2 selb3 selb4 selb5 selb6 selb7 selb8 selb9 selb10 selb11 selb12 selb13 selb14 selb15 ibn chg trim_ls
+* trim_ls supply current
+VIT vdda vddat 0
 
 * VREF through 1 kOhm
 VREFS vrefs 0 0.8
@@ -55,16 +57,10 @@ VD1N d1n 0 {0.3*vdd}
 VD2P d2p 0 {0.3*vdd}
 VD2N d2n 0 {0.3*vdd}
 
-* Gear integration, as in the ref_* decks: with the default method the run stopped on 'timestep too small' at
-* the end of the code-change pulse after the 0 to 13 step (ss_cold, ff_cold). The gear run stopped too, at
-* ff_cold 90.7 us (trouble with node ibias) as the delayed code bits flipped, and still did, or stopped earlier,
-* with KLU, trap, reltol 1e-3 alone, abstol 1e-9 or steps of at most 100 ns. reltol 1e-3 (a tenth of the 1 %
-* judged) with vntol 10 uV runs at both corners.
-.options method=gear reltol=1e-3 vntol=1e-5
-
+.csparam vddc={vdd}
 .control
 set num_threads=1
-save i(vd1p) i(viref) v(chg) v(vbd1) v(vbdf) v(xvtoi.bypb)
+save i(vd1p) i(viref) v(chg) v(vbd1) v(vbdf) v(xvtoi.bypb) i(vit)
 tran 10n 125u
 let ratio_err = abs(-i(vd1p)/(4*i(viref)) - 1)
 * worst error from 10 us after each judged step to the next step
@@ -74,6 +70,13 @@ meas tran chg_15_2 trig v(chg) val=1.5 rise=1 targ v(chg) val=1.5 fall=1
 let step_15_2_err_pct = 100*step_15_2_err
 let step_0_13_err_pct = 100*step_0_13_err
 let chg_us = 1e6*chg_15_2
+* CHG pulses over the run, one for each of the three code changes, and trim_ls's current at code 2
+let above = v(chg) gt 0.5*vddc
+let n = length(above)
+let rises = above[1,n-1] gt above[0,n-2]
+let chg_pulses = floor(mean(rises)*(n - 1) + 0.5)
+meas tran itrim avg i(vit) from=20u to=45u
+let trim_idd_ua = 1e6*itrim
 * settling: end of the last sample out of 1 %
 let settle_15_2_us = 0
 let settle_0_13_us = 0
@@ -92,6 +95,8 @@ echo "step_0_13_err_pct = $&step_0_13_err_pct"
 echo "settle_15_2_us = $&settle_15_2_us"
 echo "settle_0_13_us = $&settle_0_13_us"
 echo "chg_us = $&chg_us"
+echo "chg_pulses = $&chg_pulses"
+echo "trim_idd_ua = $&trim_idd_ua"
 wrdata code_step.dat -i(vd1p) i(viref) v(chg) v(vbdf)
 .endc
 .end

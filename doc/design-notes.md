@@ -254,6 +254,8 @@ and corner; all are schematic runs.
   Schmitt trigger (2u/1u pairs, 1u and 0.5u feedback devices) in a scratch copy, made code_step at ff_cold stop
   earlier, at 11.24 us, as the first pulse's delayed bits flipped (CHG still high): the collapsed timesteps
   follow the delayed bits' flips, whatever the gate that makes them.
+  The redesigned block (see "Trim decoder with fewer devices") gives one pulse per change at tt, ss_cold and
+  ff_cold, and code_step runs with no solver options.
 - **Loop delay longer than planned.** The loop was designed for a delay of 0.55 Ts with Rz Gm2 = 0.6. A fit of v1's
   change over each period to the bits before and after the DAC edge (tools/loop_fit.py on mod_dc's waveforms)
   puts the DAC edge at 0.65 Ts at ss_cold and 0.60 Ts at ff_cold. The retiming latch accounts for 0.535 Ts
@@ -288,7 +290,8 @@ and corner; all are schematic runs.
   while the density holds. The cause is not found yet.
 - **Crossing ss_bcs.** With ss devices and bcs passives at 3.0 V and -40 C, int2_dc and trim_dc find no
   operating point, the noise deck's bias is broken (a device 0.64 V out of saturation) and the quad's input
-  margin is -4.3 mV at VCMI 0.554 V. Not diagnosed yet.
+  margin is -4.3 mV at VCMI 0.554 V. Not diagnosed yet. On the redesigned trim_ls, and without KLU, trim_dc runs at ss_bcs and
+  decodes every code; the old block was not run again there, so which of the two made the difference is open.
 - **DAC1 switch at ff hot and 3.0 V.** dac_headroom reads -0.4 mV on DAC1's switch at code 2 (221.5 uA) at ff,
   85 C, 3.0 V with bcs passives. The stack was sized at ss_hot and code 2. Not fixed.
 
@@ -417,3 +420,101 @@ and corner; all are schematic runs.
   1.798 us. On the same copy (schematic runs) mod_dc at tt read a density of 0.63 and 2.7095 mW with the DAC edge
   at 0.600 Ts (tools/loop_fit.py), and dac_charge read 0.1951 % and 0.3313 % (DAC1, DAC2) at tt and 0.2463 % and
   0.5445 % at ss_hot. The copy stays out of the circuits until a start-up deck completes on it.
+
+## Trim decoder with fewer devices
+
+trim_ls was 236 MOS devices of static logic, about a third of the CPU time of every loop run. It now has 154
+MOS devices, eight rppd and eight cap_cmim, and keeps every function: four level shifters, the VDDD detector
+with its code-8 default, one decoder gate per tap line and the code-change pulse CHG.
+
+**Level shifters.** Each bit is a cross-coupled pair with two 10u NMOS pull-downs. XB is pulled down by an NMOS
+on the pin, and X by an NMOS whose gate is on VDDD and whose source is on the pin, so the pin low turns it on.
+This removes the VDDD inverter of each bit (eight devices). The pin driver sinks only the flip current of the
+cross-coupled PMOS and the bit line's charge, a peak of 120 to 320 uA at each edge through the benches' 1 kOhm
+(scratch deck of trim_ls alone), and nothing in the static state. The PMOS are 0.5u/2u rather than the plan's 30x weaker device,
+because X and XB also drive the 1.5 MOhm timer resistors: the NMOS are still about 12 times stronger at 1.08 V
+and -40 C, and X and XB sag by less than 3 % while the timer capacitor charges.
+
+**Default without VDDD.** XDN (gate on VDDD) against a 1 uA PMOS makes FORCE, which is high only when VDDD is
+absent. FORCE pulls X0, X1, X2 and XB3 low through 2u NMOS, four times the shifter PMOS, so the shifters hold
+code 8 from VDDA alone. FORCE drives these gates directly. The restoring inverters of the old block are not
+needed, since the detector's low level is a few millivolts.
+
+**Decoder.** Each SELB line is a ratioed NAND4: a 0.5u/4u PMOS load with its gate on VSSA and four 4u/0.45u NMOS
+in series on the bit lines. SEL comes from an inverter on SELB. Only the selected line draws static current.
+The load current sets the deselect edge into the 3.3 pF of tap-switch gates that each SELB line carries (480u
+and 120u in int1_core, two 500u in int2_core, found by ramping one SELB line in the trim_dc loads): SELB reaches
+90 % of VDDA 0.75 us (ff_cold) to 1.39 us (ss_hot) after the code changes, while the new line falls below 10 % in
+40 to 70 ns. For that time the old and new taps conduct together, which CHG covers. A stronger load would speed
+this up at the cost of static current on every part. The low level of SELB is 13 to 19 mV, which lengthens the
+tap switches' Ron by under 1 %.
+
+**Code-change pulse.** Each of X and XB feeds a 1.5 MOhm rppd into 2.2 pF (RC about 3.3 us). A bit that has just
+fallen has XB high with DX still high, and a bit that has just risen has X high with DXB still high; each such
+pair of NMOS pulls CHGB low until its RC node decays to the NMOS threshold, about 1.6 RC. The RC-gated device is
+the one on VSSA, so its threshold has no body effect. The pulse lasts 5.0 us (ff_cold) to 6.9 us (ss_hot): the
+spread of RC and of the threshold partly cancel, because a slow corner has both a larger RC and a higher
+threshold. The old design compared each bit with a copy delayed by a current-starved inverter into 4 pF and two
+inverters, and fed a NAND from the slowly rising comparator output. That was the source of the 7 ns runt at the
+end of the 0 to 13 step. Here CHGB has hysteresis instead: while CHG is low, XH (gate on CHG) adds about 20 uA
+to the 1 uA load, so a new change must sink both, while the end of a pulse only has to give way to the 1 uA
+load. Once CHG falls, XH pulls CHGB back at once. The RC nodes decay monotonically, so a pulse cannot restart.
+code_step counts the pulses over its three code changes (chg_pulses).
+
+**Wiring capacitance.** The bit lines X and XB run the length of the decoder and carry 10 fF each, FORCE 2 fF,
+CHGB and CHG 5 fF each. The SELB lines' route to the two integrators belongs to the top level and is not
+estimated. It adds perhaps 2 to 3 % to the 3.3 pF of gates.
+
+**Figures** (schematic, trim_dc and code_step as committed, no solver options in either deck):
+
+| figure | tt | ss_cold | ss_hot | ff_cold | ss_bcs |
+|---|---|---|---|---|---|
+| trim_dc sel_errors, vddd_absent_errors | 0, 0 | 0, 0 | 0, 0 | 0, 0 | 0, 0 |
+| trim_dc sel_high_min_v | 3.2944 | 2.9978 | 2.9360 | 3.5998 | 2.9978 |
+| trim_dc sel_low_max_v | 0.0168 | 0.0132 | 0.0145 | 0.0191 | 0.0132 |
+| trim_dc sel_on_us, sel_off_us | 0.05, 1.02 | 0.05, 0.94 | 0.07, 1.39 | 0.04, 0.75 | 0.05, 0.94 |
+| code_step step_15_2_err_pct | 0.0132 | 0.0645 | | 0.0310 | |
+| code_step step_0_13_err_pct | 0.0298 | 0.0996 | | 0.0661 | |
+| code_step chg_us, chg_pulses | 6.05, 3 | 5.96, 3 | | 5.19, 3 | |
+| code_step trim_idd_ua (code 2) | 13.24 | 12.07 | | 21.17 | |
+
+trim_dc steps the code every 2 us, not every 1 us, because the deselect edge takes up to 1.4 us; with 1 us the
+first run at tt read 15 decode errors and 2 errors without VDDD, all of them lines still rising at the sample.
+The deck now also prints the worst select and deselect times (sel_on_us, sel_off_us).
+
+**Supply current.** With VDDD present the block draws the selected line's load and the detector's 1 uA:
+trim_idd_ua in code_step reads 13.24 uA at tt (44 uW), 12.07 uA at ss_cold and 21.17 uA at ff_cold (76 uW), with
+about 4 uA more while CHG is high. In a scratch deck of trim_ls alone (3.3 pF on each SELB line) ss_hot gave
+8.3 uA. mod_dc at tt on the new block reads 2.7002 mW and a density of 0.6275, against 2.6893 mW and 0.6275 in
+CI-13 on the old block, whose code-change delay drew about 9 uA of bias from IBN. IBN stays in the port list
+but is no longer used inside.
+
+**Solver options re-tested.**
+- trim_dc ran with KLU because the default solver stopped at ff_cold as the detector tripped. On the new block
+  trim_dc runs without KLU at tt, ss_cold, ss_hot and ff_cold, with gear and then with ngspice's default
+  trapezoidal method, and at ss_bcs; the deck has no options left.
+- code_step ran gear at reltol 1e-3 with vntol 10 uV. On the new block each of these ran to the end at ss_cold
+  and ff_cold: gear at reltol 1e-3 without vntol (ff_cold 0.0112 and 0.0569 %, the same figures as with vntol;
+  ss_cold 0.0487 and 0.0846 %), the default method at reltol 1e-3 (0.0178 and 0.0714 %; 0.0534 and 0.0997 %)
+  and no options at all, that is trapezoidal at the sign-off reltol of 1e-4 (0.0113 and 0.0630 %; 0.0527 and
+  0.0902 %). The deck has no options left.
+
+**Crossing ss_bcs.** trim_dc found no operating point at ss_bcs on the old block (with KLU). On the new block and
+the deck without KLU it runs and decodes every code (table above).
+
+**Cost.** The loop's cells hold 507 MOS devices instead of 589. A copy of mod_dc stopped at 1 us, at tt on one
+thread with the whole loop on the schematic, took these CPU times (ngspice's rusage and `time`):
+
+| run | old block | new block |
+|---|---|---|
+| each copy on its own | 97.0 s | 92.1 s |
+| both copies at once | 117.2 s | 105.9 s |
+| timepoints (rejected) | 7752 (1450) | 8400 (1653) |
+| Newton iterations | 27,547 | 30,050 |
+
+The cost per iteration falls by 12 % and 17 % in the two pairs, as the device count predicts, but the new run
+needs 9 % more iterations, so a run is only 5 to 10 % cheaper. The loop's path differs between the two (SEL
+levels and the first microsecond's decisions are not bit-identical). CHG and the filter bypass stay quiet in the
+new run (CHG at most 7 uV, BYPB within 0.2 mV of VDDA over the first 0.3 us), so the extra points are not the
+block's doing. Whether the iteration count is lower or higher on another stretch of the loop has not been
+measured; the full mod_dc at tt on the new block ran for about 13 CPU-minutes.
