@@ -431,9 +431,9 @@ with its code-8 default, one decoder gate per tap line and the code-change pulse
 on the pin, and X by an NMOS whose gate is on VDDD and whose source is on the pin, so the pin low turns it on.
 This removes the VDDD inverter of each bit (eight devices). The pin driver sinks only the flip current of the
 cross-coupled PMOS and the bit line's charge, a peak of 120 to 320 uA at each edge through the benches' 1 kOhm
-(scratch deck of trim_ls alone), and nothing in the static state. The PMOS are 0.5u/2u rather than the plan's 30x weaker device,
-because X and XB also drive the 1.5 MOhm timer resistors: the NMOS are still about 12 times stronger at 1.08 V
-and -40 C, and X and XB sag by less than 3 % while the timer capacitor charges.
+(scratch deck of trim_ls alone), and nothing in the static state. The PMOS are 0.5u/2u rather than the old
+block's 0.3u/4u, because X and XB also drive the 1.5 MOhm timer resistors: the NMOS are still about 12 times
+stronger at 1.08 V and -40 C, and X and XB sag by less than 3 % while the timer capacitor charges.
 
 **Default without VDDD.** XDN (gate on VDDD) against a 1 uA PMOS makes FORCE, which is high only when VDDD is
 absent. FORCE pulls X0, X1, X2 and XB3 low through 2u NMOS, four times the shifter PMOS, so the shifters hold
