@@ -8,8 +8,10 @@ from settle import supply_good_time, window_means
 
 WINDOW = 0.25e-6
 TOLERANCE = 0.01
-HELD_AFTER_RELEASE = 50e-6
-COLUMNS = ("vdda", "it1", "iref", "bypb")
+HELD_AFTER_RELEASE = 10e-6
+STEP_GAP = 0.25e-6
+STEP_SPAN = 1e-6
+COLUMNS = ("vdda", "it1", "iref", "bypb", "good")
 
 
 def read_run(path):
@@ -22,13 +24,25 @@ def read_run(path):
     return time, {name: data[:, 2 * k + 1] for k, name in enumerate(COLUMNS)}
 
 
+def last_rise(time, signal, vdda, before=None):
+    """Last time signal rises through half of VDDA (before the given time, if one is given), or None."""
+    high = signal > vdda / 2
+    rising = np.nonzero(~high[:-1] & high[1:])[0] + 1
+    if before is not None:
+        rising = rising[time[rising] <= before]
+    return time[rising[-1]] if rising.size else None
+
+
 def release_time(time, bypb, vdda):
-    """Last time the bypass gate rises through half of VDDA (the bypass opens), or None if it ends low."""
-    high = bypb > vdda / 2
-    if not high[-1]:
+    """Last time the bypass gate rises through half of VDDA (the bypass opens).
+
+    None when the gate ends low (the release falls after the record); the first sample when it is high
+    throughout (released before the record and held).
+    """
+    if not bypb[-1] > vdda[-1] / 2:
         return None
-    rising = np.nonzero(~high[:-1] & high[1:])[0]
-    return time[rising[-1] + 1] if rising.size else time[0]
+    rise = last_rise(time, bypb, vdda)
+    return time[0] if rise is None else rise
 
 
 def ratio_settle(time, it1, iref, start, width=WINDOW):
@@ -44,6 +58,19 @@ def ratio_settle(time, it1, iref, start, width=WINDOW):
     return (ends[last_out[-1]] - start if last_out.size else 0.0), True, ratio[-1]
 
 
+def release_step(time, it1, iref, release):
+    """Change of I_T1 / (4 I_ref) across the release, in percent of its value before: the means over
+    STEP_SPAN ending STEP_GAP before the release and starting STEP_GAP after it."""
+    if release - STEP_GAP - STEP_SPAN < time[0] or release + STEP_GAP + STEP_SPAN > time[-1]:
+        raise ValueError("the record holds too little on one side of the release to measure its step")
+    spans = []
+    for begin in (release - STEP_GAP - STEP_SPAN, release + STEP_GAP):
+        _, it1_w = window_means(time, it1, begin, STEP_SPAN)
+        _, iref_w = window_means(time, iref, begin, STEP_SPAN)
+        spans.append(it1_w[0] / (4 * iref_w[0]))
+    return 100 * (spans[1] / spans[0] - 1)
+
+
 def main():
     time, run = read_run(os.path.join(os.environ.get("SIGNOFF_DIR", "."), "ref_start.dat"))
     start = supply_good_time(time, run["vdda"])
@@ -54,8 +81,14 @@ def main():
     print(f"settled = {int(settled)}")
     print(f"released = {int(released)}")
     print(f"settle_us = {settle * 1e6 if settled and released else 1000:.4g}")
-    print(f"release_us = {(release - start) * 1e6 if release is not None else 0:.4g}")
+    print(f"release_us = {(release - start) * 1e6 if release is not None else 1000:.4g}")
     print(f"ratio_final = {final:.5g}")
+    # a release inside the record: its delay after GOOD and the step it leaves on I_T1
+    if release is not None and release > time[0]:
+        good = last_rise(time, run["good"], run["vdda"], before=release)
+        if good is not None:
+            print(f"release_delay_us = {(release - good) * 1e6:.4g}")
+        print(f"release_step_pct = {release_step(time, run['it1'], run['iref'], release):.4g}")
 
 
 if __name__ == "__main__":

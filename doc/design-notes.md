@@ -417,3 +417,52 @@ and corner; all are schematic runs.
   1.798 us. On the same copy (schematic runs) mod_dc at tt read a density of 0.63 and 2.7095 mW with the DAC edge
   at 0.600 Ts (tools/loop_fit.py), and dac_charge read 0.1951 % and 0.3313 % (DAC1, DAC2) at tt and 0.2463 % and
   0.5445 % at ss_hot. The copy stays out of the circuits until a start-up deck completes on it.
+
+## Filter release and the bias-chain benches (revision 4)
+
+The gate-line filter's bypass still releases 0.1 to 0.7 ms after GOOD: a timer of 5 to 8 us was designed and
+simulated but is not in the circuits yet, because vtoi's operating point fails with it (below). Its copy is kept
+on the branch helper-vtoi-timer-wip. These are the findings so far, all on the schematic.
+
+- **A 5 to 8 us release alone breaks the slow ramps.** GOOD rises long before the reference has arrived on the
+  100 us and 1 ms ramps, where VREF ramps with VDDA: at 48.2 us on the 100 us ramp at ss_hot (VDDA 1.45 V, VREF
+  0.39 V) and at 353 us on the 1 ms ramp at ff_cold (VDDA 1.27 V, VREF 0.28 V). The pseudo-resistor cannot follow
+  VBD1 upwards, because its current stays at the replica's few pA whatever the voltage across it, so a release
+  a few microseconds after GOOD would hold the DAC tails near half their final current for seconds. Today's long
+  delay hides this. The copy on that branch adds a drift detector, a PMOS pair on VBD1 and VBDF (160u/4u each) whose side currents are
+  copied and compared with 1.02 times half the tail, so that VBDF more than about 2.5 mV from VBD1 either way holds
+  GOOD low, which shorts the filter again and restarts the timer. On a DC sweep of VBDF against VBD1 it trips at
+  +-2.6 mV (tt), +-2.3 mV (ss_cold), +-3.1 mV (ss_hot) and +-2.1 mV (ff_cold). After a ramp the gate can be left
+  up to that far from VBD1 (about 0.6 % of I_T1) until the pseudo-resistor removes it (about 0.1 s). Our estimate of
+  its random offset is 0.7 mV sigma (pair 0.35 mV, copies and threshold sources about 0.5 mV), which needs a
+  mismatch run before it is trusted.
+- **Timer charged through a resistor from VDDA.** Rt (910 kOhm of rppd) into 10 pF with the comparator's
+  threshold at VDDA/2 from two equal rppd halves: vtoi_dc's operating point failed at ff_cold (gmin stepping,
+  source stepping and the transient operating point all failed). An ideal 910 kOhm resistor failed the same
+  way; a PMOS current source on the PB line in its place converged in 6 s. Not fixed.
+- **Timer charged by a tenth of a mirror unit.** I_ref/40 (a 1.6u/4u copy on 300 kOhm, cascoded) into 8 pF,
+  done when the capacitor passes VREF, so t = 40 Rrep Ct: the delay spreads with rppd and cap_cmim alone and
+  follows the trim code as Rrep does. vtoi_dc's operating point failed at ss_cold and ff_cold with the drift
+  detector, and at ss_cold without it as long as the logic nodes carried their 2 fF wire estimates; with neither
+  it converged through dynamic gmin stepping. The landed vtoi needs dynamic gmin stepping at ss_cold as well
+  (its direct Newton solve fails there), so the operating point is marginal already and small changes decide it.
+  Nodesets on every logic node at {vdd} and itl1 1000 did not help. Not fixed: the next step is to find the
+  node that diverges (ngspice's debug output on the failing case) before any option is changed.
+- **The dip does not re-arm the filter.** On ref_dip GOOD stays high all through the dip to 2.6 V at tt and at
+  ss_cold, so that bench shows the filter holding through a dip, not a release.
+- **startup_vddd on the bias-chain deck.** The late-VDDD case now runs on ref_start.inc (1 us VDDA ramp, VDDD
+  5 us later) and is judged by ref_settle.py, as the ref_* decks are. One run takes 35 s (ss_cold) and 47 s
+  (ff_cold) against about 40 CPU-minutes for the whole-loop transient it replaces. Its record is 1 ms, because
+  it must run past today's release by the held margin. The trtol 7 that the whole-loop deck needed does not
+  apply to this deck, which keeps ref_start.inc's gear integration and IBIAS pad.
+- **Record lengths.** With a release 5 to 8 us after GOOD the ref_* records could end at 130 us (100 us ramp),
+  1.03 ms (1 ms ramp) and 70 us (dip) instead of 1.2, 2.2 and 1.2 ms, and startup_vddd at about 30 us. They stay
+  as they are until the timer lands, because today's release comes up to 0.7 ms after GOOD.
+
+| bench | corner | settle_us | release after GOOD (us) | release_step_pct | CPU s |
+|---|---|---|---|---|---|
+| startup_vddd | ss_cold | 3.5 | 496.7 | 0.040 | 35 |
+| startup_vddd | ff_cold | 3.0 | 459.3 | 0.026 | 45 |
+| ref_ramp100u | tt | 0 | 557.6 | 0.026 | 46 |
+| ref_ramp1m | tt | 0 | 715.3 | 0.026 | 62 |
+| ref_dip | tt | 0 | no release in the record | - | 38 |
