@@ -600,7 +600,7 @@ new run (CHG at most 7 uV, BYPB within 0.2 mV of VDDA over the first 0.3 us), so
 block's doing. Whether the iteration count is lower or higher on another stretch of the loop has not been
 measured; the full mod_dc at tt on the new block ran for about 13 CPU-minutes.
 
-## Filter release and the bias-chain benches (revision 4)
+## Filter release and the bias-chain benches (revision 5)
 
 The gate-line filter's bypass still releases 0.1 to 0.7 ms after GOOD: a timer of 5 to 8 us was designed and
 simulated but is not in the circuits yet, because vtoi's operating point fails with it (below). Its copy is kept
