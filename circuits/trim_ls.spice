@@ -42,135 +42,138 @@ XF2 X2 FORCE VSSA VSSA sg13_hv_nmos w=2u l=0.45u
 XF3 XB3 FORCE VSSA VSSA sg13_hv_nmos w=2u l=0.45u  ; bit 3 defaults high
 CWF FORCE VSSA 2f
 
-* One ratioed NAND4 per line: SELB low for the applied code, SEL from an inverter. Only the selected line draws
-* its load current. The load sets the deselect edge into about 3.3 pF of tap-switch gates.
-XA0 SELB0 VSSA VDDA VDDA sg13_hv_pmos w=0.5u l=4u  ; 7 to 19 uA over the corners, 90 % in 0.75 to 1.4 us
-XA0A SELB0 XB3 NA0A VSSA sg13_hv_nmos w=4u l=0.45u  ; SELB low at 13 to 19 mV
-XA0B NA0A XB2 NA0B VSSA sg13_hv_nmos w=4u l=0.45u
-XA0C NA0B XB1 NA0C VSSA sg13_hv_nmos w=4u l=0.45u
-XA0D NA0C XB0 VSSA VSSA sg13_hv_nmos w=4u l=0.45u
-XI0P SEL0 SELB0 VDDA VDDA sg13_hv_pmos w=2u l=0.45u
-XI0N SEL0 SELB0 VSSA VSSA sg13_hv_nmos w=1u l=0.45u
+* One ratioed NOR4 per line: SEL high for the applied code, pulled down on every other line by any bit that
+* differs from its code, and SELB from an inverter. No series stack, so every decoder node has a DC path. The
+* inverter makes the break slower than the make: a deselected line's SELB rises through a weak PMOS into about
+* 3.3 pF of tap-switch gates, while the selected SEL reaches the inverter threshold within about 0.1 us.
+* Every unselected line draws its load current.
+XA0 SEL0 VSSA VDDA VDDA sg13_hv_pmos w=0.3u l=20u  ; about 1 uA: 15 lines draw it
+XA0A SEL0 X3 VSSA VSSA sg13_hv_nmos w=1u l=0.45u  ; SEL low at a few mV
+XA0B SEL0 X2 VSSA VSSA sg13_hv_nmos w=1u l=0.45u
+XA0C SEL0 X1 VSSA VSSA sg13_hv_nmos w=1u l=0.45u
+XA0D SEL0 X0 VSSA VSSA sg13_hv_nmos w=1u l=0.45u
+XI0P SELB0 SEL0 VDDA VDDA sg13_hv_pmos w=0.5u l=2u  ; weak: break in 0.3 to 0.7 us
+XI0N SELB0 SEL0 VSSA VSSA sg13_hv_nmos w=4u l=0.45u  ; strong: make within ns of the threshold
 
-XA1 SELB1 VSSA VDDA VDDA sg13_hv_pmos w=0.5u l=4u
-XA1A SELB1 XB3 NA1A VSSA sg13_hv_nmos w=4u l=0.45u
-XA1B NA1A XB2 NA1B VSSA sg13_hv_nmos w=4u l=0.45u
-XA1C NA1B XB1 NA1C VSSA sg13_hv_nmos w=4u l=0.45u
-XA1D NA1C X0 VSSA VSSA sg13_hv_nmos w=4u l=0.45u
-XI1P SEL1 SELB1 VDDA VDDA sg13_hv_pmos w=2u l=0.45u
-XI1N SEL1 SELB1 VSSA VSSA sg13_hv_nmos w=1u l=0.45u
+XA1 SEL1 VSSA VDDA VDDA sg13_hv_pmos w=0.3u l=20u
+XA1A SEL1 X3 VSSA VSSA sg13_hv_nmos w=1u l=0.45u
+XA1B SEL1 X2 VSSA VSSA sg13_hv_nmos w=1u l=0.45u
+XA1C SEL1 X1 VSSA VSSA sg13_hv_nmos w=1u l=0.45u
+XA1D SEL1 XB0 VSSA VSSA sg13_hv_nmos w=1u l=0.45u
+XI1P SELB1 SEL1 VDDA VDDA sg13_hv_pmos w=0.5u l=2u
+XI1N SELB1 SEL1 VSSA VSSA sg13_hv_nmos w=4u l=0.45u
 
-XA2 SELB2 VSSA VDDA VDDA sg13_hv_pmos w=0.5u l=4u
-XA2A SELB2 XB3 NA2A VSSA sg13_hv_nmos w=4u l=0.45u
-XA2B NA2A XB2 NA2B VSSA sg13_hv_nmos w=4u l=0.45u
-XA2C NA2B X1 NA2C VSSA sg13_hv_nmos w=4u l=0.45u
-XA2D NA2C XB0 VSSA VSSA sg13_hv_nmos w=4u l=0.45u
-XI2P SEL2 SELB2 VDDA VDDA sg13_hv_pmos w=2u l=0.45u
-XI2N SEL2 SELB2 VSSA VSSA sg13_hv_nmos w=1u l=0.45u
+XA2 SEL2 VSSA VDDA VDDA sg13_hv_pmos w=0.3u l=20u
+XA2A SEL2 X3 VSSA VSSA sg13_hv_nmos w=1u l=0.45u
+XA2B SEL2 X2 VSSA VSSA sg13_hv_nmos w=1u l=0.45u
+XA2C SEL2 XB1 VSSA VSSA sg13_hv_nmos w=1u l=0.45u
+XA2D SEL2 X0 VSSA VSSA sg13_hv_nmos w=1u l=0.45u
+XI2P SELB2 SEL2 VDDA VDDA sg13_hv_pmos w=0.5u l=2u
+XI2N SELB2 SEL2 VSSA VSSA sg13_hv_nmos w=4u l=0.45u
 
-XA3 SELB3 VSSA VDDA VDDA sg13_hv_pmos w=0.5u l=4u
-XA3A SELB3 XB3 NA3A VSSA sg13_hv_nmos w=4u l=0.45u
-XA3B NA3A XB2 NA3B VSSA sg13_hv_nmos w=4u l=0.45u
-XA3C NA3B X1 NA3C VSSA sg13_hv_nmos w=4u l=0.45u
-XA3D NA3C X0 VSSA VSSA sg13_hv_nmos w=4u l=0.45u
-XI3P SEL3 SELB3 VDDA VDDA sg13_hv_pmos w=2u l=0.45u
-XI3N SEL3 SELB3 VSSA VSSA sg13_hv_nmos w=1u l=0.45u
+XA3 SEL3 VSSA VDDA VDDA sg13_hv_pmos w=0.3u l=20u
+XA3A SEL3 X3 VSSA VSSA sg13_hv_nmos w=1u l=0.45u
+XA3B SEL3 X2 VSSA VSSA sg13_hv_nmos w=1u l=0.45u
+XA3C SEL3 XB1 VSSA VSSA sg13_hv_nmos w=1u l=0.45u
+XA3D SEL3 XB0 VSSA VSSA sg13_hv_nmos w=1u l=0.45u
+XI3P SELB3 SEL3 VDDA VDDA sg13_hv_pmos w=0.5u l=2u
+XI3N SELB3 SEL3 VSSA VSSA sg13_hv_nmos w=4u l=0.45u
 
-XA4 SELB4 VSSA VDDA VDDA sg13_hv_pmos w=0.5u l=4u
-XA4A SELB4 XB3 NA4A VSSA sg13_hv_nmos w=4u l=0.45u
-XA4B NA4A X2 NA4B VSSA sg13_hv_nmos w=4u l=0.45u
-XA4C NA4B XB1 NA4C VSSA sg13_hv_nmos w=4u l=0.45u
-XA4D NA4C XB0 VSSA VSSA sg13_hv_nmos w=4u l=0.45u
-XI4P SEL4 SELB4 VDDA VDDA sg13_hv_pmos w=2u l=0.45u
-XI4N SEL4 SELB4 VSSA VSSA sg13_hv_nmos w=1u l=0.45u
+XA4 SEL4 VSSA VDDA VDDA sg13_hv_pmos w=0.3u l=20u
+XA4A SEL4 X3 VSSA VSSA sg13_hv_nmos w=1u l=0.45u
+XA4B SEL4 XB2 VSSA VSSA sg13_hv_nmos w=1u l=0.45u
+XA4C SEL4 X1 VSSA VSSA sg13_hv_nmos w=1u l=0.45u
+XA4D SEL4 X0 VSSA VSSA sg13_hv_nmos w=1u l=0.45u
+XI4P SELB4 SEL4 VDDA VDDA sg13_hv_pmos w=0.5u l=2u
+XI4N SELB4 SEL4 VSSA VSSA sg13_hv_nmos w=4u l=0.45u
 
-XA5 SELB5 VSSA VDDA VDDA sg13_hv_pmos w=0.5u l=4u
-XA5A SELB5 XB3 NA5A VSSA sg13_hv_nmos w=4u l=0.45u
-XA5B NA5A X2 NA5B VSSA sg13_hv_nmos w=4u l=0.45u
-XA5C NA5B XB1 NA5C VSSA sg13_hv_nmos w=4u l=0.45u
-XA5D NA5C X0 VSSA VSSA sg13_hv_nmos w=4u l=0.45u
-XI5P SEL5 SELB5 VDDA VDDA sg13_hv_pmos w=2u l=0.45u
-XI5N SEL5 SELB5 VSSA VSSA sg13_hv_nmos w=1u l=0.45u
+XA5 SEL5 VSSA VDDA VDDA sg13_hv_pmos w=0.3u l=20u
+XA5A SEL5 X3 VSSA VSSA sg13_hv_nmos w=1u l=0.45u
+XA5B SEL5 XB2 VSSA VSSA sg13_hv_nmos w=1u l=0.45u
+XA5C SEL5 X1 VSSA VSSA sg13_hv_nmos w=1u l=0.45u
+XA5D SEL5 XB0 VSSA VSSA sg13_hv_nmos w=1u l=0.45u
+XI5P SELB5 SEL5 VDDA VDDA sg13_hv_pmos w=0.5u l=2u
+XI5N SELB5 SEL5 VSSA VSSA sg13_hv_nmos w=4u l=0.45u
 
-XA6 SELB6 VSSA VDDA VDDA sg13_hv_pmos w=0.5u l=4u
-XA6A SELB6 XB3 NA6A VSSA sg13_hv_nmos w=4u l=0.45u
-XA6B NA6A X2 NA6B VSSA sg13_hv_nmos w=4u l=0.45u
-XA6C NA6B X1 NA6C VSSA sg13_hv_nmos w=4u l=0.45u
-XA6D NA6C XB0 VSSA VSSA sg13_hv_nmos w=4u l=0.45u
-XI6P SEL6 SELB6 VDDA VDDA sg13_hv_pmos w=2u l=0.45u
-XI6N SEL6 SELB6 VSSA VSSA sg13_hv_nmos w=1u l=0.45u
+XA6 SEL6 VSSA VDDA VDDA sg13_hv_pmos w=0.3u l=20u
+XA6A SEL6 X3 VSSA VSSA sg13_hv_nmos w=1u l=0.45u
+XA6B SEL6 XB2 VSSA VSSA sg13_hv_nmos w=1u l=0.45u
+XA6C SEL6 XB1 VSSA VSSA sg13_hv_nmos w=1u l=0.45u
+XA6D SEL6 X0 VSSA VSSA sg13_hv_nmos w=1u l=0.45u
+XI6P SELB6 SEL6 VDDA VDDA sg13_hv_pmos w=0.5u l=2u
+XI6N SELB6 SEL6 VSSA VSSA sg13_hv_nmos w=4u l=0.45u
 
-XA7 SELB7 VSSA VDDA VDDA sg13_hv_pmos w=0.5u l=4u
-XA7A SELB7 XB3 NA7A VSSA sg13_hv_nmos w=4u l=0.45u
-XA7B NA7A X2 NA7B VSSA sg13_hv_nmos w=4u l=0.45u
-XA7C NA7B X1 NA7C VSSA sg13_hv_nmos w=4u l=0.45u
-XA7D NA7C X0 VSSA VSSA sg13_hv_nmos w=4u l=0.45u
-XI7P SEL7 SELB7 VDDA VDDA sg13_hv_pmos w=2u l=0.45u
-XI7N SEL7 SELB7 VSSA VSSA sg13_hv_nmos w=1u l=0.45u
+XA7 SEL7 VSSA VDDA VDDA sg13_hv_pmos w=0.3u l=20u
+XA7A SEL7 X3 VSSA VSSA sg13_hv_nmos w=1u l=0.45u
+XA7B SEL7 XB2 VSSA VSSA sg13_hv_nmos w=1u l=0.45u
+XA7C SEL7 XB1 VSSA VSSA sg13_hv_nmos w=1u l=0.45u
+XA7D SEL7 XB0 VSSA VSSA sg13_hv_nmos w=1u l=0.45u
+XI7P SELB7 SEL7 VDDA VDDA sg13_hv_pmos w=0.5u l=2u
+XI7N SELB7 SEL7 VSSA VSSA sg13_hv_nmos w=4u l=0.45u
 
-XA8 SELB8 VSSA VDDA VDDA sg13_hv_pmos w=0.5u l=4u
-XA8A SELB8 X3 NA8A VSSA sg13_hv_nmos w=4u l=0.45u
-XA8B NA8A XB2 NA8B VSSA sg13_hv_nmos w=4u l=0.45u
-XA8C NA8B XB1 NA8C VSSA sg13_hv_nmos w=4u l=0.45u
-XA8D NA8C XB0 VSSA VSSA sg13_hv_nmos w=4u l=0.45u
-XI8P SEL8 SELB8 VDDA VDDA sg13_hv_pmos w=2u l=0.45u
-XI8N SEL8 SELB8 VSSA VSSA sg13_hv_nmos w=1u l=0.45u
+XA8 SEL8 VSSA VDDA VDDA sg13_hv_pmos w=0.3u l=20u
+XA8A SEL8 XB3 VSSA VSSA sg13_hv_nmos w=1u l=0.45u
+XA8B SEL8 X2 VSSA VSSA sg13_hv_nmos w=1u l=0.45u
+XA8C SEL8 X1 VSSA VSSA sg13_hv_nmos w=1u l=0.45u
+XA8D SEL8 X0 VSSA VSSA sg13_hv_nmos w=1u l=0.45u
+XI8P SELB8 SEL8 VDDA VDDA sg13_hv_pmos w=0.5u l=2u
+XI8N SELB8 SEL8 VSSA VSSA sg13_hv_nmos w=4u l=0.45u
 
-XA9 SELB9 VSSA VDDA VDDA sg13_hv_pmos w=0.5u l=4u
-XA9A SELB9 X3 NA9A VSSA sg13_hv_nmos w=4u l=0.45u
-XA9B NA9A XB2 NA9B VSSA sg13_hv_nmos w=4u l=0.45u
-XA9C NA9B XB1 NA9C VSSA sg13_hv_nmos w=4u l=0.45u
-XA9D NA9C X0 VSSA VSSA sg13_hv_nmos w=4u l=0.45u
-XI9P SEL9 SELB9 VDDA VDDA sg13_hv_pmos w=2u l=0.45u
-XI9N SEL9 SELB9 VSSA VSSA sg13_hv_nmos w=1u l=0.45u
+XA9 SEL9 VSSA VDDA VDDA sg13_hv_pmos w=0.3u l=20u
+XA9A SEL9 XB3 VSSA VSSA sg13_hv_nmos w=1u l=0.45u
+XA9B SEL9 X2 VSSA VSSA sg13_hv_nmos w=1u l=0.45u
+XA9C SEL9 X1 VSSA VSSA sg13_hv_nmos w=1u l=0.45u
+XA9D SEL9 XB0 VSSA VSSA sg13_hv_nmos w=1u l=0.45u
+XI9P SELB9 SEL9 VDDA VDDA sg13_hv_pmos w=0.5u l=2u
+XI9N SELB9 SEL9 VSSA VSSA sg13_hv_nmos w=4u l=0.45u
 
-XA10 SELB10 VSSA VDDA VDDA sg13_hv_pmos w=0.5u l=4u
-XA10A SELB10 X3 NA10A VSSA sg13_hv_nmos w=4u l=0.45u
-XA10B NA10A XB2 NA10B VSSA sg13_hv_nmos w=4u l=0.45u
-XA10C NA10B X1 NA10C VSSA sg13_hv_nmos w=4u l=0.45u
-XA10D NA10C XB0 VSSA VSSA sg13_hv_nmos w=4u l=0.45u
-XI10P SEL10 SELB10 VDDA VDDA sg13_hv_pmos w=2u l=0.45u
-XI10N SEL10 SELB10 VSSA VSSA sg13_hv_nmos w=1u l=0.45u
+XA10 SEL10 VSSA VDDA VDDA sg13_hv_pmos w=0.3u l=20u
+XA10A SEL10 XB3 VSSA VSSA sg13_hv_nmos w=1u l=0.45u
+XA10B SEL10 X2 VSSA VSSA sg13_hv_nmos w=1u l=0.45u
+XA10C SEL10 XB1 VSSA VSSA sg13_hv_nmos w=1u l=0.45u
+XA10D SEL10 X0 VSSA VSSA sg13_hv_nmos w=1u l=0.45u
+XI10P SELB10 SEL10 VDDA VDDA sg13_hv_pmos w=0.5u l=2u
+XI10N SELB10 SEL10 VSSA VSSA sg13_hv_nmos w=4u l=0.45u
 
-XA11 SELB11 VSSA VDDA VDDA sg13_hv_pmos w=0.5u l=4u
-XA11A SELB11 X3 NA11A VSSA sg13_hv_nmos w=4u l=0.45u
-XA11B NA11A XB2 NA11B VSSA sg13_hv_nmos w=4u l=0.45u
-XA11C NA11B X1 NA11C VSSA sg13_hv_nmos w=4u l=0.45u
-XA11D NA11C X0 VSSA VSSA sg13_hv_nmos w=4u l=0.45u
-XI11P SEL11 SELB11 VDDA VDDA sg13_hv_pmos w=2u l=0.45u
-XI11N SEL11 SELB11 VSSA VSSA sg13_hv_nmos w=1u l=0.45u
+XA11 SEL11 VSSA VDDA VDDA sg13_hv_pmos w=0.3u l=20u
+XA11A SEL11 XB3 VSSA VSSA sg13_hv_nmos w=1u l=0.45u
+XA11B SEL11 X2 VSSA VSSA sg13_hv_nmos w=1u l=0.45u
+XA11C SEL11 XB1 VSSA VSSA sg13_hv_nmos w=1u l=0.45u
+XA11D SEL11 XB0 VSSA VSSA sg13_hv_nmos w=1u l=0.45u
+XI11P SELB11 SEL11 VDDA VDDA sg13_hv_pmos w=0.5u l=2u
+XI11N SELB11 SEL11 VSSA VSSA sg13_hv_nmos w=4u l=0.45u
 
-XA12 SELB12 VSSA VDDA VDDA sg13_hv_pmos w=0.5u l=4u
-XA12A SELB12 X3 NA12A VSSA sg13_hv_nmos w=4u l=0.45u
-XA12B NA12A X2 NA12B VSSA sg13_hv_nmos w=4u l=0.45u
-XA12C NA12B XB1 NA12C VSSA sg13_hv_nmos w=4u l=0.45u
-XA12D NA12C XB0 VSSA VSSA sg13_hv_nmos w=4u l=0.45u
-XI12P SEL12 SELB12 VDDA VDDA sg13_hv_pmos w=2u l=0.45u
-XI12N SEL12 SELB12 VSSA VSSA sg13_hv_nmos w=1u l=0.45u
+XA12 SEL12 VSSA VDDA VDDA sg13_hv_pmos w=0.3u l=20u
+XA12A SEL12 XB3 VSSA VSSA sg13_hv_nmos w=1u l=0.45u
+XA12B SEL12 XB2 VSSA VSSA sg13_hv_nmos w=1u l=0.45u
+XA12C SEL12 X1 VSSA VSSA sg13_hv_nmos w=1u l=0.45u
+XA12D SEL12 X0 VSSA VSSA sg13_hv_nmos w=1u l=0.45u
+XI12P SELB12 SEL12 VDDA VDDA sg13_hv_pmos w=0.5u l=2u
+XI12N SELB12 SEL12 VSSA VSSA sg13_hv_nmos w=4u l=0.45u
 
-XA13 SELB13 VSSA VDDA VDDA sg13_hv_pmos w=0.5u l=4u
-XA13A SELB13 X3 NA13A VSSA sg13_hv_nmos w=4u l=0.45u
-XA13B NA13A X2 NA13B VSSA sg13_hv_nmos w=4u l=0.45u
-XA13C NA13B XB1 NA13C VSSA sg13_hv_nmos w=4u l=0.45u
-XA13D NA13C X0 VSSA VSSA sg13_hv_nmos w=4u l=0.45u
-XI13P SEL13 SELB13 VDDA VDDA sg13_hv_pmos w=2u l=0.45u
-XI13N SEL13 SELB13 VSSA VSSA sg13_hv_nmos w=1u l=0.45u
+XA13 SEL13 VSSA VDDA VDDA sg13_hv_pmos w=0.3u l=20u
+XA13A SEL13 XB3 VSSA VSSA sg13_hv_nmos w=1u l=0.45u
+XA13B SEL13 XB2 VSSA VSSA sg13_hv_nmos w=1u l=0.45u
+XA13C SEL13 X1 VSSA VSSA sg13_hv_nmos w=1u l=0.45u
+XA13D SEL13 XB0 VSSA VSSA sg13_hv_nmos w=1u l=0.45u
+XI13P SELB13 SEL13 VDDA VDDA sg13_hv_pmos w=0.5u l=2u
+XI13N SELB13 SEL13 VSSA VSSA sg13_hv_nmos w=4u l=0.45u
 
-XA14 SELB14 VSSA VDDA VDDA sg13_hv_pmos w=0.5u l=4u
-XA14A SELB14 X3 NA14A VSSA sg13_hv_nmos w=4u l=0.45u
-XA14B NA14A X2 NA14B VSSA sg13_hv_nmos w=4u l=0.45u
-XA14C NA14B X1 NA14C VSSA sg13_hv_nmos w=4u l=0.45u
-XA14D NA14C XB0 VSSA VSSA sg13_hv_nmos w=4u l=0.45u
-XI14P SEL14 SELB14 VDDA VDDA sg13_hv_pmos w=2u l=0.45u
-XI14N SEL14 SELB14 VSSA VSSA sg13_hv_nmos w=1u l=0.45u
+XA14 SEL14 VSSA VDDA VDDA sg13_hv_pmos w=0.3u l=20u
+XA14A SEL14 XB3 VSSA VSSA sg13_hv_nmos w=1u l=0.45u
+XA14B SEL14 XB2 VSSA VSSA sg13_hv_nmos w=1u l=0.45u
+XA14C SEL14 XB1 VSSA VSSA sg13_hv_nmos w=1u l=0.45u
+XA14D SEL14 X0 VSSA VSSA sg13_hv_nmos w=1u l=0.45u
+XI14P SELB14 SEL14 VDDA VDDA sg13_hv_pmos w=0.5u l=2u
+XI14N SELB14 SEL14 VSSA VSSA sg13_hv_nmos w=4u l=0.45u
 
-XA15 SELB15 VSSA VDDA VDDA sg13_hv_pmos w=0.5u l=4u
-XA15A SELB15 X3 NA15A VSSA sg13_hv_nmos w=4u l=0.45u
-XA15B NA15A X2 NA15B VSSA sg13_hv_nmos w=4u l=0.45u
-XA15C NA15B X1 NA15C VSSA sg13_hv_nmos w=4u l=0.45u
-XA15D NA15C X0 VSSA VSSA sg13_hv_nmos w=4u l=0.45u
-XI15P SEL15 SELB15 VDDA VDDA sg13_hv_pmos w=2u l=0.45u
-XI15N SEL15 SELB15 VSSA VSSA sg13_hv_nmos w=1u l=0.45u
+XA15 SEL15 VSSA VDDA VDDA sg13_hv_pmos w=0.3u l=20u
+XA15A SEL15 XB3 VSSA VSSA sg13_hv_nmos w=1u l=0.45u
+XA15B SEL15 XB2 VSSA VSSA sg13_hv_nmos w=1u l=0.45u
+XA15C SEL15 XB1 VSSA VSSA sg13_hv_nmos w=1u l=0.45u
+XA15D SEL15 XB0 VSSA VSSA sg13_hv_nmos w=1u l=0.45u
+XI15P SELB15 SEL15 VDDA VDDA sg13_hv_pmos w=0.5u l=2u
+XI15N SELB15 SEL15 VSSA VSSA sg13_hv_nmos w=4u l=0.45u
 
 * Code-change timer. DXk and DXBk are X and XB through an RC of about 3.3 us. A bit that has just fallen has
 * XB high with DX still high; one that has just risen has X high with DXB still high. Either pair pulls CHGB low

@@ -498,6 +498,12 @@ and corner; all are schematic runs.
   trtol 3 had let the loop decks run at three corners only because the loop rarely holds v2 within a millivolt
   for long; the start-up ramp does. chgtol 0.1 fC costs about a quarter more a loop cycle (mod_dc's first 1 us
   at tt: 229 s against 181 s with trtol 3, both beside other runs).
+- **rshunt moved the DAC current.** The loop decks carried rshunt = 1e12 from the first cut, 1 pS from every
+  node to ground. In mod_dc the gate filter is released from the start, and 1 pS on VBDF against the GOhm
+  pseudo-resistor held VBDF 24.5 mV below VBD1 at ss_hot: DAC1's tail carried 135.2 uA against 144.1 uA
+  without it (mod_dc's first 2 ns at ss_hot, the same operating point otherwise), so the density rows were
+  judged with a V_FS about 6 % low. The shared settings drop rshunt; mod_dc's operating point still converges
+  by dynamic gmin stepping from its .ic start.
 - **Workarounds taken out.** KLU and trtol 3 in the start-up decks and trtol 3 in mod_loop.inc give way to the
   shared settings; gear in mod_tone goes too. The start-up screens (3 us, chgtol 0.1 fC, no KLU) ran at tt,
   ss_cold and ss_hot, where the same deck at ngspice's defaults had stopped at ss_hot at 0.876 us.
@@ -521,14 +527,18 @@ absent. FORCE pulls X0, X1, X2 and XB3 low through 2u NMOS, four times the shift
 code 8 from VDDA alone. FORCE drives these gates directly. The restoring inverters of the old block are not
 needed, since the detector's low level is a few millivolts.
 
-**Decoder.** Each SELB line is a ratioed NAND4: a 0.5u/4u PMOS load with its gate on VSSA and four 4u/0.45u NMOS
-in series on the bit lines. SEL comes from an inverter on SELB. Only the selected line draws static current.
-The load current sets the deselect edge into the 3.3 pF of tap-switch gates that each SELB line carries (480u
-and 120u in int1_core, two 500u in int2_core, found by ramping one SELB line in the trim_dc loads): SELB reaches
-90 % of VDDA 0.75 us (ff_cold) to 1.39 us (ss_hot) after the code changes, while the new line falls below 10 % in
-40 to 70 ns. For that time the old and new taps conduct together, which CHG covers. A stronger load would speed
-this up at the cost of static current on every part. The low level of SELB is 13 to 19 mV, which lengthens the
-tap switches' Ron by under 1 %.
+**Decoder.** Each line is a ratioed NOR4: a 0.3u/20u PMOS load (about 1 uA) with its gate on VSSA makes SEL,
+and four 1u NMOS in parallel pull it down whenever a bit differs from the line's code, so only the selected
+line is high. SELB comes from an inverter with a weak 0.5u/2u PMOS and a strong 4u NMOS. The first cut of this
+block used a ratioed NAND4 per SELB line (four NMOS in series under the load). Its 48 stack nodes between off
+devices have no DC path at all, and with them every operating point of int1_dc at ss_cold failed dynamic and
+true gmin stepping and source stepping and fell back to ngspice's transient operating point (26 s for the first
+one, against 9.6 s on the old block); with `.options rshunt=1e12` in a scratch copy, which gives such nodes 1 pS,
+it converged in 2.4 s. The NOR has no series stack, and int1_dc at ss_cold converges by dynamic gmin stepping
+again. The inverter also orders the edges: the selected SELB falls within about 0.1 us (SEL only has to reach the
+low inverter threshold), while a deselected SELB rises through the weak PMOS into the 3.3 pF of tap-switch gates
+in about 0.4 us, so the new tap makes before the old one breaks. The NAND4 took 0.75 to 1.4 us to deselect. The
+fifteen unselected lines draw their load currents, about 15 uA in all.
 
 **Code-change pulse.** Each of X and XB feeds a 1.5 MOhm rppd into 2.2 pF (RC about 3.3 us). A bit that has just
 fallen has XB high with DX still high, and a bit that has just risen has X high with DXB still high; each such
@@ -546,29 +556,28 @@ code_step counts the pulses over its three code changes (chg_pulses).
 CHGB and CHG 5 fF each. The SELB lines' route to the two integrators belongs to the top level and is not
 estimated. It adds perhaps 2 to 3 % to the 3.3 pF of gates.
 
-**Figures** (schematic, trim_dc and code_step as committed, no solver options in either deck):
+**Figures** (trim_dc and code_step on the NOR4 decoder, no solver options in either deck, schematic except
+int1_core's extraction among the loads):
 
 | figure | tt | ss_cold | ss_hot | ff_cold | ss_bcs |
 |---|---|---|---|---|---|
 | trim_dc sel_errors, vddd_absent_errors | 0, 0 | 0, 0 | 0, 0 | 0, 0 | 0, 0 |
-| trim_dc sel_high_min_v | 3.2944 | 2.9978 | 2.9360 | 3.5998 | 2.9978 |
-| trim_dc sel_low_max_v | 0.0168 | 0.0132 | 0.0145 | 0.0191 | 0.0132 |
-| trim_dc sel_on_us, sel_off_us | 0.05, 1.02 | 0.05, 0.94 | 0.07, 1.39 | 0.04, 0.75 | 0.05, 0.94 |
-| code_step step_15_2_err_pct | 0.0132 | 0.0645 | | 0.0310 | |
-| code_step step_0_13_err_pct | 0.0298 | 0.0996 | | 0.0661 | |
-| code_step chg_us, chg_pulses | 6.05, 3 | 5.96, 3 | | 5.19, 3 | |
-| code_step trim_idd_ua (code 2) | 13.24 | 12.07 | | 21.17 | |
+| trim_dc sel_high_min_v | 3.3 | 3.0 | 3.0 | 3.6 | 3.0 |
+| trim_dc sel_low_max_v | 0.0023 | 0.0018 | 0.0019 | 0.0026 | 0.0019 |
+| trim_dc sel_on_us, sel_off_us | 0.10, 0.44 | 0.10, 0.41 | 0.14, 0.60 | 0.07, 0.32 | 0.10, 0.41 |
+| code_step step_15_2_err_pct | | 0.178 | | 0.080 | |
+| code_step step_0_13_err_pct | | 0.080 | | 0.068 | |
+| code_step chg_us, chg_pulses | | 6.06, 3 | | 5.19, 3 | |
 
 trim_dc steps the code every 2 us, not every 1 us, because the deselect edge takes up to 1.4 us; with 1 us the
 first run at tt read 15 decode errors and 2 errors without VDDD, all of them lines still rising at the sample.
 The deck now also prints the worst select and deselect times (sel_on_us, sel_off_us).
 
-**Supply current.** With VDDD present the block draws the selected line's load and the detector's 1 uA:
-trim_idd_ua in code_step reads 13.24 uA at tt (44 uW), 12.07 uA at ss_cold and 21.17 uA at ff_cold (76 uW), with
-about 4 uA more while CHG is high. In a scratch deck of trim_ls alone (3.3 pF on each SELB line) ss_hot gave
-8.3 uA. mod_dc at tt on the new block reads 2.7002 mW and a density of 0.6275, against 2.6893 mW and 0.6275 in
-CI-13 on the old block, whose code-change delay drew about 9 uA of bias from IBN. IBN stays in the port list
-but is no longer used inside.
+**Supply current.** With VDDD present the block draws the fifteen unselected lines' loads and the detector's
+1 uA: trim_idd_ua in code_step (at code 2) reads 22.5 uA at ss_cold and 39.1 uA at ff_cold (141 uW) on the NOR4
+decoder. The NAND4 cut drew 12.1 and 21.2 uA, and mod_dc at tt on it read 2.7002 mW and a density of 0.6275,
+against 2.6893 mW and 0.6275 in CI-13 on the old block, whose code-change delay drew about 9 uA of bias from IBN.
+IBN stays in the port list but is no longer used inside.
 
 **Solver options re-tested.**
 - trim_dc ran with KLU because the default solver stopped at ff_cold as the detector tripped. On the new block
