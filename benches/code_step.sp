@@ -1,4 +1,4 @@
-* code_step: I_T1 against 4 I_ref after the trim steps 15 to 2 and 0 to 13, DAC outputs held, no clock
+* code_step: I_T1 against 4 I_ref after the trim steps 15 to 2 and 0 to 13 and a toggle 13 to 2 to 13, no clock
 * supplies
 VDDA vdda 0 {vdd}
 VDDD vddd 0 {vddd}
@@ -8,12 +8,13 @@ IB vdda ibias 10u
 RB vdda ibias 10meg
 XBIAS vdda 0 ibias ibn vcm1 vcm2 bias
 
-* trim code at VDDD levels through 1 kOhm, 2 ns edges: 15, then 2 at 5 us, 0 at 45 us, 13 at 85 us
+* trim code at VDDD levels through 1 kOhm, 2 ns edges: 15, then 2 at 20 us, 0 at 60 us, 13 at 100 us, 2 at
+* 140 us and back to 13 half a microsecond later (a rewrite that toggles bits within one CHG pulse)
 .param te=2n
-VT0 t0s 0 pwl(0 {vddd} 5u {vddd} {5u+te} 0 85u 0 {85u+te} {vddd})
-VT1 t1s 0 pwl(0 {vddd} 45u {vddd} {45u+te} 0)
-VT2 t2s 0 pwl(0 {vddd} 5u {vddd} {5u+te} 0 85u 0 {85u+te} {vddd})
-VT3 t3s 0 pwl(0 {vddd} 5u {vddd} {5u+te} 0 85u 0 {85u+te} {vddd})
+VT0 t0s 0 pwl(0 {vddd} 20u {vddd} {20u+te} 0 100u 0 {100u+te} {vddd} 140u {vddd} {140u+te} 0 140.5u 0 {140.5u+te} {vddd})
+VT1 t1s 0 pwl(0 {vddd} 60u {vddd} {60u+te} 0 140u 0 {140u+te} {vddd} 140.5u {vddd} {140.5u+te} 0)
+VT2 t2s 0 pwl(0 {vddd} 20u {vddd} {20u+te} 0 100u 0 {100u+te} {vddd} 140u {vddd} {140u+te} 0 140.5u 0 {140.5u+te} {vddd})
+VT3 t3s 0 pwl(0 {vddd} 20u {vddd} {20u+te} 0 100u 0 {100u+te} {vddd} 140u {vddd} {140u+te} 0 140.5u 0 {140.5u+te} {vddd})
 RT0 t0s t0 1k
 RT1 t1s t1 1k
 RT2 t2s t2 1k
@@ -61,37 +62,54 @@ VD2N d2n 0 {0.3*vdd}
 .control
 set num_threads=1
 save i(vd1p) i(viref) v(chg) v(vbd1) v(vbdf) v(xvtoi.bypb) i(vit)
-tran 10n 125u
+tran 10n 180u
 let ratio_err = abs(-i(vd1p)/(4*i(viref)) - 1)
 * worst error from 10 us after each judged step to the next step
-meas tran step_15_2_err max ratio_err from=15u to=45u
-meas tran step_0_13_err max ratio_err from=95u to=125u
+meas tran step_15_2_err max ratio_err from=30u to=60u
+meas tran step_0_13_err max ratio_err from=110u to=140u
+meas tran toggle_err max ratio_err from=150.5u to=180u
 meas tran chg_15_2 trig v(chg) val=1.5 rise=1 targ v(chg) val=1.5 fall=1
 let step_15_2_err_pct = 100*step_15_2_err
 let step_0_13_err_pct = 100*step_0_13_err
+let toggle_err_pct = 100*toggle_err
 let chg_us = 1e6*chg_15_2
-* CHG pulses over the run, one for each of the three code changes, and trim_ls's current at code 2
+* the filter must be released before each judged change, or the steps test nothing but the bypass
+meas tran bypb_1 min v(xvtoi.bypb) from=19u to=20u
+meas tran bypb_2 min v(xvtoi.bypb) from=99u to=100u
+meas tran bypb_3 min v(xvtoi.bypb) from=139u to=140u
+let bypb_least = bypb_1
+if bypb_2 < bypb_least
+  let bypb_least = bypb_2
+end
+if bypb_3 < bypb_least
+  let bypb_least = bypb_3
+end
+let released_frac = bypb_least/vddc
+* CHG pulses over the run, one for each code change (the toggle's two changes make one), and trim_ls's
+* current at code 2
 let above = v(chg) gt 0.5*vddc
 let n = length(above)
 let rises = above[1,n-1] gt above[0,n-2]
 let chg_pulses = floor(mean(rises)*(n - 1) + 0.5)
-meas tran itrim avg i(vit) from=20u to=45u
+meas tran itrim avg i(vit) from=35u to=60u
 let trim_idd_ua = 1e6*itrim
 * settling: end of the last sample out of 1 %
 let settle_15_2_us = 0
 let settle_0_13_us = 0
 let k = length(time) - 1
 while k > 0
-  if time[k] < 45u & time[k] > 5u & ratio_err[k] > 0.01 & settle_15_2_us = 0
-    let settle_15_2_us = 1e6*(time[k] - 5u)
+  if time[k] < 60u & time[k] > 20u & ratio_err[k] > 0.01 & settle_15_2_us = 0
+    let settle_15_2_us = 1e6*(time[k] - 20u)
   end
-  if time[k] > 85u & ratio_err[k] > 0.01 & settle_0_13_us = 0
-    let settle_0_13_us = 1e6*(time[k] - 85u)
+  if time[k] > 100u & time[k] < 140u & ratio_err[k] > 0.01 & settle_0_13_us = 0
+    let settle_0_13_us = 1e6*(time[k] - 100u)
   end
   let k = k - 1
 end
 echo "step_15_2_err_pct = $&step_15_2_err_pct"
 echo "step_0_13_err_pct = $&step_0_13_err_pct"
+echo "toggle_err_pct = $&toggle_err_pct"
+echo "released_frac = $&released_frac"
 echo "settle_15_2_us = $&settle_15_2_us"
 echo "settle_0_13_us = $&settle_0_13_us"
 echo "chg_us = $&chg_us"

@@ -7,19 +7,23 @@
 * Level shifters. XB is pulled low by the pin's NMOS when T is high. X is pulled low by an NMOS with its gate
 * on VDDD and its source on the pin, so it conducts when T is low and no VDDD inverter is needed. The pin
 * driver sinks only the flip current of the weak PMOS. With VDDD at 0 V both NMOS are off and FORCE decides.
-XLN0 XB0 T0 VSSA VSSA sg13_hv_nmos w=10u l=0.45u  ; 216 uA at 1.08 V (ss_hot), about 12x the PMOS
-XLT0 X0 VDDD T0 VSSA sg13_hv_nmos w=10u l=0.45u  ; as XLN0
+XLN0 XB0 T0 NL0 VSSA sg13_hv_nmos w=20u l=0.45u  ; twice W: in series with XLV
+XLV0 NL0 VDDD VSSA VSSA sg13_hv_nmos w=20u l=0.45u  ; off without VDDD: a pin driven high then cannot fight FORCE
+XLT0 X0 VDDD T0 VSSA sg13_hv_nmos w=10u l=0.45u  ; the drive of XLN0 and XLV0 in series
 XLP0 XB0 X0 VDDA VDDA sg13_hv_pmos w=0.5u l=2u  ; holds X against the 1.5 MOhm timer load (Ron about 100 kOhm)
 XLPB0 X0 XB0 VDDA VDDA sg13_hv_pmos w=0.5u l=2u
-XLN1 XB1 T1 VSSA VSSA sg13_hv_nmos w=10u l=0.45u
+XLN1 XB1 T1 NL1 VSSA sg13_hv_nmos w=20u l=0.45u
+XLV1 NL1 VDDD VSSA VSSA sg13_hv_nmos w=20u l=0.45u
 XLT1 X1 VDDD T1 VSSA sg13_hv_nmos w=10u l=0.45u
 XLP1 XB1 X1 VDDA VDDA sg13_hv_pmos w=0.5u l=2u
 XLPB1 X1 XB1 VDDA VDDA sg13_hv_pmos w=0.5u l=2u
-XLN2 XB2 T2 VSSA VSSA sg13_hv_nmos w=10u l=0.45u
+XLN2 XB2 T2 NL2 VSSA sg13_hv_nmos w=20u l=0.45u
+XLV2 NL2 VDDD VSSA VSSA sg13_hv_nmos w=20u l=0.45u
 XLT2 X2 VDDD T2 VSSA sg13_hv_nmos w=10u l=0.45u
 XLP2 XB2 X2 VDDA VDDA sg13_hv_pmos w=0.5u l=2u
 XLPB2 X2 XB2 VDDA VDDA sg13_hv_pmos w=0.5u l=2u
-XLN3 XB3 T3 VSSA VSSA sg13_hv_nmos w=10u l=0.45u
+XLN3 XB3 T3 NL3 VSSA sg13_hv_nmos w=20u l=0.45u
+XLV3 NL3 VDDD VSSA VSSA sg13_hv_nmos w=20u l=0.45u
 XLT3 X3 VDDD T3 VSSA sg13_hv_nmos w=10u l=0.45u
 XLP3 XB3 X3 VDDA VDDA sg13_hv_pmos w=0.5u l=2u
 XLPB3 X3 XB3 VDDA VDDA sg13_hv_pmos w=0.5u l=2u
@@ -183,6 +187,8 @@ XRX0 X0 DX0 VSSA rppd w=0.5u l=2900u  ; 1.5 MOhm: 2.2 uA at most from the shifte
 XRXB0 XB0 DXB0 VSSA rppd w=0.5u l=2900u
 XCX0 DX0 VSSA cap_cmim w=38u l=38u  ; 2.2 pF
 XCXB0 DXB0 VSSA cap_cmim w=38u l=38u
+XPX0 DX0 XB0 VDDA VDDA sg13_hv_pmos w=2u l=0.45u  ; from VDDA, not X: DX rises with X at once and falls through the RC,
+XPXB0 DXB0 X0 VDDA VDDA sg13_hv_pmos w=2u l=0.45u  ; a bit toggled back still gets a whole pulse
 XTF0 CHGB XB0 TF0 VSSA sg13_hv_nmos w=2u l=0.45u
 XTFD0 TF0 DX0 VSSA VSSA sg13_hv_nmos w=2u l=0.45u
 XTR0 CHGB X0 TR0 VSSA sg13_hv_nmos w=2u l=0.45u
@@ -192,6 +198,8 @@ XRX1 X1 DX1 VSSA rppd w=0.5u l=2900u
 XRXB1 XB1 DXB1 VSSA rppd w=0.5u l=2900u
 XCX1 DX1 VSSA cap_cmim w=38u l=38u
 XCXB1 DXB1 VSSA cap_cmim w=38u l=38u
+XPX1 DX1 XB1 VDDA VDDA sg13_hv_pmos w=2u l=0.45u
+XPXB1 DXB1 X1 VDDA VDDA sg13_hv_pmos w=2u l=0.45u
 XTF1 CHGB XB1 TF1 VSSA sg13_hv_nmos w=2u l=0.45u
 XTFD1 TF1 DX1 VSSA VSSA sg13_hv_nmos w=2u l=0.45u
 XTR1 CHGB X1 TR1 VSSA sg13_hv_nmos w=2u l=0.45u
@@ -201,6 +209,8 @@ XRX2 X2 DX2 VSSA rppd w=0.5u l=2900u
 XRXB2 XB2 DXB2 VSSA rppd w=0.5u l=2900u
 XCX2 DX2 VSSA cap_cmim w=38u l=38u
 XCXB2 DXB2 VSSA cap_cmim w=38u l=38u
+XPX2 DX2 XB2 VDDA VDDA sg13_hv_pmos w=2u l=0.45u
+XPXB2 DXB2 X2 VDDA VDDA sg13_hv_pmos w=2u l=0.45u
 XTF2 CHGB XB2 TF2 VSSA sg13_hv_nmos w=2u l=0.45u
 XTFD2 TF2 DX2 VSSA VSSA sg13_hv_nmos w=2u l=0.45u
 XTR2 CHGB X2 TR2 VSSA sg13_hv_nmos w=2u l=0.45u
@@ -210,6 +220,8 @@ XRX3 X3 DX3 VSSA rppd w=0.5u l=2900u
 XRXB3 XB3 DXB3 VSSA rppd w=0.5u l=2900u
 XCX3 DX3 VSSA cap_cmim w=38u l=38u
 XCXB3 DXB3 VSSA cap_cmim w=38u l=38u
+XPX3 DX3 XB3 VDDA VDDA sg13_hv_pmos w=2u l=0.45u
+XPXB3 DXB3 X3 VDDA VDDA sg13_hv_pmos w=2u l=0.45u
 XTF3 CHGB XB3 TF3 VSSA sg13_hv_nmos w=2u l=0.45u
 XTFD3 TF3 DX3 VSSA VSSA sg13_hv_nmos w=2u l=0.45u
 XTR3 CHGB X3 TR3 VSSA sg13_hv_nmos w=2u l=0.45u
