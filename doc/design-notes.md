@@ -648,3 +648,64 @@ on the branch helper-vtoi-timer-wip. These are the findings so far, all on the s
 | ref_ramp100u | tt | 0 | 557.6 | 0.026 | 46 |
 | ref_ramp1m | tt | 0 | 715.3 | 0.026 | 62 |
 | ref_dip | tt | 0 | no release in the record | - | 38 |
+
+### Release timer and drift re-arm (schematic)
+
+The bypass now releases 5 to 8 us after the chain regulates. Ct (10 pF of cap_cmim) charges through Rt (910 kOhm
+of rppd) from VDDA, and a PMOS comparator flips when TMC passes VDDA/2 from two rppd halves that match Rt, so
+t = Rt Ct ln 2 and only rppd and cap_cmim spread it. Ct is emptied at once while GOODB is high. BYPB is
+NOR(timer comparator, CHG), so a code change still closes the filter for the whole CHG pulse.
+
+Five to eight microseconds after GOOD cannot serve the slow ramps on its own. GOOD rises while VREF is still far
+from 0.8 V (48 us into the 100 us ramp at ss_hot, VREF 0.39 V; 353 us into the 1 ms ramp at ff_cold, VREF 0.28 V),
+and the pseudo-resistor cannot follow VBD1 upwards after the release. We therefore kept the drift detector of the
+earlier attempt (160u/4u PMOS pair on VBD1 and VBDF, each side's copy against 1.02 of half the tail). Its rising
+edge, not its level, restarts the timer. DRIFT feeds Ck (0.5 pF) into K, which a 1.2 uA sink holds at ground, and
+K drives an NMOS across Ct. The short that follows clears the drift, so one edge is enough. During a slow ramp the
+filter is shorted and released over and over until VREF stops, and the last release leaves at most the
+threshold behind. A detector whose offset exceeds its threshold only loses the re-arm, it cannot hold the bypass.
+
+The detector needs VDDA near 2.3 V, while the chain regulates from about 1.3 V. On the 1 ms ramp at ff_cold the
+first cut released at VDDA 1.44 V and VBDF fell 34 mV behind VBD1 before the detector woke up. DEAD (a quarter copy
+of both sides against 0.8 of their share) now keeps GOOD low until the detector carries its current.
+
+Every gate of the release path is ratioed, with one load and parallel inputs, so no logic node sits between two
+off devices at the operating point.
+
+**Operating point.** The level-triggered version (drift straight into GOODB) failed at tt, which had converged
+before. Dynamic gmin stepping drags VBDF towards ground through the GOhm pseudo-resistor, the detector then
+reports a drift, the bypass closes and the drift disappears, so the DC loop has no clean state until gmin is
+near 1 pS. With the drift coupled by its edge, vtoi_dc at tt converges by dynamic gmin stepping again (15 s).
+
+The landed vtoi_dc already fell back to the transient operating point at ss_cold and ff_cold before this change
+(gmin and source stepping both fail). That run leaves BYPB low, so vbdf_offset there was read with the bypass
+closed. The cause is not in the release logic. With trim_ls replaced by ideal selects (diagnostic copy only) the
+failure stays, and dynamic gmin stepping stalls at exactly 8.83e-8 S at ff_cold with and without the drift path.
+Comparing the solutions at 10 MOhm and 11.2 MOhm of rshunt (diagnostic only) shows vtoi's op-amp jumping between
+states (REPT 1.02 V against 0.82 V, F1 and F2 near the tail), so a fold of the op-amp's folded-cascode branch is
+the next suspect. Nodesets on the op-amp nodes did not help. Not fixed.
+
+**Figures** (schematic, records as committed or longer):
+
+| bench | corner | release after VDDA 90 % (us) | after GOOD (us) | release_step_pct | settle_us | CPU s |
+|---|---|---|---|---|---|---|
+| startup_vddd | ss_cold | 9.42 | 7.77 | 0.092 | 3.75 | 20 |
+| startup_vddd | ff_cold | 6.89 | 5.46 | 0.106 | 3.25 | 19 |
+| ref_ramp100u | ss_hot | 17.45 | 45.8 (re-armed) | 0.088 | 9.75 | 21 |
+| ref_ramp1m | ff_cold | 102.4 | 541 (re-armed) | 0.100 | 0 | 133 |
+| ref_dip | tt | no re-arm | | | 0 | 10 |
+
+On the 1 ms ramp at ff_cold the filter was re-armed 49 times. The last release came 2.4 us after the ramp's end
+and left VBDF 0.33 mV above VBD1 (I_T1 0.13 % high), which the pseudo-resistor removes in about 0.1 s. With the
+first cut's 1.04 copies the threshold was near 4 mV, the ratio fell to 0.990 and ref_ramp1m missed (89.75 us).
+On the 100 us ramp at ss_hot the ratio during the ramp is already 0.995 with the bypass closed, and a drift of up
+to 3.2 mV before each re-arm takes it to 0.990, so settle_us is 9.75 us against the 10 us row. A lower threshold
+(copies at 1.015) would give margin but has not been run.
+
+**The dip.** GOOD stays high through the dip to 2.6 V and back on ref_dip at tt, and the detector sees no drift,
+so nothing re-arms. We think this is right, because the chain keeps regulating and the held gate voltage stays
+correct. Shorting the filter there would put the unfiltered chain noise and a switch step on the DACs for no
+gain. A dip deep enough to lose regulation, or one that moves VBD1 by more than the threshold, still re-arms.
+
+**Records.** startup_vddd now runs 30 us (was 1 ms), ref_ramp100u 140 us (1.2 ms), ref_ramp1m 1.04 ms (2.2 ms) and
+ref_dip 60 us (1.2 ms). The records have not yet been rerun at their committed lengths.
