@@ -675,7 +675,9 @@ off devices at the operating point.
 **Operating point.** The level-triggered version (drift straight into GOODB) failed at tt, which had converged
 before. Dynamic gmin stepping drags VBDF towards ground through the GOhm pseudo-resistor, the detector then
 reports a drift, the bypass closes and the drift disappears, so the DC loop has no clean state until gmin is
-near 1 pS. With the drift coupled by its edge, vtoi_dc at tt converges by dynamic gmin stepping again (15 s).
+near 1 pS. With the drift coupled by its edge, vtoi_dc converges by dynamic gmin stepping at tt (15 s) and at
+ss_cold (31 s, where the landed circuit fell back to the transient operating point), and by source stepping at
+ss_hot (first cut, 38 s). ff_cold still falls back, as it did before the change.
 
 The landed vtoi_dc already fell back to the transient operating point at ss_cold and ff_cold before this change
 (gmin and source stepping both fail). That run leaves BYPB low, so vbdf_offset there was read with the bypass
@@ -693,6 +695,7 @@ the next suspect. Nodesets on the op-amp nodes did not help. Not fixed.
 | startup_vddd | ff_cold | 6.89 | 5.46 | 0.106 | 3.25 | 19 |
 | ref_ramp100u | ss_hot | 17.45 | 45.8 (re-armed) | 0.088 | 9.75 | 21 |
 | ref_ramp1m | ff_cold | 102.4 | 541 (re-armed) | 0.100 | 0 | 133 |
+| ref_ramp1m (1.04 ms record) | ss_cold | 98.9 | 330 (re-armed) | 0.013 | 0 | 68 |
 | ref_dip | tt | no re-arm | | | 0 | 10 |
 
 On the 1 ms ramp at ff_cold the filter was re-armed 49 times. The last release came 2.4 us after the ramp's end
