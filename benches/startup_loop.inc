@@ -58,13 +58,15 @@ Cdout dout 0 50f
 
 .control
 set num_threads=1
-save v(vdda) v(v1p) v(v1n) v(v2p) v(v2n) v(vcm1) v(vcm2) v(rept) v(vref) i(vit1) i(vrept)
-tran 50p 20u 0 0.5n uic
+save v(vdda) v(v1p) v(v1n) v(v2p) v(v2n) v(vcm1) v(vcm2) v(rept) v(vref) i(vit1) i(vrept) v(xvtoi.bypb)
+* the filter releases up to about 10 us after VDDA reaches 90 %; four held windows follow it
+tran 50p 14u 0 0.5n uic
 let vsupply = v(vdda)
 let it1 = i(vit1)
 let iref = i(vrept)
 let cm1 = (v(v1p)+v(v1n))/2 - v(vcm1)
 let cm2 = (v(v2p)+v(v2n))/2 - v(vcm2)
 let vrep = v(rept) - v(vref)
-wrdata startup.dat vsupply it1 iref cm1 cm2 vrep
+let bypb = v(xvtoi.bypb)
+wrdata startup.dat vsupply it1 iref cm1 cm2 vrep bypb
 .endc
