@@ -237,7 +237,7 @@ XTA3 TMD TMD VSSA VSSA sg13_hv_nmos w=2u l=4u
 XTA4 TMW TMD VSSA VSSA sg13_hv_nmos w=2u l=4u
 
 * BYPB = NOR(TMW, CHG): low, bypass on, until the timer has run out and during every code change
-XYL BYPB PB VDDA VDDA sg13_hv_pmos w=2u l=4u  ; load, 1.25 uA
+XYL BYPB PB VDDA VDDA sg13_hv_pmos w=0.3u l=10u  ; load, about 0.1 uA: the release takes about 1 us, so VBD1 absorbs the switch charge
 XYN1 BYPB TMW VSSA VSSA sg13_hv_nmos w=2u l=1u  ; the timer comparator's second stage
 XYN2 BYPB CHG VSSA VSSA sg13_hv_nmos w=1u l=0.45u
 

@@ -376,6 +376,161 @@ says why.
      - vtoi over codes at the crossings
      - vtoi sized for the range; a sweep over the codes at the crossings is not run
 
+Fifth round: the repaired loop and the drawn core
+-------------------------------------------------
+
+Reviewers read the netlists and run logs of the repaired loop and made their own single-corner runs (G1 to
+G9); one more read the plan's revision 3 by hand (H1 to H5). The redesigned trim decoder then had a fresh
+reviewer of its own, who simulated its power-up, code-change and pin cases (J1 to J4). J5 was found while H4
+was built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 36 7 22 16 14
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - G1
+     - The "timestep too small, trouble with node ibias" stops are Newton divergence in the comparator's
+       latches during a slow decision: an iterate runs to 1e12 V, PSP returns NaN and every retry starts
+       from it.
+     - high
+     - Wiring estimates on every regenerative node, and chgtol 0.1 fC in the shared solver settings of the
+       clocked decks (benches/loop_solver.inc); KLU, trtol 3 and gear taken out.
+     - comp_stress (make stress), startup at every corner, mod_dc
+     - STARTUP_G1
+   * - G2
+     - Magic's 200 capacitor-only resistor-body nodes, tied to ground by 1e15 Ohm, send every operating
+       point on the extraction into gmin stepping.
+     - high
+     - The project's extraction folds each body onto its resistor's ends and names the resistors as in the
+       schematic; int1_core's layout key in the loop configuration.
+     - every bench that holds int1_core, on the extraction
+     - met: int1_dc, int1_ac, gm1_hd3, noise, vtoi_dc, dac_headroom, int2_dc at tt and ss_cold with the
+       schematic's figures; the loop configuration simulates the extraction
+   * - G3
+     - The DAC edge comes at 0.63 to 0.65 Ts; Rz Gm2 = 0.61 was chosen for 0.535 Ts.
+     - medium
+     - Rz Gm2 near 0.8 and a faster switch drive.
+     - make tone against the loop equations
+     - open: not built in this revision
+   * - G4
+     - DAC2's gate lines step v2 by 3.5 mV towards each new bit.
+     - medium
+     - Neutralise, and a row on the step.
+     - a v2 step row
+     - open: not built in this revision
+   * - G5
+     - The loop loses 2.5 dB against its equations with a tone only; the resonator reads 0.027 in the loop
+       against 0.0357 on int2_dc.
+     - medium
+     - Find the tone-only loss; check the resonator over 400 cycles.
+     - make tone and the model's spectrum
+     - open: not built in this revision
+   * - G6
+     - tt and ss_hot differ by their untrimmed coefficients, not their circuits.
+     - medium
+     - Judge the loop at the code the trim picks.
+     - tone runs and the model at the trimmed code
+     - open: not built in this revision
+   * - G7
+     - With v2's common mode at 0.58 to 0.68 V the StrongARM did not resolve in 7 ns.
+     - medium
+     - Regeneration over the CM range start-up and ss_cold reach.
+     - a regeneration row
+     - open: not built in this revision
+   * - G8
+     - A loop run is 1.6 s a clock cycle, 34 % of it trim_ls's 236 static MOS; the start-up record is 20
+       us; .ci/run renices every ngspice process on the machine.
+     - medium
+     - trim_ls in 166 MOS (ratioed NOR4 decoder, RC code-change timer); a 14 us start-up record; the late-
+       VDDD, ramp and dip cases on the bias-chain deck; .ci/run renices only runs under its own build
+       folder.
+     - CI wall time and CPU-minutes in the README
+     - CI_G8
+   * - G9
+     - The start-up benches drive CLK at the full supply while VDDA ramps.
+     - low
+     - The bench's clock source follows VDDA.
+     - startup
+     - met: startup_loop.inc drives CLK from a source scaled by VDDA
+   * - H1
+     - Rz is fixed while R2 is on the trim code, so Rz Gm2 moves as 1.04^(8-k).
+     - medium
+     - Rz and Gm_r's resistor on the trim code.
+     - int2_dc at the trimmed codes
+     - open: not built in this revision
+   * - H2
+     - A model checked only at DC can pass the sndr row while the transistors miss it.
+     - high
+     - The model's SNDR against make tone at two corners.
+     - make tone beside the model
+     - open: the model is not built
+   * - H3
+     - The budgets do not hold as priced: cost without KLU and on the extraction unmeasured, slow ramps
+       with the clock running would be thousands of cycles.
+     - medium
+     - Measure first; slow ramps, dips, late VDDD and code steps on the bias-chain deck.
+     - CI wall time and CPU-minutes; design notes (revision 5)
+     - COST_H3
+   * - H4
+     - A release 0.1 to 0.7 ms after the chain regulates lies outside every record, and the part is off its
+       noise row until then.
+     - high
+     - Release 5 to 8 us after the chain regulates by an rppd and cap_cmim timer; the start-up figure taken
+       after the release; a row on I_T1's step at the release.
+     - startup (release_step row), ref_ramp100u, ref_ramp1m, ref_dip, startup_vddd, code_step
+     - H4_STATUS
+   * - H5
+     - No record prints v2's lowest common mode in start-up; overload is a second route to a low CM.
+     - medium
+     - Print it; an overload row.
+     - regeneration and overload rows
+     - open: not built in this revision
+   * - J1
+     - A trim bit that changes and changes back within 0.5 to 1 us ends the CHG pulse 30 to 50 ns after the
+       second change, while VBD1 still moves: I_T1 held 9.4 % off at tt for milliseconds (2 to 15 to 2, 0.5
+       us apart).
+     - high
+     - A PMOS from VDDA on each timer node, gated by the opposite bit line, so a timer node follows its
+       bit's rise at once and every edge gets a whole pulse.
+     - code_step (toggle 13 to 2 to 13, 0.5 us apart, row code_step_toggle)
+     - J1_STATUS
+   * - J2
+     - code_step never released the filter: the transient operating point left the old delay timer near 0
+       V, so the steps tested only the bypass.
+     - medium
+     - A released-filter guard in code_step (row code_step_released) and the early release of H4.
+     - code_step (released_frac)
+     - J2_STATUS
+   * - J3
+     - A pin driven high while VDDD is absent pulls its XB low while FORCE pulls X low: no tap (NAND4) or
+       two taps (NOR4) selected.
+     - medium
+     - A VDDD-gated NMOS in series with each pin pull-down.
+     - trim_dc (VDDD absent); a tester-driven pin case is not a bench yet
+     - fixed in the circuit; the case with a pin high and VDDD absent is not simulated by a bench
+   * - J4
+     - Input thresholds at ss_cold are 0.78 V high and 0.23 V low at 1.08 V, and the pin sinks the level
+       shifter's flip current (a 30 kOhm driver leaves a falling bit stuck).
+     - low
+     - State VIL, VIH and the driver impedance in the datasheet.
+     - datasheet
+     - open: the datasheet is not written
+   * - J5
+     - (Found while building H4.) GOOD rises while VREF still ramps on the 100 us and 1 ms benches (VREF
+       0.39 V at GOOD on the 100 us ramp at ss_hot); the pseudo-resistor cannot follow a rise, so a release
+       5 to 8 us after GOOD alone would hold the DAC tails far off.
+     - high
+     - A drift detector (VBDF more than 2 to 3 mV from VBD1) restarts the release timer; the bypass gate
+       rises over about 1 us so that the switch charge does not trip it.
+     - ref_ramp100u, ref_ramp1m, code_step
+     - J5_STATUS
+
 Departures from the revision plan
 ---------------------------------
 
