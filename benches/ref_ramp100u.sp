@@ -10,12 +10,12 @@ Vref vrefsrc 0 pwl(0 0 {tramp} 0.8)
 
 .control
 set num_threads=1
-save v(vdda) i(vit1) i(viref) v(xvtoi.bypb) v(xvtoi.goodb)
-tran 50n 140u 0 200n uic
+save v(vdda) i(vit1) i(viref) v(xvtoi.bypb) v(xvtoi.good)
+tran 50n 1.2m 0 200n uic
 let it1 = -i(vit1)
 let iref = i(viref)
 let bypb = v(xvtoi.bypb)
-let good = v(vdda) - v(xvtoi.goodb)
+let good = v(xvtoi.good)
 wrdata ref_start.dat v(vdda) it1 iref bypb good
 .endc
 .end

@@ -1,5 +1,5 @@
 """Start-up settling of the DAC reference current and both integrator common modes, judged after the release of
-the DAC gate filter's bypass (startup.dat)."""
+the DAC gate filter's bypass where the record holds it (startup.dat)."""
 import os
 import sys
 
@@ -109,12 +109,14 @@ def main():
     finals = {name: window_means(time, values, time[-1] - WINDOW, WINDOW)[1][-1] for name, values in run.items()}
     reached = intended_state(**finals)
 
-    # the settled state counts only when the filter was released and the record held it afterwards
+    # A release inside the record must be followed by the held windows, so that the settled state is the
+    # filtered one. A bypass still on at the end is judged as it stands, and its step cannot be measured.
     released = step is not None
+    cut_short = release is not None and not released
     print(f"settled = {int(settled)}")
     print(f"reached = {int(reached)}")
     print(f"released = {int(released)}")
-    print(f"settle_us = {settle * 1e6 if reached and released else 1000:.4g}")
+    print(f"settle_us = {settle * 1e6 if reached and not cut_short else 1000:.4g}")
     print(f"release_us = {(release - start) * 1e6 if released else 1000:.4g}")
     print(f"release_step_pct = {abs(step) * 100 if released else 100:.4g}")
     print(f"it1_final_ua = {finals['it1'] * 1e6:.5g}")

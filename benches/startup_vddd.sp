@@ -11,13 +11,13 @@ Vref vrefsrc 0 pwl(0 0 {tramp} 0.8)
 
 .control
 set num_threads=1
-save v(vdda) i(vit1) i(viref) v(xvtoi.bypb) v(xvtoi.goodb)
-* the record runs past the filter's release, 5 to 8 us after GOOD, by the held margin
-tran 50n 30u 0 200n uic
+save v(vdda) i(vit1) i(viref) v(xvtoi.bypb) v(xvtoi.good)
+* the record runs past the filter's release, 0.1 to 0.7 ms after GOOD, by the held margin
+tran 50n 1m 0 200n uic
 let it1 = -i(vit1)
 let iref = i(viref)
 let bypb = v(xvtoi.bypb)
-let good = v(vdda) - v(xvtoi.goodb)
+let good = v(xvtoi.good)
 wrdata ref_start.dat v(vdda) it1 iref bypb good
 .endc
 .end

@@ -85,7 +85,7 @@ let it1_ref_ratio = it1/(4*iref)
 let rpseudo_gohm = 1e-9/@n.xvtoi.xpr.nsg13_hv_pmos[gds]
 let cfilt_pf = 1e12*(@n.xvtoi.xcf.nsg13_hv_nmos[cgg] + @n.xdac1.xt.nsg13_hv_nmos[cgg] + @n.xdac2.xt.nsg13_hv_nmos[cgg])
 let filter_pole_hz = 1/(2*3.14159265*rpseudo_gohm*1e9*cfilt_pf*1e-12)
-let good_v = v(vdda) - v(xvtoi.goodb)
+let good_v = v(xvtoi.good)
 let bypb_v = v(xvtoi.bypb)
 let chg_v = v(chg)
 echo "vbdf_err_mv = $&vbdf_err_mv"

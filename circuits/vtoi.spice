@@ -174,87 +174,36 @@ XMBC NB NCM NBM VDDA sg13_hv_pmos w=16u l=1u
 XNB NB VBD1 NBS VSSA sg13_hv_nmos w=27.6u l=2u
 XRNB NBS VSSA VSSA rppd w=1u l=80.9u  ; 20.9 kOhm, 24 kOhm / 1.15
 
-* filter drift: VBDF more than about 2.5 mV from VBD1 either way
-* The pseudo-resistor cannot follow VBD1 upwards (its current stays at the replica's pA), so a release while
-* VREF still ramps would hold the DAC tails low for seconds. The rising edge of a drift restarts the timer,
-* which shorts the filter again.
-XVT1 TV PB VDDA VDDA sg13_hv_pmos w=16u l=8u  ; tail: two 5 uA units at the PB unit's W/L
-XVT2 TV PB VDDA VDDA sg13_hv_pmos w=16u l=8u
-XVA VA VBD1 TV TV sg13_hv_pmos w=160u l=4u  ; near weak inversion: gm/I sets the threshold
-XVF VF VBDF TV TV sg13_hv_pmos w=160u l=4u  ; gate only on VBDF: no junction there
-XVAD VA VA VSSA VSSA sg13_hv_nmos w=8u l=20u  ; high overdrive: each copy matches to about 0.25 %
-XVFD VF VF VSSA VSSA sg13_hv_nmos w=8u l=20u
-XVL DHB VA VSSA VSSA sg13_hv_nmos w=8u l=20u
-XVH DLB VF VSSA VSSA sg13_hv_nmos w=8u l=20u
-* each side's copy against 1.02 of half the tail: DLB falls once VBDF's side carries more than that
-XVLP DHB PB VDDA VDDA sg13_hv_pmos w=16.32u l=8u
-XVHP DLB PB VDDA VDDA sg13_hv_pmos w=16.32u l=8u
-* The pair needs VDDA near 2.3 V, while the chain regulates from about 1.3 V (1 ms ramp, ff_cold), and a starved
-* detector sees no drift. DEAD stays high until a quarter copy of both sides carries 80 % of its share.
-XVLV DEAD VA VSSA VSSA sg13_hv_nmos w=2u l=20u
-XVHV DEAD VF VSSA VSSA sg13_hv_nmos w=2u l=20u
-XVDP DEAD PB VDDA VDDA sg13_hv_pmos w=6.4u l=8u  ; 0.8 of 2.5 uA
-
-* DRIFT = NAND(DLB, DHB), coupled to the timer by its edge only
-* A level would close a loop through VBDF at DC, which gmin stepping drags towards ground, and the operating
-* point then failed at tt. Through Ck the loop is open at DC and K rests at ground.
-XDRL DRIFT IBN VSSA VSSA sg13_hv_nmos w=1u l=8u  ; load, about 1.2 uA
-XDR1 DRIFT DLB VDDA VDDA sg13_hv_pmos w=2u l=0.45u
-XDR2 DRIFT DHB VDDA VDDA sg13_hv_pmos w=2u l=0.45u
-XKC DRIFT K cap_cmim w=18u l=18u  ; Ck 0.5 pF
-XKL K IBN VSSA VSSA sg13_hv_nmos w=1u l=8u  ; about 1.2 uA: K high for about 1 us after an edge
-XKS TMC K VSSA VSSA sg13_hv_nmos w=4u l=0.45u  ; empties Ct in about 0.1 us
-
 * The operating point does not converge from ngspice's default guess with the comparators' two gain
 * stages in series, so it starts from the regulating state.
 .nodeset v(FAL)=0 v(FAH)=0 v(FC)=0
 
-* Every gate below is ratioed (one load, parallel inputs), so no logic node sits between two off devices.
+* GOOD = NOR(FAL, FAH, FC, NB), GOODB its complement
+XGP1 GP1 FAL VDDA VDDA sg13_hv_pmos w=4u l=0.45u
+XGP2 GP2 FAH GP1 VDDA sg13_hv_pmos w=4u l=0.45u
+XGP3 GP3 FC GP2 VDDA sg13_hv_pmos w=4u l=0.45u
+XGP4 GOOD NB GP3 VDDA sg13_hv_pmos w=4u l=0.45u
+XGN1 GOOD FAL VSSA VSSA sg13_hv_nmos w=1u l=0.45u
+XGN2 GOOD FAH VSSA VSSA sg13_hv_nmos w=1u l=0.45u
+XGN3 GOOD FC VSSA VSSA sg13_hv_nmos w=1u l=0.45u
+XGN4 GOOD NB VSSA VSSA sg13_hv_nmos w=1u l=0.45u
+XGIP GOODB GOOD VDDA VDDA sg13_hv_pmos w=2u l=0.45u
+XGIN GOODB GOOD VSSA VSSA sg13_hv_nmos w=1u l=0.45u
 
-* REG = NOR(FAL, FAH, FC, NB, DEAD): the chain regulates and the drift detector works
-XRGL REG PB VDDA VDDA sg13_hv_pmos w=2u l=4u  ; load, 1.25 uA
-XRG1 REG FAL VSSA VSSA sg13_hv_nmos w=1u l=0.45u
-XRG2 REG FAH VSSA VSSA sg13_hv_nmos w=1u l=0.45u
-XRG3 REG FC VSSA VSSA sg13_hv_nmos w=1u l=0.45u
-XRG4 REG NB VSSA VSSA sg13_hv_nmos w=1u l=0.45u
-XRG5 REG DEAD VSSA VSSA sg13_hv_nmos w=1u l=0.45u
+* GOODD: 23 nA into 10 pF, about 0.7 ms to the inverter's threshold, reset at once while GOOD is low
+* The delay is far longer than the chain needs because VREF may still be rising after GOOD: the filter
+* must not close on a reference that has not arrived.
+XDI DLY PB VDDA VDDA sg13_hv_pmos w=0.3u l=40u
+XDR DLY GOODB VSSA VSSA sg13_hv_nmos w=2u l=0.45u
+XDC DLY VSSA cap_cmim w=82u l=82u  ; 10 pF
+XDIP DLYB DLY VDDA VDDA sg13_hv_pmos w=1u l=0.45u
+XDIN DLYB DLY VSSA VSSA sg13_hv_nmos w=1u l=0.45u
 
-* GOODB = NOT REG
-XGBL GOODB IBN VSSA VSSA sg13_hv_nmos w=1u l=8u  ; load, about 1.2 uA
-XGB1 GOODB REG VDDA VDDA sg13_hv_pmos w=2u l=0.45u
-
-* release timer: Rt into Ct from VDDA, done when TMC passes VDDA/2, reset at once while GOODB is high or K pulses
-* t = Rt Ct ln 2 = 6.3 us at typical. The halves of the divider match Rt, so only rppd and cap_cmim spread it.
-XTR VDDA TMC VSSA rppd w=0.5u l=1750u  ; Rt 910 kOhm
-XTC TMC VSSA cap_cmim w=82u l=82u  ; Ct 10 pF
-XTS TMC GOODB VSSA VSSA sg13_hv_nmos w=2u l=0.45u
-XTH1 VDDA VTH VSSA rppd w=0.5u l=1750u
-XTH2 VTH VSSA VSSA rppd w=0.5u l=1750u
-XTT TMT PB VDDA VDDA sg13_hv_pmos w=4u l=4u  ; 2.5 uA tail
-XTA1 TMD VTH TMT TMT sg13_hv_pmos w=8u l=2u
-XTA2 TMW TMC TMT TMT sg13_hv_pmos w=8u l=2u
-XTA3 TMD TMD VSSA VSSA sg13_hv_nmos w=2u l=4u
-XTA4 TMW TMD VSSA VSSA sg13_hv_nmos w=2u l=4u
-
-* BYPB = NOR(TMW, CHG): low, bypass on, until the timer has run out and during every code change
-XYL BYPB PB VDDA VDDA sg13_hv_pmos w=0.3u l=10u  ; load, about 0.1 uA: the release takes about 1 us, so VBD1 absorbs the switch charge
-XYN1 BYPB TMW VSSA VSSA sg13_hv_nmos w=2u l=1u  ; the timer comparator's second stage
+* BYPB = NOR(not GOODD, CHG): low, bypass on, until the delay has run out and during every code change
+XYP1 BYPS DLYB VDDA VDDA sg13_hv_pmos w=2u l=0.45u
+XYP2 BYPB CHG BYPS VDDA sg13_hv_pmos w=2u l=0.45u
+XYN1 BYPB DLYB VSSA VSSA sg13_hv_nmos w=1u l=0.45u
 XYN2 BYPB CHG VSSA VSSA sg13_hv_nmos w=1u l=0.45u
 
-* wire estimates on the release logic
-CW_FAL FAL VSSA 2f
-CW_FAH FAH VSSA 2f
-CW_FC FC VSSA 2f
-CW_NB NB VSSA 2f
-CW_DLB DLB VSSA 2f
-CW_DHB DHB VSSA 2f
-CW_DEAD DEAD VSSA 2f
-CW_REG REG VSSA 2f
-CW_GOODB GOODB VSSA 2f
-CW_DRIFT DRIFT VSSA 2f
-CW_K K VSSA 2f
-CW_VTH VTH VSSA 10f
-CW_TMW TMW VSSA 2f
-CW_BYPB BYPB VSSA 5f
 CW_VBDF VBDF VSSA 50f
 .ends vtoi

@@ -116,13 +116,13 @@ def test_dead_chain_prints_the_failing_figure(tmp_path):
     assert figures["settle_us"] == "1000"
 
 
-def test_a_bypass_never_released_fails(tmp_path):
+def test_a_bypass_still_on_is_judged_without_a_step(tmp_path):
     vdda = np.clip(TIME / 1e-6, 0, 1) * 3.3
     it1 = exponential(160e-6, 0, 1e-6)
     zero = np.zeros_like(TIME)
     figures = run_script(tmp_path, [vdda, it1, it1 / 4, zero, zero, zero, zero])
     assert figures["released"] == "0"
-    assert figures["settle_us"] == "1000"
+    assert float(figures["settle_us"]) == pytest.approx(1.0 + 4.605 - 0.9, abs=0.2)
     assert figures["release_step_pct"] == "100"
 
 

@@ -658,9 +658,11 @@ on the branch helper-vtoi-timer-wip. These are the findings so far, all on the s
 | ref_ramp1m | tt | 0 | 715.3 | 0.026 | 62 |
 | ref_dip | tt | 0 | no release in the record | - | 38 |
 
-### Release timer and drift re-arm (schematic)
+### Release timer and drift re-arm (third attempt, not kept)
 
-The bypass now releases 5 to 8 us after the chain regulates. Ct (10 pF of cap_cmim) charges through Rt (910 kOhm
+This version is kept on the branch vtoi-release-drift, not in the circuits: it released the filter 5 to 8 us
+after the chain regulated in every case below, but it broke the noise deck's operating point at ff_cold (end of
+this section). Ct (10 pF of cap_cmim) charges through Rt (910 kOhm
 of rppd) from VDDA, and a PMOS comparator flips when TMC passes VDDA/2 from two rppd halves that match Rt, so
 t = Rt Ct ln 2 and only rppd and cap_cmim spread it. Ct is emptied at once while GOODB is high. BYPB is
 NOR(timer comparator, CHG), so a code change still closes the filter for the whole CHG pulse.
@@ -719,5 +721,23 @@ so nothing re-arms. We think this is right, because the chain keeps regulating a
 correct. Shorting the filter there would put the unfiltered chain noise and a switch step on the DACs for no
 gain. A dip deep enough to lose regulation, or one that moves VBD1 by more than the threshold, still re-arms.
 
-**Records.** startup_vddd now runs 30 us (was 1 ms), ref_ramp100u 140 us (1.2 ms), ref_ramp1m 1.04 ms (2.2 ms) and
-ref_dip 60 us (1.2 ms). The records have not yet been rerun at their committed lengths.
+**Switch charge and a re-arm loop.** In code_step at ff_cold, after the 0 to 13 step, the filter was released and
+re-armed every 4.5 us for the rest of the run: at each release the bypass switch's channel charge kicked VBD1 by
+4.4 mV for about 0.1 us, the detector fired on that transient and restarted the timer, and I_T1 wandered by
++-0.4 %. A bypass gate that rises over about 1 us (its pull-up 0.3u/10u on PB, about 0.1 uA, in place of 1.25 uA)
+lets the chain absorb the charge: one release after each change, step errors 0.20, 0.03 and 0.19 % (15 to 2, 0 to
+13 and the 13-2-13 toggle) at ff_cold, and startup_vddd at ss_cold released 8.3 us after GOOD.
+
+**In the whole loop.** The start-up bench on this version (14 us record, before the slower bypass gate) met the
+startup row at ss_cold (3.75 us, release 9.43 us after VDDA reached 90 %, step 0.084 %) and ff_cold (3.25 us,
+6.90 us, 0.094 %). The runs at tt and ss_hot were stopped before their end when the version was set aside.
+
+**Why it is not kept.** The noise deck's operating point at ff_cold failed altogether on this version (dynamic and
+true gmin stepping, source stepping and the transient operating point all failed), so the noise rows had no
+figure there; the landed vtoi converges by dynamic gmin stepping in the same deck. The failure stayed with the
+drift detector removed (its outputs held), with nodesets on every release-logic node and with chgtol 0.1 fC;
+itl1 1000 with 100 gmin steps reached the transient operating point once, a state whose bypass setting depends
+on how far that transient ran. The detector also raised reference_noise at ss_hot from 2.02 to 4.06 uVrms (3.55
+at tt, 3.22 at ss_cold), most likely the unfiltered VBD1 coupling through the 160u/4u pair's gate capacitance onto
+VBDF, and left ref_ramp100u at ss_hot at 9.75 us against 10. The records are back at their lengths for the
+landed release (1.2 ms, 2.2 ms and 1.2 ms, startup_vddd 1 ms).
