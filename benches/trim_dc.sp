@@ -2,8 +2,9 @@
 * supplies
 VDDA vdda 0 {vdd}
 * trim inputs at VDDD levels through 1 kOhm, a binary count: code k during [k tc, (k+1) tc]
-* tc is 2 us (the run is 17 tc) because a deselected SELB line rises through its NAND's load into 3.3 pF of
-* tap-switch gates, which takes up to 1.5 us to 90 % (ss_hot)
+* tc is 2 us (the run is 18 tc), three times the slowest deselect edge into 3.3 pF of tap-switch gates
+* without VDDD the pins are first all at 0 V, then T0 is driven high (code 17 of the count): a tester may drive
+* the pins while the core supply is off
 .param tc=2u
 * VDDD falls away after the count, while every pin is at 0 V (code 16 of the count)
 VDDD vddd 0 pwl(0 {vddd} {16*tc} {vddd} {16*tc+0.1u} 0)
@@ -37,7 +38,7 @@ Xint2 vdda 0 hold hold hold hold hold hold hold 0
 .control
 set num_threads=1
 save v(sel0) v(selb0) v(sel1) v(selb1) v(sel2) v(selb2) v(sel3) v(selb3) v(sel4) v(selb4) v(sel5) v(selb5) v(sel6) v(selb6) v(sel7) v(selb7) v(sel8) v(selb8) v(sel9) v(selb9) v(sel10) v(selb10) v(sel11) v(selb11) v(sel12) v(selb12) v(sel13) v(selb13) v(sel14) v(selb14) v(sel15) v(selb15)
-tran 10n 34u
+tran 10n 36u
 linearize
 let errors = 0
 let hmin = 100
@@ -80,9 +81,10 @@ foreach k 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
     end
   end
 end
-* without VDDD: code 8 alone
+* without VDDD: code 8 alone, with the pins at 0 V and with T0 high
 let absent_errors = 0
-let idx = floor(16.9*tcc/10e-9)
+foreach when 16.9 17.9
+let idx = floor($when*tcc/10e-9)
 foreach n 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   let vs = v(sel$n)
   let vb = v(selb$n)
@@ -97,6 +99,7 @@ foreach n 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
       let absent_errors = absent_errors + 1
     end
   end
+end
 end
 * edges: a line's SELB falls below 10 % after its code is applied and rises above 90 % after the next
 let last = length(time) - 1

@@ -609,6 +609,17 @@ new run (CHG at most 7 uV, BYPB within 0.2 mV of VDDA over the first 0.3 us), so
 block's doing. Whether the iteration count is lower or higher on another stretch of the loop has not been
 measured; the full mod_dc at tt on the new block ran for about 13 CPU-minutes.
 
+**After the fresh review.** A bit changed and changed back within 0.5 to 1 us ended the CHG pulse 30 to 50 ns
+after the second change, because the timer node of the returning edge had charged only for the gap; with the
+filter released that held I_T1 9.4 % off at tt. Each timer node now has a 2u PMOS from VDDA, gated by the opposite
+bit line, so it follows its bit's rise at once and falls through the RC, and every edge gets a whole pulse.
+code_step adds a rewrite 13 to 2 to 13 within 0.5 us (row code_step_toggle) and prints the bypass gate before each
+judged change (row code_step_released), since the old delay timer left the filter bypassed through the later steps
+and the steps then tested nothing but the bypass. A pin driven high while VDDD is absent pulled its XB low against
+FORCE's low X, so that bit selected both of its values (NOR4); each pin pull-down now has a VDDD-gated NMOS in
+series (20u each, the drive of one 10u). trim_dc drives T0 high after VDDD has gone and still reads code 8 at
+ss_cold; without the series devices the same deck reads one error there. The block holds 166 MOS devices.
+
 ## Filter release and the bias-chain benches (revision 5)
 
 The gate-line filter's bypass still releases 0.1 to 0.7 ms after GOOD: a timer of 5 to 8 us was designed and
