@@ -1,7 +1,9 @@
 * solver settings of the clocked decks (whole loop, start-up, comparator stress)
-* chgtol 0.1 fC in place of ngspice's 10 fC: the default lets a latch node of a few fF move by volts within
-* one step's error budget, so the step control steps across a regeneration, Newton diverges there (the kit's
-* PSP limits no Newton step) and the run stops on a collapsed timestep.
+* chgtol 0.01 fC in place of ngspice's 10 fC. A regenerating latch is an unstable mode exp(t gm/C); the
+* trapezoidal step equation for it is singular at h = 2C/gm (20 to 40 ps here), and near metastability the
+* mode's amplitude is so small that a loose charge tolerance lets the step grow to that pole, where Newton
+* diverges (the kit's PSP limits no Newton step) and the run stops on a collapsed timestep. 0.1 fC and
+* 0.05 fC still stopped comp_stress at two corners and one; 0.01 fC ran at all four (design notes).
 * No rshunt: 1 pS on every node pulled VBDF 24.5 mV below VBD1 through the GOhm pseudo-resistor at ss_hot,
 * which took 6 % off I_T1.
-.options method=trap reltol=1e-3 chgtol=1e-16
+.options method=trap reltol=1e-3 chgtol=1e-17

@@ -399,8 +399,9 @@ was built.
        latches during a slow decision: an iterate runs to 1e12 V, PSP returns NaN and every retry starts
        from it.
      - high
-     - Wiring estimates on every regenerative node, and chgtol 0.1 fC in the shared solver settings of the
-       clocked decks (benches/loop_solver.inc); KLU, trtol 3 and gear taken out.
+     - Wiring estimates on every regenerative node, and chgtol 0.01 fC in the shared solver settings of the
+       clocked decks (benches/loop_solver.inc), which keeps the step below the trapezoidal rule's pole at
+       h = 2C/gm; KLU, trtol 3, gear and rshunt taken out.
      - comp_stress (make stress), startup at every corner, mod_dc
      - STARTUP_G1
    * - G2
@@ -484,7 +485,11 @@ was built.
      - Release 5 to 8 us after the chain regulates by an rppd and cap_cmim timer; the start-up figure taken
        after the release; a row on I_T1's step at the release.
      - startup (release_step row), ref_ramp100u, ref_ramp1m, ref_dip, startup_vddd, code_step
-     - H4_STATUS
+     - open (pending row release_step): three attempts in the design notes (revision 5); the best, a
+       910 kOhm rppd timer with a drift re-arm, released 9.43 us (ss_cold) and 6.90 us (ff_cold) after
+       VDDA reached 90 % with steps of 0.084 and 0.094 %, but broke the noise deck's operating point at
+       ff_cold, so it is on the branch vtoi-release-drift and the landed release still comes 0.1 to 0.7 ms
+       after GOOD. The ramps, dip, late VDDD and code steps run on the bias-chain deck.
    * - H5
      - No record prints v2's lowest common mode in start-up; overload is a second route to a low CM.
      - medium
@@ -506,7 +511,8 @@ was built.
      - medium
      - A released-filter guard in code_step (row code_step_released) and the early release of H4.
      - code_step (released_frac)
-     - J2_STATUS
+     - open (pending row code_step_released): with the landed release the filter is bypassed through the
+       later steps (released_frac about 0); it waits for H4
    * - J3
      - A pin driven high while VDDD is absent pulls its XB low while FORCE pulls X low: no tap (NAND4) or
        two taps (NOR4) selected.
@@ -529,7 +535,8 @@ was built.
      - A drift detector (VBDF more than 2 to 3 mV from VBD1) restarts the release timer; the bypass gate
        rises over about 1 us so that the switch charge does not trip it.
      - ref_ramp100u, ref_ramp1m, code_step
-     - J5_STATUS
+     - open with H4: the drift detector is in the third release attempt only (branch
+       vtoi-release-drift), not in the circuits
 
 Departures from the revision plan
 ---------------------------------

@@ -27,26 +27,35 @@ The cells are in `circuits/`, one subcircuit a file; `circuits/saffron_dsm.spice
 C1 (7.5 pF) and C2 (1.9 pF) with Rz (6.3 kOhm, split around C2) are the cells `c1_float` and `c2_rz`. The
 benches are plain ngspice decks in `benches/`, with their measurement scripts beside them.
 
-This is the second transistor revision. R1 is 5 kOhm at code 8 (Gm1 = 200 uS) with 120 uA in each side of the
-quad, and the DACs are built from one 10 uA unit (an NMOS tail on 24 kOhm of rppd) whose conducting switch is
-its cascode; dac_drive gives the switches a low swing (about 0.7 to 1.3 V) so that they stay saturated through a
-transition. Both DAC tails take their gate from VBDF, a node filtered at about 2 Hz by a biased pseudo-resistor
-into 30 pF; a bypass holds VBDF on the reference leg's gate from power-up until the reference chain regulates
-(plus a delay of 0.1 to 0.7 ms), after any supply dip, and for about 5 us after every trim code change. The
-switches' high level VBH comes through a second pseudo-resistor into 5 pF (7 to 25 Hz) on the same bypass,
-because the conducting switch is the tail's cascode and its gate noise reaches the DAC current. With
-VDDD absent, trim_ls selects code 8 from VDDA alone. Gm2 is a degenerated PMOS pair whose source is held by a
-local boost loop, so Gm2 R2 stays within 0.6 % over the corners at the code the trim picks. The R2 tap switches sit
-in wells on VDDA rather than on the pair's tail node, so that a common-mode step of v1 at a DAC1 edge does not
-have to charge 32 wells through the pair, and the StrongARM's input pair is small (4u/0.5u) to keep its kick on
-v2 near 45 mV. The first integrator's core is drawn (`layout/int1_core.py`, kit PCells): the quad in common
-centroid with each device in its own n-well, and the four ladders (R1 on each side, Rrep and the VCMI replica)
-as one array of rppd strips in which every ladder has the same centroid in every row, with dummies. Rrep and the
-VCMI replica are four R1 strips in series a segment, so their ratio to R1 is exactly 4 by construction. The
-core signs off on its own with `signoff/int1_core.toml` (DRC, LVS and core_hd3 on Magic's extraction). `make
-extract` also writes that extraction with its fingers merged under the schematic's names
-(`tools/merge_fingers.py`), but the loop benches of `signoff/saffron.toml` still use the schematic core: with the
-extraction in the loop several operating points needed source stepping or failed (see the design notes).
+R1 is 5 kOhm at code 8 (Gm1 = 200 uS) with 120 uA in each side of the quad, and the DACs are built from one
+10 uA unit (an NMOS tail on 24 kOhm of rppd) whose conducting switch is its cascode; dac_drive gives the switches a
+low swing (about 0.7 to 1.3 V) so that they stay saturated through a transition. Both DAC tails take their gate
+from VBDF, a node filtered at about 2 Hz by a biased pseudo-resistor into 30 pF; a bypass holds VBDF on the
+reference leg's gate from power-up until the reference chain regulates (plus a delay of 0.1 to 0.7 ms), after any
+supply dip, and for about 5 us after every trim code change. The switches' high level VBH comes through a second
+pseudo-resistor into 5 pF (7 to 25 Hz) on the same bypass, because the conducting switch is the tail's cascode and
+its gate noise reaches the DAC current. trim_ls turns T0..T3 (VDDD levels) into the sixteen tap lines with four
+level shifters and one ratioed NOR4 a line (166 MOS devices), and selects code 8 from VDDA alone while VDDD is
+absent. Gm2 is a degenerated PMOS pair whose source is held by a local boost loop, so Gm2 R2 stays within 0.6 % over
+the corners at the code the trim picks. The R2 tap switches sit in wells on VDDA rather than on the pair's tail
+node, so that a common-mode step of v1 at a DAC1 edge does not have to charge 32 wells through the pair, and the
+StrongARM's input pair is small (4u/0.5u) to keep its kick on v2 near 45 mV.
+
+The first integrator's core is drawn (`layout/int1_core.py`, kit PCells): the quad in common centroid with each
+device in its own n-well, and the four ladders (R1 on each side, Rrep and the VCMI replica) as one array of rppd
+strips in which every ladder has the same centroid in every row, with dummies. Rrep and the VCMI replica are four
+R1 strips in series a segment, so their ratio to R1 is exactly 4 by construction. The core signs off on its own
+with `signoff/int1_core.toml` (DRC, LVS and core_hd3 on Magic's extraction), and every bench of
+`signoff/saffron.toml` that holds int1_core runs on its extraction: `make extract` writes Magic's netlist with
+the fingers merged, each resistor body folded onto its two ends and the ladder segments under the schematic's
+names (`tools/merge_fingers.py`).
+
+The clocked decks (whole loop, start-up, comparator stress) share one set of solver settings,
+`benches/loop_solver.inc`: trapezoidal integration, reltol 1e-3 and a charge tolerance of 0.01 fC, with no KLU,
+no trtol change and no shunt conductance. Every regenerative node carries a wiring estimate. The design notes
+(revision 5) say why: the stops on collapsed timesteps were Newton divergence in the comparator's latches when a
+step came near the trapezoidal rule's pole at h = 2C/gm, and a 1 pS shunt on every node had moved the DAC
+current by 6 % at ss_hot.
 
 ![int1_core layout](doc/plots/int1_core_layout.png)
 
@@ -217,7 +226,9 @@ make extract # the drawn int1_core: Magic's extraction, and a copy with its fing
 make tone    # the whole loop with a -6 dBFS tone, 4096 bits at tt: transistor SNDR (about two hours)
 make ideal   # the loop's equations on the tone run's conditions (IDEAL_ARGS="--rz-gm2 0.8" and so on)
 make crossings  # each block's shortest bench at four crossings of the ranges (about an hour on 3 cores)
-make codes      # the whole modulator at trim codes 0 and 15 at ss_cold and ff_cold (about 30 minutes on 3 cores)
+make codes      # the whole modulator at trim codes 0 and 15 at ss_cold and ff_cold (about 30 minutes on 4 cores, JOBS=4)
+make stress     # 1280 comparator decisions near metastability at four corners, loop solver settings (about 20 minutes)
+make trace      # build/osdi_trace.so: a wrapper around the kit's PSP library that reports wild Newton iterates
 ```
 
 The project is signed off with `signoff`, a tool the project needs and does not contain: `signoff run

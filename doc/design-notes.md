@@ -482,8 +482,8 @@ and corner; all are schematic runs.
 - **Cause and fix.** A latch node of a few fF holds a few fC, and ngspice's default chgtol of 10 fC lets the
   truncation-error control accept a step across a regeneration with the node's whole swing inside its error
   budget; with the step near or above the regeneration time constant the implicit step equation is nearly
-  singular and Newton runs away. chgtol 0.1 fC (`benches/loop_solver.inc`, shared by every clocked deck) keeps
-  the step inside the regeneration. The comparator's internal nodes, dac_drive's inverters, the clock buffer and
+  singular and Newton runs away. A tighter chgtol (`benches/loop_solver.inc`, shared by every clocked deck;
+  0.1 fC first, 0.01 fC now, below) keeps the step inside the regeneration. The comparator's internal nodes, dac_drive's inverters, the clock buffer and
   dout_buf now carry wiring estimates as well (5 fF on SAN and SAP, 1 to 2 fF elsewhere).
 - **Settings tried on the stress deck** (with the wiring estimates; schematic; 20 us, one run a corner):
 
@@ -493,9 +493,33 @@ and corner; all are schematic runs.
   | trtol 3 (the landed loop decks' setting) | stopped at 0.42 us | stopped at 10.5 us | ran | stopped at 0.09 us |
   | trtol 2 | stopped at 0.83 us | ran | stopped at 4.47 us | stopped at 0.45 us |
   | chgtol 1 fC | - | - | stopped at 3.25 us | - |
-  | chgtol 0.1 fC | ran | ran | ran | ran |
+  | chgtol 0.1 fC, rshunt 1e12 | ran | ran | ran | ran |
+  | chgtol 0.1 fC, no rshunt | ran | stopped at 14.17 us | ran | stopped at 7.74 us |
+  | chgtol 0.05 fC, no rshunt | - | ran | stopped at 14.19 us | ran |
+  | chgtol 0.01 fC, no rshunt (the shared settings now) | ran | ran | ran | ran |
+  | chgtol 0.1 fC, itl4 4 | - | - | - | stopped at 7.735 us |
 
-  trtol 3 had let the loop decks run at three corners only because the loop rarely holds v2 within a millivolt
+  The two stops without rshunt were traced again with the wrapper, from 14.0 us (ss_cold) and 7.6 us
+  (ff_cold). At ff_cold (7.735 us) the whole StrongARM went wild within one step's first few iterations: SAN
+  and SAP at -126 and +132 V on the fourth, the input pair's drains at -78 and +83 V, and from there the latch
+  and SR nodes ran to hundreds of volts. At ss_cold (14.174 us) it began in the retiming latch and the SR
+  latch (gates at 171 V) after about fifteen iterations at one step, and the run named node clkin. Both are
+  the mechanism above; rshunt's 1 pS changes nothing physical at these nodes (their conductance is 1e-3 S
+  and more), it only moved the step sequence, as KLU did.
+- **Why the step lands there.** A latch that regenerates is an unstable mode, v ~ exp(t gm/C). The
+  trapezoidal step turns it into (1 - h gm/2C) v(n+1) = (1 + h gm/2C) v(n), which is singular at h = 2C/gm
+  (about 20 to 40 ps here: 5 to 15 fF against 0.5 to 1 mS); gear's second order has the same pole at
+  h = 1.5 C/gm. Near metastability the mode's amplitude is so small that the truncation error allows steps
+  of that size, and at the pole the Newton system is singular. The charge tolerance is the bound that does
+  not scale with the signal, so a tighter chgtol keeps h below the pole down to a smaller amplitude. It
+  lowers the chance of a stop rather than removing it: 0.1 fC stopped at ss_cold and ff_cold once rshunt was
+  gone, 0.05 fC ran there and stopped at ss_hot, and 0.01 fC ran all 1280 decisions at every corner, so the
+  shared settings take 0.01 fC. Fewer Newton iterations a step do not help (itl4 4 stopped at the same time
+  point: SAN and SAP are at +-130 V by the second iteration). The cost, measured on a copy of mod_dc stopped
+  at 1 us at tt with the extracted core, the two copies at once beside eight other runs on 8 cores: about
+  165 s of CPU at 0.1 fC (10229 time points) against 215 s at 0.01 fC (13957 points), 30 % more; 0.05 fC
+  cost the same as 0.1 fC. The stress deck is `make stress` (not in CI, about 25 minutes a corner).
+- trtol 3 had let the loop decks run at three corners only because the loop rarely holds v2 within a millivolt
   for long; the start-up ramp does. chgtol 0.1 fC costs about a quarter more a loop cycle (mod_dc's first 1 us
   at tt: 229 s against 181 s with trtol 3, both beside other runs).
 - **rshunt moved the DAC current.** The loop decks carried rshunt = 1e12 from the first cut, 1 pS from every
