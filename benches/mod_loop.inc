@@ -26,6 +26,9 @@ Vref vrefsrc 0 0.8
 Rref vrefsrc vref 1k
 Ibias vdda ibias 10u
 Rbias vdda ibias 10Meg
+* starting guess for the bias diode: from 0 V the diode conducts nothing, the first Newton step puts IBIAS near
+* 100 V and in mismatch sample 3 every operating-point method failed from there (design notes, revision 5)
+.nodeset v(ibias)=1.1 v(xdut.ibn)=1.1
 Vclk clksrc 0 pulse(0 {vdd} {ts} 200p 200p {ts/2-200p} {ts})
 Rclk clksrc clk 50
 
@@ -40,9 +43,10 @@ Rt1 t1src t1 1k
 Rt2 t2src t2 1k
 Rt3 t3src t3 1k
 Cdout dout 0 50f
-* loop start: the operating point is solved with both integrators at their references and both latches
-* holding a one (D high, DB low), which is a consistent state while CLK is low; 100 cycles settle before
-* the first counted bit
-.ic v(xdut.v1p)={0.3*vdd} v(xdut.v1n)={0.3*vdd} v(xdut.v2p)={0.36*vdd} v(xdut.v2n)={0.36*vdd}
+* loop start: the operating point is solved with both integrators at their references, v2 10 mV positive and
+* both latches holding a one (D high, DB low), which is a consistent state while CLK is low; 100 cycles settle
+* before the first counted bit. With v2 exactly balanced the first decisions were metastable and at ff_cold the
+* retiming and SR latches' Newton iterates diverged 4 ns after the third edge (design notes, revision 5).
+.ic v(xdut.v1p)={0.3*vdd} v(xdut.v1n)={0.3*vdd} v(xdut.v2p)={0.36*vdd+5m} v(xdut.v2n)={0.36*vdd-5m}
 .ic v(xdut.xcomp.q)={vdd} v(xdut.xcomp.qb)=0 v(xdut.xcomp.l)={vdd} v(xdut.xcomp.lb)=0
 .ic v(xdut.xcomp.di)=0 v(xdut.xcomp.dbi)={vdd} v(xdut.d)={vdd} v(xdut.db)=0

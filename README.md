@@ -190,29 +190,21 @@ two operating points from the transient fallback, failed the third and was stopp
 
 `make codes` runs the whole modulator (mod_dc) at trim codes 0 and 15 at ss_cold and ff_cold. The code is the
 deck parameter `code` (8 unless set, so mod_dc itself is unchanged) and reaches the trim pins through the same
-1 kOhm sources, so a single case is `signoff sim signoff/saffron.toml mod_dc --corner ss_cold --at code=0`. A run
-of mod_dc at tt on this deck read a density of 0.6300 and 2.671 mW, as in CI-3. The figures below are from one
-run of the four cases on commit 49fc043 (2026-12-23, 20:25 to 21:22, about 22 to 27 minutes a case on one
-thread, schematic netlists).
+1 kOhm sources, so a single case is `signoff sim signoff/saffron.toml mod_dc --corner ss_cold --at code=0`. The
+figures below are from one run of the four cases on commit c63be52 (2026-12-25, 14:45 to 15:56, four cases at
+once on one thread each beside other runs; 37 to 71 minutes a case), with int1_core's extraction and the loop
+solver settings of that commit (chgtol 0.1 fC; 0.01 fC since 8904884).
 
-| Case | Density (0.61 to 0.64) | start_cm1_mv (at most 10) | start_cm2_mv (at most 10) | start_v1_v (at most 0.5) | Met | Netlist |
+| Case | Density (0.61 to 0.64) | start_cm1_mv (at most 10) | start_cm2_mv (at most 10) | start_v1_v (at most 0.5) | Power (mW) | Met |
 |---|---|---|---|---|---|---|
-| ss_cold, code 0 | 0.6250 | 0.27 (not judged) | 13.69 | 0.271 | density; loop start missed | schematic |
-| ff_cold, code 0 | 0.6175 | 1.16 | 59.48 | 0.693 | density; loop start missed | schematic |
-| ss_cold, code 15 | - | - | - | - | not run to the end | schematic |
-| ff_cold, code 15 | 0.6225 | 0.59 | 3.37 | 0.324 | every row | schematic |
+| ss_cold, code 0 | 0.6250 | 0.89 | 8.07 | 0.357 | 2.77 | every row |
+| ff_cold, code 0 | 0.6175 | 0.21 | 64.37 | 0.687 | 3.84 | density; loop start missed |
+| ss_cold, code 15 | 0.6225 | 0.15 | 4.28 | 0.159 | 2.10 | every row |
+| ff_cold, code 15 | 0.6225 | 0.03 | 2.41 | 0.194 | 2.91 | every row |
 
-The loop has not settled by cycle 100 at code 0: the second integrator's CM still moves by 13.7 mV (ss_cold) and
-59.5 mV (ff_cold) until cycle 500, and at ff_cold |v1| reaches 0.69 V before the first counted bit. The density
-holds at both corners all the same. signoff did not judge start_cm1_mv at ss_cold, code 0, because 0.27 mV looked
-to it like a figure printed without its prefix; the mod_dc bench now lists its CM shifts as printed in mV. At
-ss_cold, code 15, the run stopped on a collapsed timestep 36 ns into the transient ("trouble with node ibias"),
-so it gave no figure. The loop deck has since dropped KLU, and on a copy with Rz = 8.2 kOhm (not kept) this case
-ran to the end (density 0.6250, CM shifts 0.56 and 1.43 mV, |v1| within 0.12 V, 2.03 mW); it has not been run
-again on the circuits as they stand. A copy of that generated deck with KLU off, run outside signoff as a diagnostic, converted to
-the end and read a density of 0.6275, CM shifts of 0.08 and 0.94 mV and |v1| within 0.13 V (2.02 mW), so the
-circuit works at that case and the stop is the solver's (see the design notes). Power at these cases is 2.69 to 3.71 mW, against the 5 mW row that is held at
-tt.
+At ff_cold and code 0 the loop has not settled by cycle 100: the second integrator's CM still moves by 64 mV
+and |v1| reaches 0.69 V before the first counted bit, while the density holds (`signoff/pending`,
+code0_loop_start). ss_cold at code 15, which had stopped on a collapsed timestep with KLU, now runs to the end.
 
 ## Running it
 

@@ -522,6 +522,23 @@ and corner; all are schematic runs.
 - trtol 3 had let the loop decks run at three corners only because the loop rarely holds v2 within a millivolt
   for long; the start-up ramp does. chgtol 0.1 fC costs about a quarter more a loop cycle (mod_dc's first 1 us
   at tt: 229 s against 181 s with trtol 3, both beside other runs).
+- **The loop deck's start (CI-15).** In the first sign-off run with chgtol 0.01 fC two mod_dc runs gave no
+  figure. At ff_cold the transient stopped 50.7 ns in, 4 ns after the third clock edge: traced with the
+  wrapper, the retiming latch and the SR latch ran to -187 and +133 V within one step. The deck's .ic held v2
+  exactly balanced, so the first decisions were as near metastability as a decision can be. The .ic now puts
+  v2 10 mV positive, which agrees with the latches' held one. In mismatch sample 3 at tt every
+  operating-point method failed (dynamic and true gmin stepping, source stepping, the transient operating
+  point) and the first time point stopped on node ibias: from the zero guess the bias diode conducts nothing,
+  so the first Newton step puts IBIAS near 100 V behind the 10 MOhm source. A .nodeset of 1.1 V on IBIAS and
+  IBN lets the same deck converge by dynamic gmin stepping. dac_charge's operating point failed at tt and
+  ss_cold (it holds int1_core for Rrep, now the extraction), on node vbd1 as well as ibias; the IBIAS nodeset
+  alone did not mend it. It now starts from the V-to-I's operating point at ss_hot (nodes near the supply taken
+  from VDDA), which converged at ss_cold through the transient operating point; at tt the first run converged
+  and the second, after `alterparam` and `reset` with the outputs swapped, failed from the zero guess again.
+  The second run now swaps the four output sources with `alter` and no reset, so its operating point starts
+  from the first run's last solution. These are the benches' starts, not the circuit. The other decks with the
+  same IBIAS source found their operating points in that run (most through dynamic gmin stepping) and keep
+  their start.
 - **rshunt moved the DAC current.** The loop decks carried rshunt = 1e12 from the first cut, 1 pS from every
   node to ground. In mod_dc the gate filter is released from the start, and 1 pS on VBDF against the GOhm
   pseudo-resistor held VBDF 24.5 mV below VBD1 at ss_hot: DAC1's tail carried 135.2 uA against 144.1 uA
