@@ -1,9 +1,10 @@
 * solver settings of the clocked decks (whole loop, start-up, comparator stress)
-* chgtol 0.01 fC in place of ngspice's 10 fC. A regenerating latch is an unstable mode exp(t gm/C); the
+* chgtol 0.05 fC in place of ngspice's 10 fC. A regenerating latch is an unstable mode exp(t gm/C); the
 * trapezoidal step equation for it is singular at h = 2C/gm (20 to 40 ps here), and near metastability the
 * mode's amplitude is so small that a loose charge tolerance lets the step grow to that pole, where Newton
-* diverges (the kit's PSP limits no Newton step) and the run stops on a collapsed timestep. 0.1 fC and
-* 0.05 fC still stopped comp_stress at two corners and one; 0.01 fC ran at all four (design notes).
+* diverges (the kit's PSP limits no Newton step) and the run stops on a collapsed timestep. On comp_stress
+* (1280 decisions within 0.5 mV) 0.1 fC stopped at two corners, 0.05 fC at one (ss_hot) and 0.01 fC at none,
+* but 0.01 fC costs about 30 % more a loop cycle and took the sign-off past its 120 minutes (design notes).
 * No rshunt: 1 pS on every node pulled VBDF 24.5 mV below VBD1 through the GOhm pseudo-resistor at ss_hot,
 * which took 6 % off I_T1.
-.options method=trap reltol=1e-3 chgtol=1e-17
+.options method=trap reltol=1e-3 chgtol=5e-17

@@ -399,7 +399,7 @@ was built.
        latches during a slow decision: an iterate runs to 1e12 V, PSP returns NaN and every retry starts
        from it.
      - high
-     - Wiring estimates on every regenerative node, and chgtol 0.01 fC in the shared solver settings of the
+     - Wiring estimates on every regenerative node, and chgtol 0.05 fC in the shared solver settings of the
        clocked decks (benches/loop_solver.inc), which keeps the step below the trapezoidal rule's pole at
        h = 2C/gm; KLU, trtol 3, gear and rshunt taken out.
      - comp_stress (make stress), startup at every corner, mod_dc

@@ -51,7 +51,7 @@ the fingers merged, each resistor body folded onto its two ends and the ladder s
 names (`tools/merge_fingers.py`).
 
 The clocked decks (whole loop, start-up, comparator stress) share one set of solver settings,
-`benches/loop_solver.inc`: trapezoidal integration, reltol 1e-3 and a charge tolerance of 0.01 fC, with no KLU,
+`benches/loop_solver.inc`: trapezoidal integration, reltol 1e-3 and a charge tolerance of 0.05 fC, with no KLU,
 no trtol change and no shunt conductance. Every regenerative node carries a wiring estimate. The design notes
 (revision 5) say why: the stops on collapsed timesteps were Newton divergence in the comparator's latches when a
 step came near the trapezoidal rule's pole at h = 2C/gm, and a 1 pS shunt on every node had moved the DAC
@@ -61,98 +61,25 @@ current by 6 % at ss_hot.
 
 ## Results
 
-The figures below are from **CI-13**, `.ci/run` in a fresh clone of commit a0cdfe9 with an empty HOME on 8 cores
-(2026-12-25, 03:07 to 04:25, 4662 s in all: 78 minutes, nothing else running). Both configurations ran at once,
-the loop's with 64 runs at a time and every run but the start-up ones at nice 10: the loop's took 4249 s for its
-spec section and 346 s for its fault, and ended SIGNOFF OPEN. The drawn core's ended SIGNOFF FAIL in CI-13: two of
-its four core_hd3 runs had not finished after signoff's 60 minutes beside the loop's runs, so it now has patience
-3 as the loop's has (commit b2170b5). CI-14, a fresh clone of b2170b5 run the same way, took 4569 s: the loop's
-spec section 4131 s and its fault 384 s (SIGNOFF OPEN), the core's spec section 3964 s (SIGNOFF PASS; core_hd3 on
-the extraction -72.11 (tt), -79.74 (ss_cold), -67.97 (ss_hot) and -75.74 dBc (ff_cold)). In CI-11 (a fresh clone
-of aecf79c, the same core decks, 2026-12-25) it ended SIGNOFF PASS, with core_hd3 on the extraction at -72.11
-(tt), -79.74 (ss_cold), -67.97 (ss_hot) and -75.74 dBc (ff_cold). The table is written by `tools/results_table.py`
-from CI-13's own table. The figure is the worst over the four corners (tt; ss_cold and ss_hot at 3.0 V; ff_cold at
-3.6 V) or over the mismatch samples, as the row asks. The loop configuration runs the schematic core.
+The figures below are from **CI-16**, `.ci/run` in a fresh clone of commit 554ddb8 with an empty HOME on 8 cores
+(2026-12-25, CI16_WHEN). CI16_SUMMARY
 
-Every item of the loop configuration that failed in CI-13 is a row of `signoff/pending`. Start-up at ss_hot still
-stops on a collapsed timestep 0.673 us into the ramp, so the startup row has no figure and stays pending; at the
-other three corners the bench prints 3.5 us (tt), 3.875 us (ss_cold) and 3.0 us (ff_cold) in CI-13's run folders.
-The project CI limits a run to 7200 s; the aim of the issues is 30 minutes (the ci_time row of `signoff/pending`).
+Every bench that holds int1_core ran on its extraction (`make extract`); signoff's netlist column reads
+"schematic" for them because every other cell is its schematic. The figure is the worst over the four corners
+(tt; ss_cold and ss_hot at 3.0 V; ff_cold at 3.6 V) or over the mismatch samples, as the row asks. The table is
+written by `tools/results_table.py` from CI-16's own table.
 
-| Row | Limit | Figure | Unit | Corner | Netlist | Status | Run |
-|---|---|---|---|---|---|---|---|
-| hd3_gm1 | at most -58 | -67.91 | dBc | ss_hot | schematic | met on the schematic | CI-13 |
-| hd3_gm1_mismatch | at most -58 | -71.93 | dBc | tt sample 1 | schematic | met on the schematic | CI-13 |
-| hd3_gm1_stretch | at most -66 | -67.91 | dBc | ss_hot | schematic | met on the schematic (stretch) | CI-13 |
-| density_tt | at least 0.61, at most 0.64 | 0.6275 |  | tt | schematic | met on the schematic | CI-13 |
-| density | at least 0.61, at most 0.64 | 0.63 |  | ss_hot | schematic | met on the schematic | CI-13 |
-| density_mismatch | at least 0.61, at most 0.64 | 0.6325 |  | tt sample 2 | schematic | met on the schematic | CI-13 |
-| power | at most 5 | 2.6893 | mW | tt | schematic | met on the schematic | CI-13 |
-| ugf_trimmed | at most 5 | - | % | - | - | not measured | CI-13 |
-| ugf_untrimmed | no limit | - | % | - | - | not measured (stretch) | CI-13 |
-| sndr | at least 55 | - | dB | - | - | not measured | CI-13 |
-| sndr_stretch | at least 60 | - | dB | - | - | not measured (stretch) | CI-13 |
-| model_agree | at most 0.01 | - |  | - | - | not measured | CI-13 |
-| noise | at most 50 | 37.96 | uVrms | ss_hot | schematic | met on the schematic | CI-13 |
-| cmfb1_pm | at least 55 | 86.293 | deg | ss_hot | schematic | met on the schematic | CI-13 |
-| cmfb2_pm | at least 55 | 61.992 | deg | ss_cold | schematic | met on the schematic | CI-13 |
-| vtoi_pm | at least 55 | 82.393 | deg | ff_cold | schematic | met on the schematic | CI-13 |
-| startup | at most 10 | - | us | - | - | not measured | CI-13 |
-| comp_offset | no limit | 6.9062 | mV | tt, sigma of 16 samples | schematic | measured on the schematic (stretch) | CI-13 |
-| logic_bench | at most 0 | - |  | - | - | not measured | CI-13 |
-| logic_reset | at most 0 | - |  | - | - | not measured | CI-13 |
-| logic_route | at most 0 | - |  | - | - | not measured | CI-13 |
-| logic_setup_slow | at least 0 | - | ns | - | - | not measured | CI-13 |
-| logic_hold_slow | at least 0 | - | ns | - | - | not measured | CI-13 |
-| logic_setup_fast | at least 0 | - | ns | - | - | not measured | CI-13 |
-| logic_hold_fast | at least 0 | - | ns | - | - | not measured | CI-13 |
+CI16_TABLE
 
-Project rows in CI-13, worst case (the same figures as CI-9's): DAC1's and DAC2's exchanged charge 0.68 % and
-0.67 % (ss_hot); DAC stack margin 14.3 mV (ss_hot); quad headroom 26.4 mV (ss_cold); Gm2 R2 0.9789 to 0.9840 at
-the trimmed codes; int2 gain 47.4 dB; boost margin 62.1 deg (ff_cold); reference chain noise 1.84 to 2.02 uVrms;
-code steps within 0.079 % after 10 us; the 100 us and 1 ms ramps and the dip to 2.6 V settled at once; loop-start
-checks at cycle 100 within 3.5 mV and 0.28 V; f_u1 2.041 MHz at tt; start-up with VDDD 5 us late 3.625 us at
-ss_cold and 3.0 us at ff_cold. Everything not met or not built is a row of `signoff/pending`.
+CI16_PROJECT
 
-The whole loop converts a -6 dBFS tone too. `make tone` (mod_tone at tt, 4096 bits after 100 settling cycles,
-Hann window, bin 19 of 4096, on commit a2257f8, which is this revision before the gate-line filter and the int2
-noise repair; not in CI) gave an SNDR of 50.0 dB in 1 MHz at -6.12 dBFS, with a transition density of 0.370 and
-v1 within 0.51 V differential (run time 122 minutes on one thread). The first cut gave 41.9 dB at -12 dBFS.
-
-`make ideal` runs the loop's state equations (`model/saffron/loop.py`) on the same conditions. With the design
-coefficients they give 59.5 dB on the 4096 bits and 58.6 dB on 2^16 bits (55.2 dB without the resonator). With
-the circuit's own coefficients at tt (f_u1 2.037 MHz from int1_ac, w2 Ts 0.405, Rz Gm2 0.612, V_FS2/V_FS 0.255
-and Gm_r/Gm1 0.0357 from int2_dc, 2026-12-24, schematic netlists except int1_ac on the extracted core) they give
-60.6 dB at the planned delay of 0.535 Ts. The transistor loop's DAC edge comes later, at 0.60 Ts (ff_cold) to
-0.65 Ts (ss_cold), from `tools/loop_fit.py` on mod_dc's waveforms, and at 0.60 and 0.65 Ts the equations give
-57.0 and 53.0 dB. So most of the gap to the transistors is the loop delay, and the 3 dB aim is not met yet. Rz
-Gm2 = 0.8 would bring the equations back to about 58.7 dB at that delay. A copy with Rz = 8.2 kOhm converted
-+0.25 FS at tt, ff_cold and ss_cold (code 15), but its start-up decks stopped, so it is not kept (design notes).
-`make tone` on the current circuits with gear integration (commit 2901764's circuits, 2026-12-24, schematic
-netlists, one thread each beside other runs) ran all 4196 cycles at both corners: 52.88 dB at -5.77 dBFS with a
-transition density of 0.468 at tt, and 56.70 dB at -5.56 dBFS with 0.593 at ss_hot. At tt that is 7.7 dB under
-the equations' 60.6 dB at the planned delay, so the 3 dB aim is not met.
-
-### Runs of this revision's bench fixes
-
-The landing run of 8f563fa gave no figure for int2_dc, trim_dc, code_step, ref_ramp100u and startup_vddd at
-some corners (collapsed timesteps and failed operating points; design notes). After the bench changes of
-3d51698 to 06efd02 (no circuit changed) each bench was run at every corner of its rows with `signoff sim`
-(2026-12-24, 02:30 to 04:15, schematic netlists):
-
-| Bench | Corners | Figures | Limit | Met |
-|---|---|---|---|---|
-| int2_dc | tt, ss_cold, ss_hot, ff_cold | Gm2 R2 at the trimmed code 0.9829, 0.9840, 0.9789, 0.9840; int2 gain 49.0, 47.4, 47.4, 49.8 dB | 0.9754 to 0.9902; at least 40 dB | met |
-| trim_dc | tt, ss_cold, ss_hot, ff_cold | 0 decode errors, 0 errors without VDDD | 0 | met |
-| code_step | ss_cold, ff_cold | 15 to 2: 0.049, 0.011 %; 0 to 13: 0.079, 0.057 % | at most 1 % | met |
-| ref_ramp100u, ref_ramp1m, ref_dip | tt, ss_cold, ss_hot, ff_cold | settled at once (0 us) in all twelve runs | at most 10 us | met |
-| startup_vddd | ss_cold, ff_cold | 3.625, 3.0 us | at most 10 us | met |
-| int1_dc, int1_ac | tt, ss_cold, ss_hot, ff_cold | quad headroom 26.4 mV worst (ss_cold); f_u1 2.041 MHz at tt | at least 0; 1.836 to 2.244 MHz | met |
-
-The tone run of `make tone` on e82b30e (the circuits of 8f563fa, trapezoidal loop deck) stopped at tt on a
-collapsed timestep at 15.64 us, cycle 1001 of 4196, so it gave no SNDR; D8 is open again.
-A second tone run at tt with gear integration in place of the trapezoidal rule (a scratch copy of mod_tone) was
-stopped by hand after 69 minutes so that CI-7 had every core; it gave no figure.
+The whole loop converts a -6 dBFS tone too, on earlier circuits (revision 4, schematic core, not in CI):
+`make tone` (4096 bits after 100 settling cycles, Hann window, bin 19 of 4096) gave 52.88 dB at -5.77 dBFS at tt
+and 56.70 dB at -5.56 dBFS at ss_hot (commit 2901764, 2026-12-24). `make ideal` runs the loop's state equations
+(`model/saffron/loop.py`) on the same conditions: with the circuit's coefficients at tt they give 60.6 dB at the
+planned loop delay of 0.535 Ts, but the transistor loop's DAC edge comes at 0.60 to 0.65 Ts (`tools/loop_fit.py`
+on mod_dc), where they give 57.0 to 53.0 dB. The loop delay is the next issue's; the 3 dB aim is not met yet
+(`signoff/pending`, review_D8_D13).
 
 ### Crossings of the ranges
 
@@ -172,7 +99,8 @@ passives), so its figures repeat that corner's. The figures below are from one r
 | ss_bcs | ss, 3.0 V, -40 C, bcs (VDDD 1.08 V) | 21 of 32 | int2_dc and trim_dc gave no figure: their operating points failed ("trouble with node ibias" and "t0"), so gm2_sign, gmr_sign, int2_gain, gm2_r2_trim, trim_decode and trim_vddd_absent are not measured; quad_headroom -4.3 mV against at least 0 (VCMI 0.554 V); in the noise deck noise 5588 uVrms against at most 50, noise_cm2 -55.8 mV against -50 to 50, noise_sat -0.64 V against at least 0, reference_noise 514 uVrms against at most 5 | schematic |
 | ff_wcs | ff, 3.6 V, -40 C, wcs (VDDD 1.32 V) | 31 of 32 | reference_noise 5.53 uVrms against at most 5 | schematic |
 
-The reference_noise row is not met at the sign-off corners either. ss_bcs is the worst crossing. The operating points of int2_dc and trim_dc could not be solved, and the noise
+These runs predate VBH's filter (0a9ec23), which brought reference_noise to 1.84 to 2.02 uVrms at the sign-off
+corners; the crossings have not been run again as a whole since. ss_bcs is the worst crossing. The operating points of int2_dc and trim_dc could not be solved, and the noise
 deck's operating point is broken: a device of the quad, the first integrator's loads or Gm2's pair is 0.64 V out
 of saturation, CM2 is 55.8 mV low, and 5547 uVrms of the noise comes from int2 devices outside the deck's named
 groups, so that noise figure describes a failed bias point rather than the circuit's noise. cmfb2_stb still reads
@@ -182,9 +110,10 @@ failure: the worst of the sign-off corners is 13 mV (ss_hot, code 2), and at ff_
 221.5 uA. The closest passes are boost_pm at 61.3 deg against 60 (ff_wcs) and dac2_charge at 0.90 % against 1 %
 (ff_hot_3v0). Every missed case stands in `signoff/pending` as a crossing_ row.
 
-On 06efd02 (the int2_dc nodeset and trim_dc's KLU) int2_dc and trim_dc were run again at ss_bcs (2026-12-24,
-04:38 to 05:05): trim_dc's operating point and its transient fallback still failed, and int2_dc took its first
-two operating points from the transient fallback, failed the third and was stopped after 24 minutes.
+In revision 5 (the new trim decoder, the extracted core) int2_dc and trim_dc were run again at ss_bcs
+(`signoff sim long/crossings.toml int2_dc trim_dc --corner ss_bcs`): both now find their operating points.
+trim_dc decodes every code with no error, with and without VDDD; int2_dc meets gm2_sign, gmr_sign and int2_gain
+(48.9 dB) but reads gm2_r2_trim 0.97463 at the deck's code 3 against at least 0.9754 (crossing_int2_dc_ss_bcs).
 
 ### Trim codes 0 and 15
 

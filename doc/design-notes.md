@@ -495,8 +495,8 @@ and corner; all are schematic runs.
   | chgtol 1 fC | - | - | stopped at 3.25 us | - |
   | chgtol 0.1 fC, rshunt 1e12 | ran | ran | ran | ran |
   | chgtol 0.1 fC, no rshunt | ran | stopped at 14.17 us | ran | stopped at 7.74 us |
-  | chgtol 0.05 fC, no rshunt | - | ran | stopped at 14.19 us | ran |
-  | chgtol 0.01 fC, no rshunt (the shared settings now) | ran | ran | ran | ran |
+  | chgtol 0.05 fC, no rshunt (the shared settings now) | - | ran | stopped at 14.19 us | ran |
+  | chgtol 0.01 fC, no rshunt | ran | ran | ran | ran |
   | chgtol 0.1 fC, itl4 4 | - | - | - | stopped at 7.735 us |
 
   The two stops without rshunt were traced again with the wrapper, from 14.0 us (ss_cold) and 7.6 us
@@ -513,12 +513,16 @@ and corner; all are schematic runs.
   of that size, and at the pole the Newton system is singular. The charge tolerance is the bound that does
   not scale with the signal, so a tighter chgtol keeps h below the pole down to a smaller amplitude. It
   lowers the chance of a stop rather than removing it: 0.1 fC stopped at ss_cold and ff_cold once rshunt was
-  gone, 0.05 fC ran there and stopped at ss_hot, and 0.01 fC ran all 1280 decisions at every corner, so the
-  shared settings take 0.01 fC. Fewer Newton iterations a step do not help (itl4 4 stopped at the same time
-  point: SAN and SAP are at +-130 V by the second iteration). The cost, measured on a copy of mod_dc stopped
-  at 1 us at tt with the extracted core, the two copies at once beside eight other runs on 8 cores: about
-  165 s of CPU at 0.1 fC (10229 time points) against 215 s at 0.01 fC (13957 points), 30 % more; 0.05 fC
-  cost the same as 0.1 fC. The stress deck is `make stress` (not in CI, about 25 minutes a corner).
+  gone, 0.05 fC ran there and stopped at ss_hot, and 0.01 fC ran all 1280 decisions at every corner. Fewer
+  Newton iterations a step do not help (itl4 4 stopped at the same time point: SAN and SAP are at +-130 V by
+  the second iteration). The cost, measured on a copy of mod_dc stopped at 1 us at tt with the extracted
+  core, the copies at once beside other runs on 8 cores: about 165 s of CPU at 0.1 fC (10229 time points),
+  about the same at 0.05 fC (11089 points, 343 s of wall time against 374 s) and 215 s at 0.01 fC (13957
+  points), 30 % more. With 0.01 fC the sign-off (CI-16, stopped after 29 minutes) was on course for about
+  125 minutes: the start-up runs had 22 of about 65 CPU-minutes each and mod_dc's eight niced runs under 3 of
+  about 38. The shared settings therefore take 0.05 fC. The stress deck puts every decision within 0.5 mV of
+  metastability; in the loop few decisions come that near, so a stop in a loop run is rare at 0.05 fC, but it
+  is not excluded. The stress deck is `make stress` (not in CI, about 20 to 25 minutes a corner).
 - trtol 3 had let the loop decks run at three corners only because the loop rarely holds v2 within a millivolt
   for long; the start-up ramp does. chgtol 0.1 fC costs about a quarter more a loop cycle (mod_dc's first 1 us
   at tt: 229 s against 181 s with trtol 3, both beside other runs).
@@ -548,6 +552,31 @@ and corner; all are schematic runs.
 - **Workarounds taken out.** KLU and trtol 3 in the start-up decks and trtol 3 in mod_loop.inc give way to the
   shared settings; gear in mod_tone goes too. The start-up screens (3 us, chgtol 0.1 fC, no KLU) ran at tt,
   ss_cold and ss_hot, where the same deck at ngspice's defaults had stopped at ss_hot at 0.876 us.
+
+## Sign-off cost (revision 5)
+
+- **A loop cycle on the extraction, without KLU.** Measured beside other runs (8 to 12 ngspice runs on 8 cores),
+  CPU time from ps:
+
+  | run | chgtol | cycles | CPU | a cycle |
+  |---|---|---|---|---|
+  | mod_dc cut to 1 us, tt (operating point included) | 0.1 fC | 64 | about 165 s | 2.6 s |
+  | the same | 0.01 fC | 64 | about 215 s | 3.4 s |
+  | mod_dc, ss_cold, code 0 (make codes) | 0.1 fC | 509 | 60.4 min | 7.1 s |
+  | mod_dc, ss_cold, code 15 (make codes) | 0.1 fC | 509 | 63.8 min | 7.5 s |
+
+  The schematic loop of revision 4 took 1.7 s a cycle on an idle core. At ss_cold a cycle costs over twice what
+  it costs at tt for about the same number of accepted time points (about 180 a cycle at ss_cold and 170 at
+  ff_cold over the whole run, 160 at tt over the first microsecond), so the extra work is in Newton iterations
+  and rejected steps a point; where they go has not been found.
+- **What the revision saved and what it added.** The start-up record is 14 us in place of 20 (about 900 cycles in
+  place of 1280); trim_ls has 166 MOS in place of 236 (5 to 10 % a loop cycle, above); the slow ramps, the dip,
+  the late VDDD and the code steps run on the bias-chain deck (35 to 60 CPU-seconds a run in place of a
+  whole-loop transient). Against this, the extraction and chgtol 0.01 fC raise the cost of every loop cycle.
+- **Order of the runs.** In CI-15 mod_dc at ss_cold, at nice 10 beside the four start-up runs, had 5 CPU-minutes
+  after 44 minutes and needed about 80, so that run alone would have taken CI past 120 minutes. .ci/run now
+  leaves it at nice 0 with the start-up runs. CI16_COST
+- **The aim.** CI16_AIM
 
 ## Trim decoder with fewer devices (revision 5)
 
