@@ -403,7 +403,9 @@ was built.
        clocked decks (benches/loop_solver.inc), which keeps the step below the trapezoidal rule's pole at
        h = 2C/gm; KLU, trtol 3, gear and rshunt taken out.
      - comp_stress (make stress), startup at every corner, mod_dc
-     - STARTUP_G1
+     - met: startup on the extracted core 3.25 us (tt), 3.625 (ss_cold), 3.625 (ss_hot) and 3.0 us (ff_cold) (CI-17); comp_stress ran at tt, ss_cold and ff_cold
+       and stopped at ss_hot at 14.19 us with 0.05 fC (0.01 fC ran at all four but cost 30 % more a
+       cycle); KLU, trtol 3, gear and rshunt are out. A stop stays possible, not likely (design notes)
    * - G2
      - Magic's 200 capacitor-only resistor-body nodes, tied to ground by 1e15 Ohm, send every operating
        point on the extraction into gmin stepping.
@@ -452,7 +454,8 @@ was built.
        VDDD, ramp and dip cases on the bias-chain deck; .ci/run renices only runs under its own build
        folder.
      - CI wall time and CPU-minutes in the README
-     - CI_G8
+     - open (pending ci_time): CI-17 took 5172 s and 619 CPU-minutes on 8 cores, against the
+       45-minute aim
    * - G9
      - The start-up benches drive CLK at the full supply while VDDA ramps.
      - low
@@ -477,7 +480,9 @@ was built.
      - medium
      - Measure first; slow ramps, dips, late VDDD and code steps on the bias-chain deck.
      - CI wall time and CPU-minutes; design notes (revision 5)
-     - COST_H3
+     - measured (design notes, Sign-off cost, revision 5): 2.6 s a cycle at tt and 7.1 to 7.5 s at
+       ss_cold on the extraction without KLU; the ramps, dip, late VDDD and code steps run on the
+       bias-chain deck; the budget of 5 minutes a loop run is not met (pending ci_time)
    * - H4
      - A release 0.1 to 0.7 ms after the chain regulates lies outside every record, and the part is off its
        noise row until then.
@@ -504,7 +509,8 @@ was built.
      - A PMOS from VDDA on each timer node, gated by the opposite bit line, so a timer node follows its
        bit's rise at once and every edge gets a whole pulse.
      - code_step (toggle 13 to 2 to 13, 0.5 us apart, row code_step_toggle)
-     - J1_STATUS
+     - fixed in the circuit; code_step_toggle reads 0.072 % at ss_cold (CI-17, met), but with the filter still
+       bypassed through the later steps (code_step_released pending), so the released case waits for H4
    * - J2
      - code_step never released the filter: the transient operating point left the old delay timer near 0
        V, so the steps tested only the bypass.

@@ -30,7 +30,7 @@ def main(source, target):
     axes[2].plot(t_us, (v2p - v2n)[window], lw=0.8)
     axes[2].set_ylabel("v2 (V)")
     axes[2].set_xlabel("time (us)")
-    axes[0].set_title("mod_dc, +0.25 FS, tt, schematic")
+    axes[0].set_title("mod_dc, +0.25 FS, tt, schematic cells with int1_core extracted")
     fig.tight_layout()
     fig.savefig(target, dpi=80)
 

@@ -495,7 +495,7 @@ and corner; all are schematic runs.
   | chgtol 1 fC | - | - | stopped at 3.25 us | - |
   | chgtol 0.1 fC, rshunt 1e12 | ran | ran | ran | ran |
   | chgtol 0.1 fC, no rshunt | ran | stopped at 14.17 us | ran | stopped at 7.74 us |
-  | chgtol 0.05 fC, no rshunt (the shared settings now) | - | ran | stopped at 14.19 us | ran |
+  | chgtol 0.05 fC, no rshunt (the shared settings now) | ran | ran | stopped at 14.19 us | ran |
   | chgtol 0.01 fC, no rshunt | ran | ran | ran | ran |
   | chgtol 0.1 fC, itl4 4 | - | - | - | stopped at 7.735 us |
 
@@ -543,6 +543,11 @@ and corner; all are schematic runs.
   from the first run's last solution. These are the benches' starts, not the circuit. The other decks with the
   same IBIAS source found their operating points in that run (most through dynamic gmin stepping) and keep
   their start.
+- **The off-balance start moved ff_cold's first cycles (CI-17).** With v2 10 mV off balance at the start and
+  chgtol 0.05 fC every mod_dc run converted, but at ff_cold v1 reached 0.511 V differential over cycles 92 to
+  100 against the mod_start_v1 row's 0.5 V (0.18 to 0.29 V elsewhere; density 0.62, met), so the sign-off
+  failed on a row met before. Which of the two changes moved it is not known yet: copies with v2 balanced and
+  with v2 2 mV off balance, at 0.05 fC, were started after CI-17 (RUNS_AFTER).
 - **rshunt moved the DAC current.** The loop decks carried rshunt = 1e12 from the first cut, 1 pS from every
   node to ground. In mod_dc the gate filter is released from the start, and 1 pS on VBDF against the GOhm
   pseudo-resistor held VBDF 24.5 mV below VBD1 at ss_hot: DAC1's tail carried 135.2 uA against 144.1 uA
@@ -575,8 +580,13 @@ and corner; all are schematic runs.
   whole-loop transient). Against this, the extraction and chgtol 0.01 fC raise the cost of every loop cycle.
 - **Order of the runs.** In CI-15 mod_dc at ss_cold, at nice 10 beside the four start-up runs, had 5 CPU-minutes
   after 44 minutes and needed about 80, so that run alone would have taken CI past 120 minutes. .ci/run now
-  leaves it at nice 0 with the start-up runs. CI16_COST
-- **The aim.** CI16_AIM
+  leaves it at nice 0 with the start-up runs. In CI-17 (3b7791c, chgtol 0.05 fC) the start-up runs took 44 to
+  47 CPU-minutes each, mod_dc 27 to 28 at tt, ss_hot and in the samples, 35 at ff_cold and 68 at ss_cold,
+  and the other runs of the loop's configuration about 107 together; the drawn core's runs about 28 (ps
+  samples every 10 s). The whole sign-off took 5172 s and 619 CPU-minutes.
+- **The aim.** 45 minutes on 8 cores would need about 360 CPU-minutes in all. The loop runs alone are about
+  480 (four start-up runs and nine mod_dc runs), so the aim needs cheaper loop cycles (ss_cold's cost first)
+  or fewer of them; it is pending (ci_time).
 
 ## Trim decoder with fewer devices (revision 5)
 
