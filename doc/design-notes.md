@@ -543,11 +543,13 @@ and corner; all are schematic runs.
   from the first run's last solution. These are the benches' starts, not the circuit. The other decks with the
   same IBIAS source found their operating points in that run (most through dynamic gmin stepping) and keep
   their start.
-- **The off-balance start moved ff_cold's first cycles (CI-17).** With v2 10 mV off balance at the start and
-  chgtol 0.05 fC every mod_dc run converted, but at ff_cold v1 reached 0.511 V differential over cycles 92 to
-  100 against the mod_start_v1 row's 0.5 V (0.18 to 0.29 V elsewhere; density 0.62, met), so the sign-off
-  failed on a row met before. Which of the two changes moved it is not known yet: copies with v2 balanced and
-  with v2 2 mV off balance, at 0.05 fC, were started after CI-17 (RUNS_AFTER).
+- **v1 at ff_cold's loop start (CI-17).** With v2 10 mV off balance at the start and chgtol 0.05 fC every
+  mod_dc run converted, but at ff_cold v1 reached 0.511 V differential over cycles 92 to 100 against the
+  mod_start_v1 row's 0.5 V (0.18 to 0.29 V elsewhere; density 0.62, met), so the sign-off failed on a row met
+  before. The start is not the cause: after CI-17, at 0.05 fC, the balanced start read 0.5108 V at ff_cold
+  (and met every row at tt, 0.2215 V, and ss_hot, 0.1671 V), and 2 mV off balance read 0.5108 V with a CM
+  shift of 16.0 mV there (met at tt). Whether 0.1 fC or the schematic core stays under 0.5 V at ff_cold and
+  code 8 has not been run; that is the next step.
 - **rshunt moved the DAC current.** The loop decks carried rshunt = 1e12 from the first cut, 1 pS from every
   node to ground. In mod_dc the gate filter is released from the start, and 1 pS on VBDF against the GOhm
   pseudo-resistor held VBDF 24.5 mV below VBD1 at ss_hot: DAC1's tail carried 135.2 uA against 144.1 uA
