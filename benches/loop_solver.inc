@@ -4,7 +4,8 @@
 * mode's amplitude is so small that a loose charge tolerance lets the step grow to that pole, where Newton
 * diverges (the kit's PSP limits no Newton step) and the run stops on a collapsed timestep. On comp_stress
 * (1280 decisions within 0.5 mV) 0.1 fC stopped at two corners, 0.05 fC at one (ss_hot) and 0.01 fC at none,
-* but 0.01 fC costs about 30 % more a loop cycle and took the sign-off past its 120 minutes (design notes).
+* but 0.01 fC costs about 30 % more a loop cycle and put the sign-off on course for about 125 minutes
+* (CI-16, stopped after 29 minutes; design notes).
 * No rshunt: 1 pS on every node pulled VBDF 24.5 mV below VBD1 through the GOhm pseudo-resistor at ss_hot,
 * which took 6 % off I_T1.
 .options method=trap reltol=1e-3 chgtol=5e-17

@@ -45,8 +45,9 @@ Rt3 t3src t3 1k
 Cdout dout 0 50f
 * loop start: the operating point is solved with both integrators at their references, v2 10 mV positive and
 * both latches holding a one (D high, DB low), which is a consistent state while CLK is low; 100 cycles settle
-* before the first counted bit. With v2 exactly balanced the first decisions were metastable and at ff_cold the
-* retiming and SR latches' Newton iterates diverged 4 ns after the third edge (design notes, revision 5).
+* before the first counted bit. With v2 exactly balanced the first decisions were metastable, and with chgtol
+* 0.01 fC the retiming and SR latches' Newton iterates diverged 4 ns after the third edge at ff_cold; at 0.05 fC
+* the balanced start converted there too (design notes, revision 5).
 .ic v(xdut.v1p)={0.3*vdd} v(xdut.v1n)={0.3*vdd} v(xdut.v2p)={0.36*vdd+5m} v(xdut.v2n)={0.36*vdd-5m}
 .ic v(xdut.xcomp.q)={vdd} v(xdut.xcomp.qb)=0 v(xdut.xcomp.l)={vdd} v(xdut.xcomp.lb)=0
 .ic v(xdut.xcomp.di)=0 v(xdut.xcomp.dbi)={vdd} v(xdut.d)={vdd} v(xdut.db)=0
