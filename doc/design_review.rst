@@ -419,8 +419,10 @@ was built.
      - The DAC edge comes at 0.63 to 0.65 Ts; Rz Gm2 = 0.61 was chosen for 0.535 Ts.
      - medium
      - Rz Gm2 near 0.8 and a faster switch drive.
-     - make tone against the loop equations
-     - open: not built in this revision
+     - make tone against the loop equations; mod_dc's loop-start rows at every corner
+     - partly met: Rz 8.2 kOhm, Rz Gm2 0.80 at code 8 (int2_dc, tt); at ff_cold the loop's bursts to
+       0.57 V (mod_start_v1 0.511 V in CI-17) are gone, 0.227 V (mod_dc, extracted core). The faster
+       drive and make tone are not built in this revision
    * - G4
      - DAC2's gate lines step v2 by 3.5 mV towards each new bit.
      - medium

@@ -24,7 +24,7 @@ the circuits are hand-written SPICE for ngspice 45.
 ```
 
 The cells are in `circuits/`, one subcircuit a file; `circuits/saffron_dsm.spice` wires them, and the floating
-C1 (7.5 pF) and C2 (1.9 pF) with Rz (6.3 kOhm, split around C2) are the cells `c1_float` and `c2_rz`. The
+C1 (7.5 pF) and C2 (1.9 pF) with Rz (8.2 kOhm at tt, split around C2; Rz Gm2 = 0.80, int2_dc at tt) are the cells `c1_float` and `c2_rz`. The
 benches are plain ngspice decks in `benches/`, with their measurement scripts beside them.
 
 R1 is 5 kOhm at code 8 (Gm1 = 200 uS) with 120 uA in each side of the quad, and the DACs are built from one

@@ -548,8 +548,26 @@ and corner; all are schematic runs.
   mod_start_v1 row's 0.5 V (0.18 to 0.29 V elsewhere; density 0.62, met), so the sign-off failed on a row met
   before. The start is not the cause: after CI-17, at 0.05 fC, the balanced start read 0.5108 V at ff_cold
   (and met every row at tt, 0.2215 V, and ss_hot, 0.1671 V), and 2 mV off balance read 0.5108 V with a CM
-  shift of 16.0 mV there (met at tt). Whether 0.1 fC or the schematic core stays under 0.5 V at ff_cold and
-  code 8 has not been run; that is the next step.
+  shift of 16.0 mV there. Cause: the loop at ff_cold and code 8 sits on the edge of a burst mode. CI-17's
+  ff_cold waveform is not a slow start: over the whole run v1 and v2 swing together in bursts of about 12
+  periods and up to 0.57 V (50-cycle windows from cycle 300 on peak at 0.48 to 0.57 V; at tt 0.29 to 0.38
+  V), so whether cycles 92 to 100 land in a burst is chance. The circuit's own coefficients at ff_cold, code
+  8 (int1_ac f_u1 2.515 MHz, int2_dc w2 Ts 0.502, Rz Gm2 0.6125, V_FS2/V_FS 0.255; tools/loop_fit.py on
+  CI-17's waveform: w1 Ts 0.248, DAC edge 0.604 Ts, Gm_r/Gm1 0.034; DAC charge 0.23 %) put into the loop's
+  equations (model/saffron, +0.25 FS) give the same: a 0.572 V peak over 400 cycles and 17 % of 8-cycle
+  windows above 0.5 V. In the equations Rz Gm2 0.7 gives 0.459 V and 0.8 gives 0.380 V with no window above
+  0.5 V; at tt's and ss_cold's coefficients 0.8 lowers the peak too (0.302 to 0.284 V, 0.252 to 0.214 V).
+  The schematic core gives the same f_u1 at ff_cold (2.523 MHz), so the extraction did not move the loop;
+  a run with Rz Gm2 0.61 that met the row is consistent with a window between bursts (their waveforms
+  were not kept). This is the loop-delay fault of the fourth review
+  (G3): Rz Gm2 = 0.61 was chosen for a DAC edge at 0.535 Ts, and the edge comes at 0.60 to 0.70 Ts.
+  Fix: Rz from 6.2 to 8.2 kOhm (rppd halves of 15.66 um; int2_dc at tt: 8.178 kOhm, Rz Gm2 0.799). With it
+  mod_dc at ff_cold reads 0.2274 V (50-cycle windows after cycle 50 within 0.36 to 0.47 V, no burst), 0.2478
+  V at tt and 0.161 V at ss_hot, transition density 0.464, 0.619 and 0.739 (signoff sim, one corner a run,
+  extracted core). The copy of revision 3 with this Rz was set aside only for start-up stops, which the
+  solver settings of this revision remove: with it the start-up deck (extracted core, signoff sim, one corner a
+  run) settles in 3.375 us at tt, 3.625 at ss_cold, 3.75 at ss_hot and 3.0 at ff_cold. Rz stays fixed, so Rz Gm2 is 0.80 at code 8 at
+  every corner and moves with the trimmed code (H1, the next issue's).
 - **rshunt moved the DAC current.** The loop decks carried rshunt = 1e12 from the first cut, 1 pS from every
   node to ground. In mod_dc the gate filter is released from the start, and 1 pS on VBDF against the GOhm
   pseudo-resistor held VBDF 24.5 mV below VBD1 at ss_hot: DAC1's tail carried 135.2 uA against 144.1 uA
