@@ -61,58 +61,57 @@ current by 6 % at ss_hot.
 
 ## Results
 
-The figures below are from **CI-17**, `.ci/run` in a fresh clone of commit 3b7791c with an empty HOME on 8 cores
-(2026-12-25, 17:28 to 18:55). `.ci/run` printed "sign-off: 5172 s wall time, 619 CPU-minutes (tests, layout and
-extraction included)", 86 minutes, against the issue's aim of 45 (`signoff/pending`, ci_time). Both
-configurations ran at once: the drawn core's ended SIGNOFF PASS; the loop's spec section took 4994 s and its
-planted fault 177 s (caught), and it ended **SIGNOFF FAIL** on one row that is not pending: mod_start_v1, the
-largest differential v1 over cycles 92 to 100 of mod_dc, read 0.511 V at ff_cold against at most 0.5 (0.179 to
-0.29 V at the other corners and samples). This revision started mod_dc with v2 10 mV off balance, because the
-balanced start stopped on a collapsed timestep at ff_cold with chgtol 0.01 fC (design notes, revision 5); that
-start, or chgtol 0.05 fC, moves the loop's first cycles at ff_cold, and the row was met on the balanced start
-before. So CI is not green on this revision; every other failed item is a row of `signoff/pending`.
+The figures below are from **CI-18**, `.ci/run` in a fresh clone of commit 9144216 with an empty HOME on 8 cores
+(2026-12-25, 22:10 to 23:40). `.ci/run` printed "sign-off: 5386 s wall time, 622 CPU-minutes (tests, layout and
+extraction included)", 90 minutes, against the issue's aim of 45 (`signoff/pending`, ci_time). Both
+configurations ran at once and CI passed (exit 0): the drawn core's ended SIGNOFF PASS; the loop's spec section
+took 5174 s and its planted fault 212 s (caught), and it ended SIGNOFF OPEN, with every failed item a row of
+`signoff/pending` (the model, the trim procedure, the trim register logic, release_step and code_step_released).
+It is not signed off: only SIGNOFF PASS is. In the run before (CI-17) the loop failed on mod_start_v1 at ff_cold
+(0.511 V against at most 0.5): at ff_cold and code 8 the loop swung in bursts up to 0.57 V, and Rz was raised
+from 6.2 to 8.2 kOhm (Rz Gm2 0.80) for it (design notes, revision 5); in CI-18 the row reads 0.2274 V there.
 
 Every bench that holds int1_core ran on its extraction (`make extract`); signoff's netlist column reads
 "schematic" for them because every other cell is its schematic. The figure is the worst over the four corners
 (tt; ss_cold and ss_hot at 3.0 V; ff_cold at 3.6 V) or over the mismatch samples, as the row asks. The table is
-written by `tools/results_table.py` from CI-17's own table.
+written by `tools/results_table.py` from CI-18's own table.
 
 | Row | Limit | Figure | Unit | Corner | Netlist | Status | Run |
 |---|---|---|---|---|---|---|---|
-| hd3_gm1 | at most -58 | -67.97 | dBc | ss_hot | schematic | met on the schematic | CI-17 |
-| hd3_gm1_mismatch | at most -58 | -72.02 | dBc | tt sample 1 | schematic | met on the schematic | CI-17 |
-| hd3_gm1_stretch | at most -66 | -67.97 | dBc | ss_hot | schematic | met on the schematic (stretch) | CI-17 |
-| density_tt | at least 0.61, at most 0.64 | 0.625 |  | tt | schematic | met on the schematic | CI-17 |
-| density | at least 0.61, at most 0.64 | 0.62 |  | ff_cold | schematic | met on the schematic | CI-17 |
-| density_mismatch | at least 0.61, at most 0.64 | 0.62 |  | tt sample 5 | schematic | met on the schematic | CI-17 |
-| power | at most 5 | 2.7681 | mW | tt | schematic | met on the schematic | CI-17 |
-| ugf_trimmed | at most 5 | - | % | - | - | not measured | CI-17 |
-| ugf_untrimmed | no limit | - | % | - | - | not measured (stretch) | CI-17 |
-| sndr | at least 55 | - | dB | - | - | not measured | CI-17 |
-| sndr_stretch | at least 60 | - | dB | - | - | not measured (stretch) | CI-17 |
-| model_agree | at most 0.01 | - |  | - | - | not measured | CI-17 |
-| noise | at most 50 | 37.962 | uVrms | ss_hot | schematic | met on the schematic | CI-17 |
-| cmfb1_pm | at least 55 | 87.387 | deg | ss_hot | schematic | met on the schematic | CI-17 |
-| cmfb2_pm | at least 55 | 60.388 | deg | ss_hot | schematic | met on the schematic | CI-17 |
-| vtoi_pm | at least 55 | 82.262 | deg | ff_cold | schematic | met on the schematic | CI-17 |
-| startup | at most 10 | 3.625 | us | ss_cold | schematic | met on the schematic | CI-17 |
-| comp_offset | no limit | 6.8565 | mV | tt, sigma of 16 samples | schematic | measured on the schematic (stretch) | CI-17 |
-| logic_bench | at most 0 | - |  | - | - | not measured | CI-17 |
-| logic_reset | at most 0 | - |  | - | - | not measured | CI-17 |
-| logic_route | at most 0 | - |  | - | - | not measured | CI-17 |
-| logic_setup_slow | at least 0 | - | ns | - | - | not measured | CI-17 |
-| logic_hold_slow | at least 0 | - | ns | - | - | not measured | CI-17 |
-| logic_setup_fast | at least 0 | - | ns | - | - | not measured | CI-17 |
-| logic_hold_fast | at least 0 | - | ns | - | - | not measured | CI-17 |
+| hd3_gm1 | at most -58 | -67.97 | dBc | ss_hot | schematic | met on the schematic | CI-18 |
+| hd3_gm1_mismatch | at most -58 | -72.02 | dBc | tt sample 1 | schematic | met on the schematic | CI-18 |
+| hd3_gm1_stretch | at most -66 | -67.97 | dBc | ss_hot | schematic | met on the schematic (stretch) | CI-18 |
+| density_tt | at least 0.61, at most 0.64 | 0.6225 |  | tt | schematic | met on the schematic | CI-18 |
+| density | at least 0.61, at most 0.64 | 0.6225 |  | tt | schematic | met on the schematic | CI-18 |
+| density_mismatch | at least 0.61, at most 0.64 | 0.62 |  | tt sample 1 | schematic | met on the schematic | CI-18 |
+| power | at most 5 | 2.7907 | mW | tt | schematic | met on the schematic | CI-18 |
+| ugf_trimmed | at most 5 | - | % | - | - | not measured | CI-18 |
+| ugf_untrimmed | no limit | - | % | - | - | not measured (stretch) | CI-18 |
+| sndr | at least 55 | - | dB | - | - | not measured | CI-18 |
+| sndr_stretch | at least 60 | - | dB | - | - | not measured (stretch) | CI-18 |
+| model_agree | at most 0.01 | - |  | - | - | not measured | CI-18 |
+| noise | at most 50 | 37.453 | uVrms | ss_hot | schematic | met on the schematic | CI-18 |
+| cmfb1_pm | at least 55 | 87.387 | deg | ss_hot | schematic | met on the schematic | CI-18 |
+| cmfb2_pm | at least 55 | 60.578 | deg | ss_hot | schematic | met on the schematic | CI-18 |
+| vtoi_pm | at least 55 | 82.262 | deg | ff_cold | schematic | met on the schematic | CI-18 |
+| startup | at most 10 | 3.75 | us | ss_hot | schematic | met on the schematic | CI-18 |
+| comp_offset | no limit | 6.8565 | mV | tt, sigma of 16 samples | schematic | measured on the schematic (stretch) | CI-18 |
+| logic_bench | at most 0 | - |  | - | - | not measured | CI-18 |
+| logic_reset | at most 0 | - |  | - | - | not measured | CI-18 |
+| logic_route | at most 0 | - |  | - | - | not measured | CI-18 |
+| logic_setup_slow | at least 0 | - | ns | - | - | not measured | CI-18 |
+| logic_hold_slow | at least 0 | - | ns | - | - | not measured | CI-18 |
+| logic_setup_fast | at least 0 | - | ns | - | - | not measured | CI-18 |
+| logic_hold_fast | at least 0 | - | ns | - | - | not measured | CI-18 |
 
-Project rows in CI-17, worst case: start-up 3.25 us (tt), 3.625 (ss_cold), 3.625 (ss_hot) and 3.0 us (ff_cold),
+Project rows in CI-18, worst case: start-up 3.375 us (tt), 3.625 (ss_cold), 3.75 (ss_hot) and 3.0 us (ff_cold),
 all with the extracted core; start-up with VDDD 5 us late 3.5 us (ss_cold) on the bias-chain deck; DAC1's and
 DAC2's exchanged charge 0.69 % and 0.68 % (ss_hot); DAC stack margin 14.3 mV (ss_hot); quad input margin at the
--6 dBFS peaks 26.4 mV (ss_cold); Gm2 R2 0.9790 to its tt value 0.9828 at the trimmed codes; int2 gain 47.4 dB;
-boost margin 62.0 deg; reference chain noise 1.84 to 2.02 uVrms; code steps within 0.094 % (15 to 2), 0.082 % (0
+-6 dBFS peaks 26.4 mV (ss_cold); Gm2 R2 0.9790 to its tt value 0.9829 at the trimmed codes; int2 gain 47.4 dB;
+boost margin 62.0 deg; reference chain noise 1.83 to 1.99 uVrms; code steps within 0.094 % (15 to 2), 0.082 % (0
 to 13) and 0.072 % (the 13-2-13 toggle) after 10 us, all with the filter still bypassed (code_step_released and
-release_step are pending); the 100 us and 1 ms ramps and the dip settled at once; loop-start CM shifts within 1.6
-and 9.3 mV at cycle 100.
+release_step are pending); the 100 us and 1 ms ramps and the dip settled at once; loop-start CM shifts within
+0.94 and 7.9 mV and |v1| within 0.29 V over cycles 92 to 100 (corners and samples).
 
 The whole loop converts a -6 dBFS tone too, on earlier circuits (revision 4, schematic core, not in CI):
 `make tone` (4096 bits after 100 settling cycles, Hann window, bin 19 of 4096) gave 52.88 dB at -5.77 dBFS at tt
@@ -198,7 +197,7 @@ signoff/saffron.toml` runs every bench at the four corners and in the mismatch s
 to the specification's rows. Only a last line of SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything
 that failed is listed in `signoff/pending`, which CI (`.ci/run`) prints.
 
-The bitstream and both integrator outputs over the counted cycles of mod_dc at tt, from CI-17 (commit 3b7791c,
+The bitstream and both integrator outputs over the counted cycles of mod_dc at tt, from CI-18 (commit 9144216,
 schematic cells with the extracted int1_core; `tools/plot_mod_dc.py`):
 
 ![mod_dc at tt](doc/plots/mod_dc_tt.png)

@@ -559,15 +559,14 @@ and corner; all are schematic runs.
   0.5 V; at tt's and ss_cold's coefficients 0.8 lowers the peak too (0.302 to 0.284 V, 0.252 to 0.214 V).
   The schematic core gives the same f_u1 at ff_cold (2.523 MHz), so the extraction did not move the loop;
   a run with Rz Gm2 0.61 that met the row is consistent with a window between bursts (their waveforms
-  were not kept). This is the loop-delay fault of the fourth review
-  (G3): Rz Gm2 = 0.61 was chosen for a DAC edge at 0.535 Ts, and the edge comes at 0.60 to 0.70 Ts.
+  were not kept). This is the loop-delay fault of the fourth review (G3): Rz Gm2 = 0.61 was chosen for a DAC edge at 0.535 Ts, and the edge comes at 0.60 to 0.70 Ts.
   Fix: Rz from 6.2 to 8.2 kOhm (rppd halves of 15.66 um; int2_dc at tt: 8.178 kOhm, Rz Gm2 0.799). With it
   mod_dc at ff_cold reads 0.2274 V (50-cycle windows after cycle 50 within 0.36 to 0.47 V, no burst), 0.2478
   V at tt and 0.161 V at ss_hot, transition density 0.464, 0.619 and 0.739 (signoff sim, one corner a run,
   extracted core). The copy of revision 3 with this Rz was set aside only for start-up stops, which the
   solver settings of this revision remove: with it the start-up deck (extracted core, signoff sim, one corner a
-  run) settles in 3.375 us at tt, 3.625 at ss_cold, 3.75 at ss_hot and 3.0 at ff_cold. Rz stays fixed, so Rz Gm2 is 0.80 at code 8 at
-  every corner and moves with the trimmed code (H1, the next issue's).
+  run) settles in 3.375 us at tt, 3.625 at ss_cold, 3.75 at ss_hot and 3.0 at ff_cold. Rz stays fixed, so
+  Rz Gm2 is 0.80 at code 8 at every corner and moves with the trimmed code (H1, the next issue's).
 - **rshunt moved the DAC current.** The loop decks carried rshunt = 1e12 from the first cut, 1 pS from every
   node to ground. In mod_dc the gate filter is released from the start, and 1 pS on VBDF against the GOhm
   pseudo-resistor held VBDF 24.5 mV below VBD1 at ss_hot: DAC1's tail carried 135.2 uA against 144.1 uA
@@ -607,6 +606,10 @@ and corner; all are schematic runs.
 - **The aim.** 45 minutes on 8 cores would need about 360 CPU-minutes in all. The loop runs alone are about
   480 (four start-up runs and nine mod_dc runs), so the aim needs cheaper loop cycles (ss_cold's cost first)
   or fewer of them; it is pending (ci_time).
+- **With Rz 8.2 kOhm (CI-18).** The loop makes more transitions (transition density at +0.25 FS 0.62 against
+  0.53 at tt, 0.46 against 0.36 at ff_cold, 0.74 against 0.62 at ss_hot), and each costs time points: mod_dc at
+  tt, ss_hot and in the samples took 28 to 35 CPU-minutes, at ss_cold 66 to 72 (ps samples 7 minutes apart).
+  The whole sign-off took 5386 s and 622 CPU-minutes (CI-17: 5172 s, 619).
 
 ## Trim decoder with fewer devices (revision 5)
 
