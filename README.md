@@ -160,20 +160,21 @@ trim_dc decodes every code with no error, with and without VDDD; int2_dc meets g
 `make codes` runs the whole modulator (mod_dc) at trim codes 0 and 15 at ss_cold and ff_cold. The code is the
 deck parameter `code` (8 unless set, so mod_dc itself is unchanged) and reaches the trim pins through the same
 1 kOhm sources, so a single case is `signoff sim signoff/saffron.toml mod_dc --corner ss_cold --at code=0`. The
-figures below are from one run of the four cases on commit c63be52 (2026-12-25, 14:45 to 15:56, four cases at
-once on one thread each beside other runs; 37 to 71 minutes a case), with int1_core's extraction and the loop
-solver settings of that commit (chgtol 0.1 fC; 0.01 fC since 8904884).
+figures below are from one run of the four cases on commit 1685761 (Rz 8.2 kOhm; 2026-12-25 23:48 to 2026-12-26 01:05,
+four cases at once on one thread each, alone on the machine; 43 to 78 minutes a case), with int1_core's extraction
+and the loop solver settings of that commit (chgtol 0.05 fC).
 
 | Case | Density (0.61 to 0.64) | start_cm1_mv (at most 10) | start_cm2_mv (at most 10) | start_v1_v (at most 0.5) | Power (mW) | Met |
 |---|---|---|---|---|---|---|
-| ss_cold, code 0 | 0.6250 | 0.89 | 8.07 | 0.357 | 2.77 | every row |
-| ff_cold, code 0 | 0.6175 | 0.21 | 64.37 | 0.687 | 3.84 | density; loop start missed |
-| ss_cold, code 15 | 0.6225 | 0.15 | 4.28 | 0.159 | 2.10 | every row |
-| ff_cold, code 15 | 0.6225 | 0.03 | 2.41 | 0.194 | 2.91 | every row |
+| ss_cold, code 0 | 0.6225 | 0.87 | 2.92 | 0.304 | 2.78 | every row |
+| ff_cold, code 0 | 0.6225 | 0.91 | 11.58 | 0.527 | 3.88 | density; loop start missed |
+| ss_cold, code 15 | 0.6225 | 0.01 | 0.99 | 0.125 | 2.10 | every row |
+| ff_cold, code 15 | 0.6225 | 0.51 | 1.30 | 0.265 | 2.93 | every row |
 
-At ff_cold and code 0 the loop has not settled by cycle 100: the second integrator's CM still moves by 64 mV
-and |v1| reaches 0.69 V before the first counted bit, while the density holds (`signoff/pending`,
-code0_loop_start). ss_cold at code 15, which had stopped on a collapsed timestep with KLU, now runs to the end.
+At ff_cold and code 0, the end of the trim range with the highest Gm at the corner with the shortest time
+constants (w1 Ts 0.342 from `tools/loop_fit.py`, 1.7 times the design value), the loop swings in bursts up to
+0.83 V on v1 over the whole run, so the loop-start rows miss (`signoff/pending`, code0_loop_start); the density
+holds. ff_cold trims to about code 13. With Rz 6.2 kOhm (commit c63be52) the same case read 64.37 mV and 0.687 V.
 
 ## Running it
 

@@ -288,6 +288,14 @@ and corner; all are schematic runs.
 - **Loop start at code 0.** At code 0 the second integrator's CM still moves by 13.7 mV (ss_cold) and 59.5 mV
   (ff_cold) between cycle 100 and cycle 500, and at ff_cold |v1| reaches 0.69 V before the first counted bit,
   while the density holds. The cause is not found yet.
+  Found in revision 5 (make codes on 1685761, Rz 8.2 kOhm, extracted core): at ff_cold and code 0 the loop is not
+  slow to start but swings in bursts of about 12 periods, up to 0.83 V differential on v1 and 1.03 V on v2 over
+  the whole run (50-cycle windows), as at code 8 with Rz 6.2 kOhm (Solver stops found, revision 5). Code 0 is the end of
+  the trim range with the highest Gm (each step about 4 %, so Gm1 and Gm2 about 1.37 times code 8's) at the
+  corner with the shortest time constants: w1 Ts 0.342 (tools/loop_fit.py on the run), 1.7 times the design
+  value. The loop's equations with ff_cold's coefficients scaled so (Rz Gm2 1.09, as a fixed Rz gives there)
+  peak at 0.757 V over 400 cycles. With Rz 8.2 kOhm the figures moved from 64.37 to 11.58 mV (CM2) and 0.687 to 0.527 V (v1), both still
+  missed. ff_cold trims to about code 13, so no trimmed part runs here; the row stays pending.
 - **Crossing ss_bcs.** With ss devices and bcs passives at 3.0 V and -40 C, int2_dc and trim_dc find no
   operating point, the noise deck's bias is broken (a device 0.64 V out of saturation) and the quad's input
   margin is -4.3 mV at VCMI 0.554 V. Not diagnosed yet. On the redesigned trim_ls, and without KLU, trim_dc runs at ss_bcs and
