@@ -403,7 +403,7 @@ was built.
        clocked decks (benches/loop_solver.inc), which keeps the step below the trapezoidal rule's pole at
        h = 2C/gm; KLU, trtol 3, gear and rshunt taken out.
      - comp_stress (make stress), startup at every corner, mod_dc
-     - met: startup on the extracted core 3.25 us (tt), 3.625 (ss_cold), 3.625 (ss_hot) and 3.0 us (ff_cold) (CI-17); comp_stress ran at tt, ss_cold and ff_cold
+     - met: startup on the extracted core 3.375 us (tt), 3.625 (ss_cold), 3.75 (ss_hot) and 3.0 us (ff_cold) (CI-18); comp_stress ran at tt, ss_cold and ff_cold
        and stopped at ss_hot at 14.19 us with 0.05 fC (0.01 fC ran at all four but cost 30 % more a
        cycle); KLU, trtol 3, gear and rshunt are out. A stop stays possible, not likely (design notes)
    * - G2
@@ -456,8 +456,8 @@ was built.
        VDDD, ramp and dip cases on the bias-chain deck; .ci/run renices only runs under its own build
        folder.
      - CI wall time and CPU-minutes in the README
-     - open (pending ci_time): CI-17 took 5172 s and 619 CPU-minutes on 8 cores, against the
-       45-minute aim
+     - open (pending ci_time): CI-18 took 5386 s and 622 CPU-minutes on 8 cores (CI-17: 5172 s,
+       619), against the 45-minute aim
    * - G9
      - The start-up benches drive CLK at the full supply while VDDA ramps.
      - low
