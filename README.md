@@ -24,8 +24,9 @@ the circuits are hand-written SPICE for ngspice 45.
 ```
 
 The cells are in `circuits/`, one subcircuit a file; `circuits/saffron_dsm.spice` wires them, and the floating
-C1 (7.5 pF) and C2 (1.9 pF) with Rz (8.2 kOhm at tt, split around C2; Rz Gm2 = 0.80, int2_dc at tt) are the cells `c1_float` and `c2_rz`. The
-benches are plain ngspice decks in `benches/`, with their measurement scripts beside them.
+C1 (7.5 pF) and C2 (1.9 pF) with Rz (8.2 kOhm at tt, split around C2; Rz Gm2 = 0.80, int2_dc at tt) are the
+cells `c1_float` and `c2_rz`. The benches are plain ngspice decks in `benches/`, with their measurement
+scripts beside them.
 
 R1 is 5 kOhm at code 8 (Gm1 = 200 uS) with 120 uA in each side of the quad, and the DACs are built from one
 10 uA unit (an NMOS tail on 24 kOhm of rppd) whose conducting switch is its cascode; dac_drive gives the switches a
@@ -160,9 +161,9 @@ trim_dc decodes every code with no error, with and without VDDD; int2_dc meets g
 `make codes` runs the whole modulator (mod_dc) at trim codes 0 and 15 at ss_cold and ff_cold. The code is the
 deck parameter `code` (8 unless set, so mod_dc itself is unchanged) and reaches the trim pins through the same
 1 kOhm sources, so a single case is `signoff sim signoff/saffron.toml mod_dc --corner ss_cold --at code=0`. The
-figures below are from one run of the four cases on commit 1685761 (Rz 8.2 kOhm; 2026-12-25 23:48 to 2026-12-26 01:05,
-four cases at once on one thread each, alone on the machine; 43 to 78 minutes a case), with int1_core's extraction
-and the loop solver settings of that commit (chgtol 0.05 fC).
+figures below are from one run of the four cases on commit 1685761 (Rz 8.2 kOhm; 2026-12-25 23:48 to
+2026-12-26 01:05, four cases at once on one thread each, alone on the machine; 43 to 78 minutes a case), with
+int1_core's extraction and the loop solver settings of that commit (chgtol 0.05 fC).
 
 | Case | Density (0.61 to 0.64) | start_cm1_mv (at most 10) | start_cm2_mv (at most 10) | start_v1_v (at most 0.5) | Power (mW) | Met |
 |---|---|---|---|---|---|---|

@@ -290,12 +290,12 @@ and corner; all are schematic runs.
   while the density holds. The cause is not found yet.
   Found in revision 5 (make codes on 1685761, Rz 8.2 kOhm, extracted core): at ff_cold and code 0 the loop is not
   slow to start but swings in bursts of about 12 periods, up to 0.83 V differential on v1 and 1.03 V on v2 over
-  the whole run (50-cycle windows), as at code 8 with Rz 6.2 kOhm (Solver stops found, revision 5). Code 0 is the end of
-  the trim range with the highest Gm (each step about 4 %, so Gm1 and Gm2 about 1.37 times code 8's) at the
-  corner with the shortest time constants: w1 Ts 0.342 (tools/loop_fit.py on the run), 1.7 times the design
-  value. The loop's equations with ff_cold's coefficients scaled so (Rz Gm2 1.09, as a fixed Rz gives there)
-  peak at 0.757 V over 400 cycles. With Rz 8.2 kOhm the figures moved from 64.37 to 11.58 mV (CM2) and 0.687 to 0.527 V (v1), both still
-  missed. ff_cold trims to about code 13, so no trimmed part runs here; the row stays pending.
+  the whole run (50-cycle windows), as at code 8 with Rz 6.2 kOhm (Solver stops found, revision 5). Code 0 is
+  the end of the trim range with the highest Gm (each step about 4 %, so Gm1 and Gm2 about 1.37 times code
+  8's) at the corner with the shortest time constants: w1 Ts 0.342 (tools/loop_fit.py on the run), 1.7 times
+  the design value. The loop's equations with ff_cold's coefficients scaled so (Rz Gm2 1.09, as a fixed Rz
+  gives there) peak at 0.757 V over 400 cycles. With Rz 8.2 kOhm the figures moved from 64.37 to 11.58 mV
+  (CM2) and 0.687 to 0.527 V (v1), both still missed. ff_cold trims to about code 13, so no trimmed part runs here; the row stays pending.
 - **Crossing ss_bcs.** With ss devices and bcs passives at 3.0 V and -40 C, int2_dc and trim_dc find no
   operating point, the noise deck's bias is broken (a device 0.64 V out of saturation) and the quad's input
   margin is -4.3 mV at VCMI 0.554 V. Not diagnosed yet. On the redesigned trim_ls, and without KLU, trim_dc runs at ss_bcs and
@@ -567,7 +567,8 @@ and corner; all are schematic runs.
   0.5 V; at tt's and ss_cold's coefficients 0.8 lowers the peak too (0.302 to 0.284 V, 0.252 to 0.214 V).
   The schematic core gives the same f_u1 at ff_cold (2.523 MHz), so the extraction did not move the loop;
   a run with Rz Gm2 0.61 that met the row is consistent with a window between bursts (their waveforms
-  were not kept). This is the loop-delay fault of the fourth review (G3): Rz Gm2 = 0.61 was chosen for a DAC edge at 0.535 Ts, and the edge comes at 0.60 to 0.70 Ts.
+  were not kept). This is the loop-delay fault of the fourth review (G3): Rz Gm2 = 0.61 was chosen for a
+  DAC edge at 0.535 Ts, and the edge comes at 0.60 to 0.70 Ts.
   Fix: Rz from 6.2 to 8.2 kOhm (rppd halves of 15.66 um; int2_dc at tt: 8.178 kOhm, Rz Gm2 0.799). With it
   mod_dc at ff_cold reads 0.2274 V (50-cycle windows after cycle 50 within 0.36 to 0.47 V, no burst), 0.2478
   V at tt and 0.161 V at ss_hot, transition density 0.464, 0.619 and 0.739 (signoff sim, one corner a run,
@@ -615,9 +616,10 @@ and corner; all are schematic runs.
   480 (four start-up runs and nine mod_dc runs), so the aim needs cheaper loop cycles (ss_cold's cost first)
   or fewer of them; it is pending (ci_time).
 - **With Rz 8.2 kOhm (CI-18).** The loop makes more transitions (transition density at +0.25 FS 0.62 against
-  0.53 at tt, 0.46 against 0.36 at ff_cold, 0.74 against 0.62 at ss_hot), and each costs time points: mod_dc at
-  tt, ss_hot and in the samples took 28 to 35 CPU-minutes, at ss_cold 66 to 72 (ps samples 7 minutes apart).
-  The whole sign-off took 5386 s and 622 CPU-minutes (CI-17: 5172 s, 619).
+  0.53 at tt, 0.46 against 0.36 at ff_cold, 0.74 against 0.62 at ss_hot). mod_dc at tt, ss_hot and in the
+  samples took 28 to 35 CPU-minutes, at ss_cold 66 to 72 (ps samples 7 minutes apart, too coarse to say how
+  much of the change the transitions cost). The whole sign-off took 5386 s and 622 CPU-minutes (CI-17: 5172 s,
+  619).
 
 ## Trim decoder with fewer devices (revision 5)
 
