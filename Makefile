@@ -36,9 +36,12 @@ sim: setup extract
 test: setup
 	$(PY) -m pytest -q tests
 
-# transistor SNDR of the whole loop, -6 dBFS tone, 4096 bits at tt (about two hours on one thread; not in CI)
+# transistor SNDR of the whole loop, -6 dBFS tone, 4096 bits, at tt and at ss_cold on the code the trim picks
+# there (about two and a half hours a case on one thread; not in CI)
+TONE_CASES := tt ss_cold@code=3
 tone: setup extract
-	. $(VENV)/bin/activate && signoff sim long/saffron_long.toml mod_tone --corner tt --samples 0
+	. $(VENV)/bin/activate && $(PY) tools/run_cases.py --jobs 2 --cores 1 build/tone \
+		long/saffron_long.toml mod_tone $(TONE_CASES)
 
 # the loop's equations on the tone run's conditions, design coefficients unless given (IDEAL_ARGS="--rz-gm2 0.8")
 IDEAL_ARGS ?=

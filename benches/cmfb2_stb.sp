@@ -52,7 +52,8 @@ Xint2 vdda 0 v1p v1n outp outn v1p v1n vcm2 ibn
 + stbv={vinj} stbi={iinj}
 
 * C2 with Rz as in the top
-XC2 outp outn 0 c2_rz
+XC2 outp outn 0
++ sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14 sel15 c2_rz
 
 * comparator as the load, clock held low (reset)
 Xcomp vdda 0 outp outn clkl dq dqb comparator
@@ -60,6 +61,10 @@ Vclkl clkl 0 0
 
 * differential DC held by an inductor
 L2 outp outn 1Meg
+
+* starting guess of the V-to-I and the bias diode (VCMI is the V-to-I's IQ node here)
+.include benches/vtoi_guess.inc
+.nodeset v(vcmi)=0.800
 
 .control
 set num_threads=1

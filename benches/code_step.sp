@@ -59,6 +59,11 @@ VD2P d2p 0 {0.3*vdd}
 VD2N d2n 0 {0.3*vdd}
 
 .csparam vddc={vdd}
+* Gear integration: with the trapezoidal rule at reltol 1e-4 the run stopped at ff_cold 5 us after the 15 to 2
+* step (CI-24, trouble with node ibias); reltol 1e-3 ran but read 0.337 % for a step that gear reads as 0.011 %
+* (design notes, revision 7)
+.options method=gear
+
 .control
 set num_threads=1
 save i(vd1p) i(viref) v(chg) v(vbd1) v(vbdf) v(xvtoi.bypb) i(vit)

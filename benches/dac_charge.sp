@@ -76,44 +76,26 @@ VA2N s2n d2n 0
 * itl1 and itl2 1000: with ngspice's 100 and 50 iterations the operating point at tt went to gmin stepping and
 * failed there in the second run; with more iterations the direct Newton solve converges in both runs
 .options method=gear reltol=1e-3 itl1=1000 itl2=1000
-* starting guess: the operating point of the V-to-I and the bias diode at ss_hot, nodes near the supply taken
-* from VDDA. From the zero guess the operating point failed at tt and ss_cold once Rrep came from int1_core's
-* extraction (every method, the transient operating point included; design notes, revision 5). The guess does
-* not choose a state: the held latches are set by the .ic below, and GOOD is high at every corner.
-.nodeset v(ibias)=1.117 v(ibn)=1.117 v(iq)=0.800 v(repb)=0.000 v(rept)=0.800 v(vbc)=1.238 v(vbd1)=1.020
-+ v(vbd2)=1.020 v(vbdf)=1.020 v(vbh)={vdd-0.804} v(xvtoi.bypb)={vdd} v(xvtoi.byps)={vdd} v(xvtoi.dah)=0.836
-+ v(xvtoi.dal)=0.836 v(xvtoi.dc)=0.837 v(xvtoi.dly)={vdd} v(xvtoi.dlyb)=0.000 v(xvtoi.f1)=0.736
-+ v(xvtoi.f2)=0.736 v(xvtoi.fah)=0.006 v(xvtoi.fal)=0.006 v(xvtoi.fc)=0.010 v(xvtoi.ga)=0.333
-+ v(xvtoi.gm)=0.395 v(xvtoi.good)={vdd} v(xvtoi.goodb)=0.000 v(xvtoi.gp)={vdd-1.168} v(xvtoi.gp1)={vdd}
-+ v(xvtoi.gp2)={vdd} v(xvtoi.gp3)={vdd} v(xvtoi.gt)=0.241 v(xvtoi.gy)=0.457 v(xvtoi.l1)={vdd-0.664}
-+ v(xvtoi.l2)={vdd-0.665} v(xvtoi.mbs)={vdd-0.299} v(xvtoi.md)={vdd-0.996} v(xvtoi.mds)={vdd-0.299}
-+ v(xvtoi.mq)={vdd-0.997} v(xvtoi.mqc)={vdd-0.997} v(xvtoi.mqcs)={vdd-0.299} v(xvtoi.mqs)={vdd-0.299}
-+ v(xvtoi.mr)={vdd-0.997} v(xvtoi.mrs)={vdd-0.299} v(xvtoi.nb)=0.267 v(xvtoi.nbm)={vdd-0.998}
-+ v(xvtoi.nbs)=0.209 v(xvtoi.ncm)=0.750 v(xvtoi.ncms)={vdd-0.986} v(xvtoi.ncn)={vdd-1.298} v(xvtoi.ncpd)=1.198
-+ v(xvtoi.ncps)={vdd-0.663} v(xvtoi.ncs)=0.448 v(xvtoi.o1)={vdd-1.116} v(xvtoi.oa)={vdd-1.168}
-+ v(xvtoi.pb)={vdd-1.124} v(xvtoi.pg)=1.462 v(xvtoi.pn)=0.539 v(xvtoi.prg)=0.645 v(xvtoi.prh)={vdd-1.181}
-+ v(xvtoi.pu)={vdd-1.094} v(xvtoi.qc)=0.935 v(xvtoi.qg)=0.678 v(xvtoi.qr)=0.176 v(xvtoi.qs)=0.178
-+ v(xvtoi.sr)=0.240 v(xvtoi.su)=0.242 v(xvtoi.ta)={vdd-1.377} v(xvtoi.tc)=1.306 v(xvtoi.th)={vdd-1.349}
-+ v(xvtoi.tl)={vdd-1.349} v(xvtoi.vbhg)={vdd-0.804} v(xvtoi.wah)={vdd-1.404} v(xvtoi.wal)={vdd-1.404}
-+ v(xvtoi.wc)=1.210 v(xvtoi.xbr2.dt)=0.000 v(xvtoi.xbr3.dt)=0.000 v(xvtoi.xbr4.dt)=0.000 v(xvtoi.xcbc.1)=1.238
-+ v(xvtoi.xcbd.1)=1.020 v(xvtoi.xcc.1)={vdd-1.168} v(xvtoi.xdc.1)={vdd} v(xvtoi.xgra1.dt)=0.000
-+ v(xvtoi.xgra2.dt)=0.000 v(xvtoi.xgrt.dt)=0.000 v(xvtoi.xq)=0.173 v(xvtoi.xqcr.dt)=0.000 v(xvtoi.xr)=0.453
-+ v(xvtoi.xrb0.dt)=0.000 v(xvtoi.xrd0.dt)=0.000 v(xvtoi.xrd1.dt)=0.000 v(xvtoi.xrd2.dt)=0.000
-+ v(xvtoi.xrd3.dt)=0.000 v(xvtoi.xrm0.dt)=0.000 v(xvtoi.xrm1.dt)=0.000 v(xvtoi.xrm2.dt)=0.000
-+ v(xvtoi.xrm3.dt)=0.000 v(xvtoi.xrnb.dt)=0.000 v(xvtoi.xrq0.dt)=0.000 v(xvtoi.xrqc0.dt)=0.000
-+ v(xvtoi.xrr0.dt)=0.000 v(xvtoi.xrr1.dt)=0.000 v(xvtoi.xrr2.dt)=0.000 v(xvtoi.xrr3.dt)=0.000
-+ v(xvtoi.xru.dt)=0.000 v(xvtoi.xu)=0.854
+* KLU in place of Sparse: the same figures at the four corners, at ss_cold in about half the time (design
+* notes, revision 7)
+.options klu
+* starting guess of the V-to-I and the bias diode (the include says why); the comparator's latches are set by
+* the .ic
+.include benches/vtoi_guess.inc
+.nodeset v(iq)=0.800
 .ic v(xcomp.q)=0 v(xcomp.qb)={vdd} v(xcomp.l)=0 v(xcomp.lb)={vdd} v(d)=0 v(db)={vdd}
 
 .csparam vddc={vdd}
 .control
 set num_threads=1
-save clk d db g1p g1n g2p g2n i(va1p) i(va1n) i(va2p) i(va2n)
+save clkin clk d db g1p g1n g2p g2n i(va1p) i(va1n) i(va2p) i(va2n)
 let tstop = 2e-9 + 12*15.625e-9 + 1e-9
 * run a: OUTP above OUTN; run b: swapped
 tran 5p $&tstop 0 50p
 let gate1 = v(g1p) - v(g1n)
 wrdata dac_charge_a.dat i(va1p) i(va1n) i(va2p) i(va2n) gate1
+* waveforms for the edge times against CLKIN
+wrdata dac_charge_edges.dat v(clkin) v(d) v(g1p) v(g1n) v(g2p) v(g2n)
 meas tran gh max v(g1p) from=64.5n to=189.5n
 meas tran gl min v(g1p) from=64.5n to=189.5n
 meas tran gcross find v(g1p) when v(g1p)=v(g1n) cross=3 from=64.5n

@@ -50,6 +50,12 @@ Xint2 vdda 0 outp outn v2p v2n hold hold vcm2 ibn
 Lh2 v2p v2n 1e6
 Ch2 v2p v2n 10u
 
+* starting guess of the V-to-I and the bias diode (the include says why): from the zero guess mismatch sample 3
+* at tt found no operating point in CI-25 by any method. With it sample 3 converges by dynamic gmin stepping,
+* ff_cold and samples 1 and 5 still only by the transient operating point, and every figure reads as before
+* within 0.01 dB
+.include benches/vtoi_guess.inc
+.nodeset v(vcmi)=0.800
 .option method=gear
 .control
 set num_threads=1

@@ -1,5 +1,5 @@
 * int2_dc: Gm2, Gm_r, output conductance, C2 and Rz at code 8 and at the code the trim picks, outputs held together
-.param vd=0 v2d=0 c0=0 c1=0 c2=0 c3=1
+.param ain=0 a2=0 az=0 c0=0 c1=0 c2=0 c3=1
 
 * supplies
 Vdda vdda 0 {vdd}
@@ -37,20 +37,20 @@ Vo1p hold1 v1p 0
 Vo1n hold1 v1n 0
 
 * differential input about VCM1 through 1 kOhm per pin
-Vsp srcp vcm1 {vd/2}
-Vsn srcn vcm1 {-vd/2}
+Vsp srcp vcm1 dc 0 ac {ain/2}
+Vsn srcn vcm1 dc 0 ac {-ain/2}
 Rsp srcp inp 1k
 Rsn srcn inn 1k
 
-* outputs held together (v2 = v2d applied here), their common mode left to CMFB2; resonator outputs held at 0.3 vdd
+* outputs held together (v2's AC drive applied here), their common mode left to CMFB2; resonator outputs held at 0.3 vdd
 * CMFB2 integrates its CM error, so a CM held by a source would drive its integrating node to a rail.
 Rh2 hold2 0 1G
 * the outputs' common mode starts from VCM2 (0.36 VDDA): without it the operating point failed through gmin
 * and source stepping at ff_cold (code 8) and at ss_cold (code 3); at ss_cold it gives the hold2 that a
 * transient into code 3 settles to (1.0786 V)
 .nodeset v(hold2)={0.36*vdd}
-Vhp hold2 outp {-v2d/2}
-Vhn hold2 outn {v2d/2}
+Vhp hold2 outp dc 0 ac {-a2/2}
+Vhn hold2 outn dc 0 ac {a2/2}
 Vrp hold1 resp 0
 Vrn hold1 resn 0
 
@@ -66,13 +66,19 @@ Rd dsrc d 50
 Vdb dbsrc 0 0
 Rdb dbsrc db 50
 
-* C2 with Rz, driven alone for its impedance at 1 MHz
-XC2 cz 0 0 c2_rz
-Iz 0 cz dc 0 ac 1
-Rzdc cz 0 1G
+* C2 with Rz, driven alone and differentially for its impedance at 1 MHz, on the same trim lines
+XC2 czp czn 0
++ sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14 sel15 c2_rz
+Iz czn czp dc 0 ac {az}
+Rzp czp 0 1G
+Rzn czn 0 1G
 
 * temperature as a node voltage, to pick the trim code below
 Btemp tnode 0 v=temper
+
+* KLU in place of Sparse: the same figures at the four corners, at ss_cold in half the time (design notes,
+* revision 7)
+.options klu
 
 .control
 set num_threads=1
@@ -91,43 +97,30 @@ let corner_vdd = v(vdda)
 set tc = $&corner_temp
 set vc = $&corner_vdd
 
-* Gm2: central difference over vd = +-10 mV, outputs held
-alterparam vd=10m
+* Gm2: differential input, outputs held (small signal at 1 Hz on the zero-input operating point)
+* Separate operating points at +-10 mV failed at ss_cold through a NaN on IBIAS (design notes, revision 6).
+alterparam ain=1
 reset
-op
-let dp_p = i(vhn) - i(vhp)
-set dpp = $&dp_p
-alterparam vd=-10m
-reset
-op
-let dp_n = i(vhn) - i(vhp)
-let gm2 = ($dpp - dp_n)/0.02
+ac lin 1 1 1
+let gm2 = real(i(vhn) - i(vhp))
 set gm2v = $&gm2
 
-* Gm_r and the output conductance: v2 = +-10 mV on the held outputs
-alterparam vd=0
-alterparam v2d=10m
+* Gm_r and the output conductance: v2 driven on the held outputs
+alterparam ain=0
+alterparam a2=1
 reset
-op
-let dr_p = i(vrn) - i(vrp)
-let do_p = i(vhn) - i(vhp)
-set drp = $&dr_p
-set dop = $&do_p
-alterparam v2d=-10m
-reset
-op
-let dr_n = i(vrn) - i(vrp)
-let do_n = i(vhn) - i(vhp)
-let gmr = -($drp - dr_n)/0.02
-let gout = ($dop - do_n)/0.02
+ac lin 1 1 1
+let gmr = -real(i(vrn) - i(vrp))
+let gout = real(i(vhn) - i(vhp))
 set gmrv = $&gmr
 set goutv = $&gout
 
 * C2 and Rz from the impedance of the lone instance
-alterparam v2d=0
+alterparam a2=0
+alterparam az=1
 reset
 ac lin 1 1meg 1meg
-let zc = v(cz)
+let zc = v(czp) - v(czn)
 let c2_pf = 1e12/(2*pi*1e6*abs(imag(zc)))
 let rz_kohm = real(zc)/1000
 set c2s = $&c2_pf
@@ -165,16 +158,25 @@ let r2_trim = (v(xint2.lp$cd) - v(xint2.sp))/itrim
 let sel_ok = v(sel$cd)/v(vdda)
 set r2ts = $&r2_trim
 set selok = $&sel_ok
-alterparam vd=10m
+alterparam az=0
+alterparam ain=1
 reset
-op
-let dt_p = i(vhn) - i(vhp)
-set dtp = $&dt_p
-alterparam vd=-10m
+ac lin 1 1 1
+let gm2_trim = real(i(vhn) - i(vhp))
+set gm2t = $&gm2_trim
+alterparam ain=0
+alterparam a2=1
 reset
-op
-let dt_n = i(vhn) - i(vhp)
-let gm2_trim = ($dtp - dt_n)/0.02
+ac lin 1 1 1
+let gmr_trim = -real(i(vrn) - i(vrp))
+set gmrt = $&gmr_trim
+alterparam a2=0
+alterparam az=1
+reset
+ac lin 1 1meg 1meg
+let zt = v(czp) - v(czn)
+let rzt_kohm = real(zt)/1000
+set rzts = $&rzt_kohm
 
 * figures
 let gm2_us = 1e6*abs($gm2v)
@@ -192,7 +194,11 @@ let i2_ua = $i2s
 let c2_pf = $c2s
 let rz_kohm = $rzs
 let trim_code = $cd
-let gm2_r2_trim = abs(gm2_trim)*$r2ts
+let gm2_r2_trim = abs($gm2t)*$r2ts
+let rz_gm2_trim = $rzts*1000*abs($gm2t)
+let w2ts_trim = abs($gm2t)*15.625e-9/(2*$c2s*1e-12)
+let gmr_us_trim = 1e6*abs($gmrt)
+let gmr_r2_track = abs($gmrt)*$r2ts/(abs($gmrv)*$r2s)
 let trim_sel = $selok
 echo "gm2_us = $&gm2_us"
 echo "gm2_r2 = $&gm2_r2"
@@ -211,5 +217,9 @@ echo "rz_kohm = $&rz_kohm"
 echo "trim_code = $&trim_code"
 echo "trim_sel = $&trim_sel"
 echo "gm2_r2_trim = $&gm2_r2_trim"
+echo "rz_gm2_trim = $&rz_gm2_trim"
+echo "w2ts_trim = $&w2ts_trim"
+echo "gmr_us_trim = $&gmr_us_trim"
+echo "gmr_r2_track = $&gmr_r2_track"
 .endc
 .end

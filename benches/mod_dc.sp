@@ -1,6 +1,7 @@
 * mod_dc: whole modulator converting +0.25 FS, bit density over 400 cycles and supply power
 .param vin=0.2 vamp=0 fin=1
 .include benches/mod_loop.inc
+.include benches/loop_convert.inc
 .csparam vddc={vdd}
 .csparam vdddc={vddd}
 

@@ -2,8 +2,9 @@
 
 .param ts=15.625n
 
-* No KLU: with the extracted core's capacitors in the matrix, KLU's pivots left the starting operating point
-* singular at ss_cold, ff_cold and in the mismatch samples
+* No KLU: from the .ic state KLU finds no operating point at ss_cold (a singular matrix at the V-to-I's delay node,
+* then at PSP's internal noise nodes of off devices), and with reltol 2e-3 it stopped at ss_hot at 3.49 us
+* (design notes, revisions 4 and 7). mod_overload starts the same way and keeps Sparse too.
 .include benches/loop_solver.inc
 
 * supplies

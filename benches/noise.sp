@@ -39,7 +39,8 @@ XC1 v1p v1n c1_float
 Xint2 vdda 0 v1p v1n v2p v2n v1p v1n vcm2 ibn
 + sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14 sel15
 + selb0 selb1 selb2 selb3 selb4 selb5 selb6 selb7 selb8 selb9 selb10 selb11 selb12 selb13 selb14 selb15 int2_core
-XC2 v2p v2n 0 c2_rz
+XC2 v2p v2n 0
++ sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14 sel15 c2_rz
 
 * DACs static with D high: each whole tail on one side
 Xdrv vdda 0 dhi dlo vbh g1p g1n g2p g2n dac_drive

@@ -5,6 +5,7 @@ import sys
 import numpy as np
 
 from settle import supply_good_time, window_means
+from wrdata import read_wrdata
 
 WINDOW = 0.25e-6
 TOLERANCE = 0.01
@@ -15,13 +16,7 @@ COLUMNS = ("vdda", "it1", "iref", "bypb", "good")
 
 
 def read_run(path):
-    data = np.loadtxt(path, ndmin=2)
-    if data.shape[1] != 2 * len(COLUMNS) or data.shape[0] < 10 or not np.all(np.isfinite(data)):
-        raise ValueError(f"{path}: expected time and {', '.join(COLUMNS)} from wrdata")
-    time = data[:, 0]
-    if np.any(np.diff(time) <= 0):
-        raise ValueError(f"{path}: time is not increasing")
-    return time, {name: data[:, 2 * k + 1] for k, name in enumerate(COLUMNS)}
+    return read_wrdata(path, COLUMNS)
 
 
 def last_rise(time, signal, vdda, before=None):

@@ -5,13 +5,15 @@ import sys
 
 import numpy as np
 
+from wrdata import read_wrdata
+
 PERIOD = 15.625e-9
 WINDOW = 8 * PERIOD
 HELD_WINDOWS = 4
 IT1_TOLERANCE = 0.01
 CM_TOLERANCE = 0.010
 DRIFT_SPAN = 10e-6
-COLUMNS = ("vdda", "it1", "iref", "cm1", "cm2", "vrep", "bypb")
+COLUMNS = ("vdda", "it1", "iref", "cm1", "cm2", "vrep", "bypb", "v2cm")
 
 
 def window_means(time, values, start, width):
@@ -89,20 +91,22 @@ def release_step(time, it1, release, span=HELD_WINDOWS * WINDOW):
     return after_mean / before_mean - 1
 
 
+def lowest_after(time, values, start):
+    """Lowest value from start to the end of the record."""
+    if start >= time[-1]:
+        raise ValueError("nothing of the record is left after the start")
+    return np.min(np.interp(np.union1d(time[time >= start], [start]), time, values))
+
+
 def read_run(path):
-    data = np.loadtxt(path, ndmin=2)
-    if data.shape[1] != 2 * len(COLUMNS) or data.shape[0] < 10 or not np.all(np.isfinite(data)):
-        raise ValueError(f"{path}: expected time and {', '.join(COLUMNS)} from wrdata")
-    time = data[:, 0]
-    if np.any(np.diff(time) <= 0):
-        raise ValueError(f"{path}: time is not increasing")
-    return time, {name: data[:, 2 * k + 1] for k, name in enumerate(COLUMNS)}
+    return read_wrdata(path, COLUMNS)
 
 
 def main():
     time, run = read_run(os.path.join(os.environ.get("SIGNOFF_DIR", "."), "startup.dat"))
     vdda = run.pop("vdda")
     start = supply_good_time(time, vdda)
+    v2cm_min = lowest_after(time, run.pop("v2cm"), supply_good_time(time, vdda, share=0.99))
     release = release_time(time, run.pop("bypb"), vdda)
     step = None if release is None else release_step(time, run["it1"], release)
     settle, settled = settle_time(time, run["it1"], run["cm1"], run["cm2"], start)
@@ -122,6 +126,10 @@ def main():
     print(f"it1_final_ua = {finals['it1'] * 1e6:.5g}")
     print(f"cm1_final_mv = {finals['cm1'] * 1e3:.4g}")
     print(f"cm2_final_mv = {finals['cm2'] * 1e3:.4g}")
+
+    # v2's lowest common mode once VDDA is within 1 % of its final value, where the comparator starts deciding
+    # at its full supply; the regeneration bench sweeps from below it
+    print(f"v2cm_min = {v2cm_min:.4g}")
 
 
 if __name__ == "__main__":

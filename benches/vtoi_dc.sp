@@ -48,6 +48,10 @@ VD1P d1p 0 {0.3*vdd}
 VD1N d1n 0 {0.3*vdd}
 VD2P d2p 0 {0.3*vdd}
 VD2N d2n 0 {0.3*vdd}
+* starting guess of the V-to-I and the bias diode (the include says why): from the zero guess the operating
+* point failed at tt with every method, the transient one included, once trim_ls had its tree decoder
+.include benches/vtoi_guess.inc
+.nodeset v(iq)=0.800
 
 .control
 set num_threads=1

@@ -1,47 +1,47 @@
-* comparator: StrongARM latch, NOR SR latch, retiming latch transparent while CLK is low, D/DB drivers
+* comparator: PMOS-input StrongARM latch, NAND SR latch, retiming latch transparent while CLK is low, D/DB drivers
 .subckt comparator VDDA VSSA INP INN CLK D DB
 
-* local clock inverter
-xclkb_n CLKB CLK VSSA VSSA sg13_hv_nmos w=2u l=0.45u  ; CLKB for the retiming latch
-xclkb_p CLKB CLK VDDA VDDA sg13_hv_pmos w=4u l=0.45u  ; twice W for equal edges
+* local clock inverter: CLKB clocks the StrongARM and the retiming latch
+xclkb_n CLKB CLK VSSA VSSA sg13_hv_nmos w=6u l=0.45u  ; drives the tail gate and four resets
+xclkb_p CLKB CLK VDDA VDDA sg13_hv_pmos w=12u l=0.45u  ; twice W for equal edges
 
-* StrongARM tail
-xsa_tail TS CLK VSSA VSSA sg13_hv_nmos w=20u l=0.5u  ; strong: fast integration when CLK rises
+* StrongARM tail, on while CLKB is low
+xsa_tail TS CLKB VDDA VDDA sg13_hv_pmos w=10u l=1u  ; weak: a longer integration keeps the latch offset small
 
 * StrongARM input pair
-* Small gates: the pair's channel charge kicked V2P and V2N by 170 mV in common mode at every clock edge
-* with 10u/1u; 4u/0.5u keeps W/L and cuts the kick to about 45 mV. The loop gain ahead of the comparator
-* makes its larger offset harmless.
-xsa_inp P1 INP TS VSSA sg13_hv_nmos w=4u l=0.5u
-xsa_inn P2 INN TS VSSA sg13_hv_nmos w=4u l=0.5u
+* PMOS, because v2's CM falls below 0.7 V in start-up and overload, where an NMOS pair on its tail is near
+* threshold: at ss_cold the old NMOS pair had not decided by the falling edge for CMs up to 0.69 V. With the weak
+* tail, 8u/1u keeps the offset near the NMOS pair's and the kick on v2 below 30 mV.
+xsa_inp P1 INP TS VDDA sg13_hv_pmos w=8u l=1u
+xsa_inn P2 INN TS VDDA sg13_hv_pmos w=8u l=1u
 
 * StrongARM cross-coupled latch
-xsa_ln1 SAN SAP P1 VSSA sg13_hv_nmos w=4u l=0.5u  ; regeneration gm
-xsa_ln2 SAP SAN P2 VSSA sg13_hv_nmos w=4u l=0.5u  ; regeneration gm
-xsa_lp1 SAN SAP VDDA VDDA sg13_hv_pmos w=4u l=0.5u  ; restores the high side
-xsa_lp2 SAP SAN VDDA VDDA sg13_hv_pmos w=4u l=0.5u  ; restores the high side
+xsa_lp1 SAN SAP P1 VDDA sg13_hv_pmos w=8u l=0.5u  ; regeneration gm, in series with the pair
+xsa_lp2 SAP SAN P2 VDDA sg13_hv_pmos w=8u l=0.5u  ; regeneration gm, in series with the pair
+xsa_ln1 SAN SAP VSSA VSSA sg13_hv_nmos w=4u l=0.5u  ; restores the low side
+xsa_ln2 SAP SAN VSSA VSSA sg13_hv_nmos w=4u l=0.5u  ; restores the low side
 
 * StrongARM reset switches
-xsa_rs1 SAN CLK VDDA VDDA sg13_hv_pmos w=2u l=0.45u  ; precharge while CLK is low
-xsa_rs2 SAP CLK VDDA VDDA sg13_hv_pmos w=2u l=0.45u  ; precharge while CLK is low
-xsa_rs3 P1 CLK VDDA VDDA sg13_hv_pmos w=2u l=0.45u  ; clears the input-pair drains: no memory
-xsa_rs4 P2 CLK VDDA VDDA sg13_hv_pmos w=2u l=0.45u  ; clears the input-pair drains: no memory
+xsa_rs1 SAN CLKB VSSA VSSA sg13_hv_nmos w=1u l=0.45u  ; discharge while CLK is low
+xsa_rs2 SAP CLKB VSSA VSSA sg13_hv_nmos w=1u l=0.45u  ; discharge while CLK is low
+xsa_rs3 P1 CLKB VSSA VSSA sg13_hv_nmos w=1u l=0.45u  ; clears the input-pair drains: no memory
+xsa_rs4 P2 CLKB VSSA VSSA sg13_hv_nmos w=1u l=0.45u  ; clears the input-pair drains: no memory
 
-* StrongARM output inverters: equal, state-independent loads on SAN and SAP
-xsa_is_n S SAN VSSA VSSA sg13_hv_nmos w=1u l=0.45u  ; small: light load on the latch node
-xsa_is_p S SAN VDDA VDDA sg13_hv_pmos w=2u l=0.45u  ; twice W for equal edges
-xsa_ir_n R SAP VSSA VSSA sg13_hv_nmos w=1u l=0.45u  ; small: light load on the latch node
-xsa_ir_p R SAP VDDA VDDA sg13_hv_pmos w=2u l=0.45u  ; twice W for equal edges
+* StrongARM output inverters: equal, state-independent loads on SAN and SAP; SB and RB are active low
+xsa_is_n SB SAP VSSA VSSA sg13_hv_nmos w=1u l=0.45u  ; small: light load on the latch node
+xsa_is_p SB SAP VDDA VDDA sg13_hv_pmos w=2u l=0.45u  ; twice W for equal edges
+xsa_ir_n RB SAN VSSA VSSA sg13_hv_nmos w=1u l=0.45u  ; small: light load on the latch node
+xsa_ir_p RB SAN VDDA VDDA sg13_hv_pmos w=2u l=0.45u  ; twice W for equal edges
 
-* NOR SR latch: S high (INP > INN) sets Q; both low during reset: hold
-xsr_q_na Q R VSSA VSSA sg13_hv_nmos w=2u l=0.45u  ; parallel NMOS of NOR(R, QB)
-xsr_q_nb Q QB VSSA VSSA sg13_hv_nmos w=2u l=0.45u  ; parallel NMOS
-xsr_q_pa Q R SRQ1 VDDA sg13_hv_pmos w=4u l=0.45u  ; series PMOS
-xsr_q_pb SRQ1 QB VDDA VDDA sg13_hv_pmos w=4u l=0.45u  ; series PMOS
-xsr_qb_na QB S VSSA VSSA sg13_hv_nmos w=2u l=0.45u  ; parallel NMOS of NOR(S, Q)
-xsr_qb_nb QB Q VSSA VSSA sg13_hv_nmos w=2u l=0.45u  ; parallel NMOS
-xsr_qb_pa QB S SRQB1 VDDA sg13_hv_pmos w=4u l=0.45u  ; series PMOS
-xsr_qb_pb SRQB1 Q VDDA VDDA sg13_hv_pmos w=4u l=0.45u  ; series PMOS
+* NAND SR latch: SB low (INP > INN) sets Q; both high during reset: hold
+xsr_q_pa Q SB VDDA VDDA sg13_hv_pmos w=4u l=0.45u  ; parallel PMOS of NAND(SB, QB)
+xsr_q_pb Q QB VDDA VDDA sg13_hv_pmos w=4u l=0.45u  ; parallel PMOS
+xsr_q_na Q SB SRQ1 VSSA sg13_hv_nmos w=4u l=0.45u  ; series NMOS
+xsr_q_nb SRQ1 QB VSSA VSSA sg13_hv_nmos w=4u l=0.45u  ; series NMOS
+xsr_qb_pa QB RB VDDA VDDA sg13_hv_pmos w=4u l=0.45u  ; parallel PMOS of NAND(RB, Q)
+xsr_qb_pb QB Q VDDA VDDA sg13_hv_pmos w=4u l=0.45u  ; parallel PMOS
+xsr_qb_na QB RB SRQB1 VSSA sg13_hv_nmos w=4u l=0.45u  ; series NMOS
+xsr_qb_nb SRQB1 Q VSSA VSSA sg13_hv_nmos w=4u l=0.45u  ; series NMOS
 
 * retiming latch gates: SG = NAND(Q, CLKB), RG = NAND(QB, CLKB)
 xrt_s_na SG Q RTS1 VSSA sg13_hv_nmos w=2u l=0.45u  ; series NMOS
@@ -83,8 +83,8 @@ CW_SAP SAP VSSA 5f
 CW_P1 P1 VSSA 2f
 CW_P2 P2 VSSA 2f
 CW_TS TS VSSA 2f
-CW_S S VSSA 2f
-CW_R R VSSA 2f
+CW_SB SB VSSA 2f
+CW_RB RB VSSA 2f
 CW_Q Q VSSA 2f
 CW_QB QB VSSA 2f
 CW_SRQ1 SRQ1 VSSA 1f

@@ -38,7 +38,7 @@ xrg_p1 GSP1 VSSA VSSA rppd w=0.5u l=57.75u
 xcg_p1 GSP1 VSSA cap_cmim w=26u l=26u
 xgl_p GP PD GLP VDDA sg13_hv_pmos w=40u l=2u  ; four PD units, 20 uA
 xrgl_p VDDA GLP VSSA rppd w=2u l=308u  ; 40 kOhm, 0.8 V
-xcgp_p GP VSSA cap_cmim w=7u l=7u  ; 73 fF: boost loop 60 deg or more; more costs Gm2 phase at 32 MHz
+xcgp_p GP VSSA cap_cmim w=8u l=8u  ; 96 fF: boost loop 61 deg at ff_cold (73 fF gave 58.9); more costs Gm2 phase at 32 MHz
 
 * boost-loop stability probe (0 V and 0 A; AC only in the boost_stb bench)
 vbst GPM GP dc 0 ac {bstv}
@@ -58,7 +58,7 @@ xrg_n1 GSN1 VSSA VSSA rppd w=0.5u l=57.75u
 xcg_n1 GSN1 VSSA cap_cmim w=26u l=26u
 xgl_n GN PD GLN VDDA sg13_hv_pmos w=40u l=2u
 xrgl_n VDDA GLN VSSA rppd w=2u l=308u
-xcgp_n GN VSSA cap_cmim w=7u l=7u
+xcgp_n GN VSSA cap_cmim w=8u l=8u
 
 * R2 ladder, INP side
 xr2p_0 SP LP0 VSSA rppd w=2u l=56.613u  ; 7307 Ohm, tap 0 at 7.30 kOhm
@@ -214,8 +214,79 @@ xres_tail TR PB VDDA VDDA sg13_hv_pmos w=16u l=2u  ; 1.6 PMOS units: 8 uA
 * resonator Gm_r pair: gate OUTP drains into RESP
 xres_p RESP OUTP RSP RSP sg13_hv_pmos w=40u l=1u  ; own well, 4 uA
 xres_n RESN OUTN RSN RSN sg13_hv_pmos w=40u l=1u
-xrr_p TR RSP VSSA rppd w=0.5u l=248u  ; 126 kOhm: Gm_r = 1/(Rr + 1/gm) = 7 uS
-xrr_n TR RSN VSSA rppd w=0.5u l=248u
+
+* Gm_r degeneration ladder, OUTP side
+* The taps follow R2's ratios with 12 kOhm of the pair's 1/gm counted in, so Gm_r/Gm1 holds at every code.
+xrr_p0 RSP LRP0 VSSA rppd w=0.5u l=175.275u  ; tap 0 at 90.0 kOhm with the switch's 0.6 kOhm
+xrr_p1 LRP0 LRP1 VSSA rppd w=0.5u l=7.729u
+xrr_p2 LRP1 LRP2 VSSA rppd w=0.5u l=8.058u
+xrr_p3 LRP2 LRP3 VSSA rppd w=0.5u l=8.387u
+xrr_p4 LRP3 LRP4 VSSA rppd w=0.5u l=8.743u
+xrr_p5 LRP4 LRP5 VSSA rppd w=0.5u l=9.100u
+xrr_p6 LRP5 LRP6 VSSA rppd w=0.5u l=9.483u
+xrr_p7 LRP6 LRP7 VSSA rppd w=0.5u l=9.867u
+xrr_p8 LRP7 LRP8 VSSA rppd w=0.5u l=10.251u  ; tap 8 at 127.6 kOhm: Gm_r = 7 uS as before
+xrr_p9 LRP8 LRP9 VSSA rppd w=0.5u l=10.689u
+xrr_p10 LRP9 LRP10 VSSA rppd w=0.5u l=11.128u
+xrr_p11 LRP10 LRP11 VSSA rppd w=0.5u l=11.567u
+xrr_p12 LRP11 LRP12 VSSA rppd w=0.5u l=12.060u
+xrr_p13 LRP12 LRP13 VSSA rppd w=0.5u l=12.553u
+xrr_p14 LRP13 LRP14 VSSA rppd w=0.5u l=13.047u
+xrr_p15 LRP14 LRP15 VSSA rppd w=0.5u l=13.595u
+
+* Gm_r tap switches, OUTP side
+xsr_p0 LRP0 SELB0 TR VDDA sg13_hv_pmos w=4u l=0.45u  ; 4 uA: 0.6 kOhm at TR's 2.3 V
+xsr_p1 LRP1 SELB1 TR VDDA sg13_hv_pmos w=4u l=0.45u
+xsr_p2 LRP2 SELB2 TR VDDA sg13_hv_pmos w=4u l=0.45u
+xsr_p3 LRP3 SELB3 TR VDDA sg13_hv_pmos w=4u l=0.45u
+xsr_p4 LRP4 SELB4 TR VDDA sg13_hv_pmos w=4u l=0.45u
+xsr_p5 LRP5 SELB5 TR VDDA sg13_hv_pmos w=4u l=0.45u
+xsr_p6 LRP6 SELB6 TR VDDA sg13_hv_pmos w=4u l=0.45u
+xsr_p7 LRP7 SELB7 TR VDDA sg13_hv_pmos w=4u l=0.45u
+xsr_p8 LRP8 SELB8 TR VDDA sg13_hv_pmos w=4u l=0.45u
+xsr_p9 LRP9 SELB9 TR VDDA sg13_hv_pmos w=4u l=0.45u
+xsr_p10 LRP10 SELB10 TR VDDA sg13_hv_pmos w=4u l=0.45u
+xsr_p11 LRP11 SELB11 TR VDDA sg13_hv_pmos w=4u l=0.45u
+xsr_p12 LRP12 SELB12 TR VDDA sg13_hv_pmos w=4u l=0.45u
+xsr_p13 LRP13 SELB13 TR VDDA sg13_hv_pmos w=4u l=0.45u
+xsr_p14 LRP14 SELB14 TR VDDA sg13_hv_pmos w=4u l=0.45u
+xsr_p15 LRP15 SELB15 TR VDDA sg13_hv_pmos w=4u l=0.45u
+
+* Gm_r degeneration ladder, OUTN side
+xrr_n0 RSN LRN0 VSSA rppd w=0.5u l=175.275u
+xrr_n1 LRN0 LRN1 VSSA rppd w=0.5u l=7.729u
+xrr_n2 LRN1 LRN2 VSSA rppd w=0.5u l=8.058u
+xrr_n3 LRN2 LRN3 VSSA rppd w=0.5u l=8.387u
+xrr_n4 LRN3 LRN4 VSSA rppd w=0.5u l=8.743u
+xrr_n5 LRN4 LRN5 VSSA rppd w=0.5u l=9.100u
+xrr_n6 LRN5 LRN6 VSSA rppd w=0.5u l=9.483u
+xrr_n7 LRN6 LRN7 VSSA rppd w=0.5u l=9.867u
+xrr_n8 LRN7 LRN8 VSSA rppd w=0.5u l=10.251u
+xrr_n9 LRN8 LRN9 VSSA rppd w=0.5u l=10.689u
+xrr_n10 LRN9 LRN10 VSSA rppd w=0.5u l=11.128u
+xrr_n11 LRN10 LRN11 VSSA rppd w=0.5u l=11.567u
+xrr_n12 LRN11 LRN12 VSSA rppd w=0.5u l=12.060u
+xrr_n13 LRN12 LRN13 VSSA rppd w=0.5u l=12.553u
+xrr_n14 LRN13 LRN14 VSSA rppd w=0.5u l=13.047u
+xrr_n15 LRN14 LRN15 VSSA rppd w=0.5u l=13.595u
+
+* Gm_r tap switches, OUTN side
+xsr_n0 LRN0 SELB0 TR VDDA sg13_hv_pmos w=4u l=0.45u
+xsr_n1 LRN1 SELB1 TR VDDA sg13_hv_pmos w=4u l=0.45u
+xsr_n2 LRN2 SELB2 TR VDDA sg13_hv_pmos w=4u l=0.45u
+xsr_n3 LRN3 SELB3 TR VDDA sg13_hv_pmos w=4u l=0.45u
+xsr_n4 LRN4 SELB4 TR VDDA sg13_hv_pmos w=4u l=0.45u
+xsr_n5 LRN5 SELB5 TR VDDA sg13_hv_pmos w=4u l=0.45u
+xsr_n6 LRN6 SELB6 TR VDDA sg13_hv_pmos w=4u l=0.45u
+xsr_n7 LRN7 SELB7 TR VDDA sg13_hv_pmos w=4u l=0.45u
+xsr_n8 LRN8 SELB8 TR VDDA sg13_hv_pmos w=4u l=0.45u
+xsr_n9 LRN9 SELB9 TR VDDA sg13_hv_pmos w=4u l=0.45u
+xsr_n10 LRN10 SELB10 TR VDDA sg13_hv_pmos w=4u l=0.45u
+xsr_n11 LRN11 SELB11 TR VDDA sg13_hv_pmos w=4u l=0.45u
+xsr_n12 LRN12 SELB12 TR VDDA sg13_hv_pmos w=4u l=0.45u
+xsr_n13 LRN13 SELB13 TR VDDA sg13_hv_pmos w=4u l=0.45u
+xsr_n14 LRN14 SELB14 TR VDDA sg13_hv_pmos w=4u l=0.45u
+xsr_n15 LRN15 SELB15 TR VDDA sg13_hv_pmos w=4u l=0.45u
 
 * wire estimates
 cw_outp OUTP VSSA 10f

@@ -20,7 +20,8 @@ XC1 V1P V1N c1_float
 Xint2 VDDA VSSA V1P V1N V2P V2N V1P V1N VCM2 IBN
 + SEL0 SEL1 SEL2 SEL3 SEL4 SEL5 SEL6 SEL7 SEL8 SEL9 SEL10 SEL11 SEL12 SEL13 SEL14 SEL15
 + SELB0 SELB1 SELB2 SELB3 SELB4 SELB5 SELB6 SELB7 SELB8 SELB9 SELB10 SELB11 SELB12 SELB13 SELB14 SELB15 int2_core
-XC2 V2P V2N VSSA c2_rz
+XC2 V2P V2N VSSA
++ SEL0 SEL1 SEL2 SEL3 SEL4 SEL5 SEL6 SEL7 SEL8 SEL9 SEL10 SEL11 SEL12 SEL13 SEL14 SEL15 c2_rz
 
 * reference current and feedback DACs
 Xvtoi VDDA VSSA VREF REPT REPB IBN VBD1 VBD2 VBC VCMI VBH CHG VBDF vtoi

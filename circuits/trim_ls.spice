@@ -1,4 +1,4 @@
-* trim_ls: VDDD-to-VDDA level shifters, ratioed one-hot decoder and code-change pulse
+* trim_ls: VDDD-to-VDDA level shifters, one-hot tree decoder and code-change pulse
 .subckt trim_ls VDDA VDDD VSSA T0 T1 T2 T3
 + SEL0 SEL1 SEL2 SEL3 SEL4 SEL5 SEL6 SEL7 SEL8 SEL9 SEL10 SEL11 SEL12 SEL13 SEL14 SEL15
 + SELB0 SELB1 SELB2 SELB3 SELB4 SELB5 SELB6 SELB7 SELB8 SELB9 SELB10 SELB11 SELB12 SELB13 SELB14 SELB15 IBN CHG
@@ -46,138 +46,108 @@ XF2 X2 FORCE VSSA VSSA sg13_hv_nmos w=2u l=0.45u
 XF3 XB3 FORCE VSSA VSSA sg13_hv_nmos w=2u l=0.45u  ; bit 3 defaults high
 CWF FORCE VSSA 2f
 
-* One ratioed NOR4 per line: SEL high for the applied code, pulled down on every other line by any bit that
-* differs from its code, and SELB from an inverter. No series stack, so every decoder node has a DC path. The
-* inverter makes the break slower than the make: a deselected line's SELB rises through a weak PMOS into about
-* 3.3 pF of tap-switch gates, while the selected SEL reaches the inverter threshold within about 0.1 us.
-* Every unselected line draws its load current.
-XA0 SEL0 VSSA VDDA VDDA sg13_hv_pmos w=0.3u l=20u  ; about 1 uA: 15 lines draw it
-XA0A SEL0 X3 VSSA VSSA sg13_hv_nmos w=1u l=0.45u  ; SEL low at a few mV
-XA0B SEL0 X2 VSSA VSSA sg13_hv_nmos w=1u l=0.45u
-XA0C SEL0 X1 VSSA VSSA sg13_hv_nmos w=1u l=0.45u
-XA0D SEL0 X0 VSSA VSSA sg13_hv_nmos w=1u l=0.45u
-XI0P SELB0 SEL0 VDDA VDDA sg13_hv_pmos w=0.5u l=2u  ; weak: break in 0.3 to 0.7 us
-XI0N SELB0 SEL0 VSSA VSSA sg13_hv_nmos w=4u l=0.45u  ; strong: make within ns of the threshold
+* Decoder: a tree of NMOS from VSSA, one level a bit (bit 3 at the root), pulls the applied code's SELB low;
+* every other SELB is held high by its own weak PMOS, and SEL is SELB inverted. 30 tree devices and two a line
+* (78 MOS) in place of a ratioed NOR4 and an inverter a line (112): the decoder was about a third of a loop
+* cycle's solver time (design notes, revision 8). At every level one of the two gates is on, so every tree
+* node reaches a held SELB through an on device and has a DC path. The make is fast (SELB falls through the
+* tree, SEL rises through a strong PMOS) and the break slow (a deselected SELB rises through its weak PMOS
+* into about 3.3 pF of tap-switch gates), so a code change makes the new tap before it breaks the old one.
+* Only the selected line draws its pull-up current, through the tree.
+XT3_0 A0 XB3 VSSA VSSA sg13_hv_nmos w=4u l=0.45u  ; 4 in series: the selected line within 40 mV of VSSA against its pull-up
+XT3_1 A1 X3 VSSA VSSA sg13_hv_nmos w=4u l=0.45u
+XT2_0 B0 XB2 A0 VSSA sg13_hv_nmos w=4u l=0.45u
+XT2_1 B1 X2 A0 VSSA sg13_hv_nmos w=4u l=0.45u
+XT2_2 B2 XB2 A1 VSSA sg13_hv_nmos w=4u l=0.45u
+XT2_3 B3 X2 A1 VSSA sg13_hv_nmos w=4u l=0.45u
+XT1_0 C0 XB1 B0 VSSA sg13_hv_nmos w=4u l=0.45u
+XT1_1 C1 X1 B0 VSSA sg13_hv_nmos w=4u l=0.45u
+XT1_2 C2 XB1 B1 VSSA sg13_hv_nmos w=4u l=0.45u
+XT1_3 C3 X1 B1 VSSA sg13_hv_nmos w=4u l=0.45u
+XT1_4 C4 XB1 B2 VSSA sg13_hv_nmos w=4u l=0.45u
+XT1_5 C5 X1 B2 VSSA sg13_hv_nmos w=4u l=0.45u
+XT1_6 C6 XB1 B3 VSSA sg13_hv_nmos w=4u l=0.45u
+XT1_7 C7 X1 B3 VSSA sg13_hv_nmos w=4u l=0.45u
+XT0_0 SELB0 XB0 C0 VSSA sg13_hv_nmos w=4u l=0.45u
+XT0_1 SELB1 X0 C0 VSSA sg13_hv_nmos w=4u l=0.45u
+XT0_2 SELB2 XB0 C1 VSSA sg13_hv_nmos w=4u l=0.45u
+XT0_3 SELB3 X0 C1 VSSA sg13_hv_nmos w=4u l=0.45u
+XT0_4 SELB4 XB0 C2 VSSA sg13_hv_nmos w=4u l=0.45u
+XT0_5 SELB5 X0 C2 VSSA sg13_hv_nmos w=4u l=0.45u
+XT0_6 SELB6 XB0 C3 VSSA sg13_hv_nmos w=4u l=0.45u
+XT0_7 SELB7 X0 C3 VSSA sg13_hv_nmos w=4u l=0.45u
+XT0_8 SELB8 XB0 C4 VSSA sg13_hv_nmos w=4u l=0.45u
+XT0_9 SELB9 X0 C4 VSSA sg13_hv_nmos w=4u l=0.45u
+XT0_10 SELB10 XB0 C5 VSSA sg13_hv_nmos w=4u l=0.45u
+XT0_11 SELB11 X0 C5 VSSA sg13_hv_nmos w=4u l=0.45u
+XT0_12 SELB12 XB0 C6 VSSA sg13_hv_nmos w=4u l=0.45u
+XT0_13 SELB13 X0 C6 VSSA sg13_hv_nmos w=4u l=0.45u
+XT0_14 SELB14 XB0 C7 VSSA sg13_hv_nmos w=4u l=0.45u
+XT0_15 SELB15 X0 C7 VSSA sg13_hv_nmos w=4u l=0.45u
+* tree wires, about 5 fF each: the tree spans the sixteen lines
+CWA0 A0 VSSA 5f
+CWA1 A1 VSSA 5f
+CWB0 B0 VSSA 5f
+CWB1 B1 VSSA 5f
+CWB2 B2 VSSA 5f
+CWB3 B3 VSSA 5f
+CWC0 C0 VSSA 5f
+CWC1 C1 VSSA 5f
+CWC2 C2 VSSA 5f
+CWC3 C3 VSSA 5f
+CWC4 C4 VSSA 5f
+CWC5 C5 VSSA 5f
+CWC6 C6 VSSA 5f
+CWC7 C7 VSSA 5f
 
-XA1 SEL1 VSSA VDDA VDDA sg13_hv_pmos w=0.3u l=20u
-XA1A SEL1 X3 VSSA VSSA sg13_hv_nmos w=1u l=0.45u
-XA1B SEL1 X2 VSSA VSSA sg13_hv_nmos w=1u l=0.45u
-XA1C SEL1 X1 VSSA VSSA sg13_hv_nmos w=1u l=0.45u
-XA1D SEL1 XB0 VSSA VSSA sg13_hv_nmos w=1u l=0.45u
-XI1P SELB1 SEL1 VDDA VDDA sg13_hv_pmos w=0.5u l=2u
-XI1N SELB1 SEL1 VSSA VSSA sg13_hv_nmos w=4u l=0.45u
-
-XA2 SEL2 VSSA VDDA VDDA sg13_hv_pmos w=0.3u l=20u
-XA2A SEL2 X3 VSSA VSSA sg13_hv_nmos w=1u l=0.45u
-XA2B SEL2 X2 VSSA VSSA sg13_hv_nmos w=1u l=0.45u
-XA2C SEL2 XB1 VSSA VSSA sg13_hv_nmos w=1u l=0.45u
-XA2D SEL2 X0 VSSA VSSA sg13_hv_nmos w=1u l=0.45u
-XI2P SELB2 SEL2 VDDA VDDA sg13_hv_pmos w=0.5u l=2u
-XI2N SELB2 SEL2 VSSA VSSA sg13_hv_nmos w=4u l=0.45u
-
-XA3 SEL3 VSSA VDDA VDDA sg13_hv_pmos w=0.3u l=20u
-XA3A SEL3 X3 VSSA VSSA sg13_hv_nmos w=1u l=0.45u
-XA3B SEL3 X2 VSSA VSSA sg13_hv_nmos w=1u l=0.45u
-XA3C SEL3 XB1 VSSA VSSA sg13_hv_nmos w=1u l=0.45u
-XA3D SEL3 XB0 VSSA VSSA sg13_hv_nmos w=1u l=0.45u
-XI3P SELB3 SEL3 VDDA VDDA sg13_hv_pmos w=0.5u l=2u
-XI3N SELB3 SEL3 VSSA VSSA sg13_hv_nmos w=4u l=0.45u
-
-XA4 SEL4 VSSA VDDA VDDA sg13_hv_pmos w=0.3u l=20u
-XA4A SEL4 X3 VSSA VSSA sg13_hv_nmos w=1u l=0.45u
-XA4B SEL4 XB2 VSSA VSSA sg13_hv_nmos w=1u l=0.45u
-XA4C SEL4 X1 VSSA VSSA sg13_hv_nmos w=1u l=0.45u
-XA4D SEL4 X0 VSSA VSSA sg13_hv_nmos w=1u l=0.45u
-XI4P SELB4 SEL4 VDDA VDDA sg13_hv_pmos w=0.5u l=2u
-XI4N SELB4 SEL4 VSSA VSSA sg13_hv_nmos w=4u l=0.45u
-
-XA5 SEL5 VSSA VDDA VDDA sg13_hv_pmos w=0.3u l=20u
-XA5A SEL5 X3 VSSA VSSA sg13_hv_nmos w=1u l=0.45u
-XA5B SEL5 XB2 VSSA VSSA sg13_hv_nmos w=1u l=0.45u
-XA5C SEL5 X1 VSSA VSSA sg13_hv_nmos w=1u l=0.45u
-XA5D SEL5 XB0 VSSA VSSA sg13_hv_nmos w=1u l=0.45u
-XI5P SELB5 SEL5 VDDA VDDA sg13_hv_pmos w=0.5u l=2u
-XI5N SELB5 SEL5 VSSA VSSA sg13_hv_nmos w=4u l=0.45u
-
-XA6 SEL6 VSSA VDDA VDDA sg13_hv_pmos w=0.3u l=20u
-XA6A SEL6 X3 VSSA VSSA sg13_hv_nmos w=1u l=0.45u
-XA6B SEL6 XB2 VSSA VSSA sg13_hv_nmos w=1u l=0.45u
-XA6C SEL6 XB1 VSSA VSSA sg13_hv_nmos w=1u l=0.45u
-XA6D SEL6 X0 VSSA VSSA sg13_hv_nmos w=1u l=0.45u
-XI6P SELB6 SEL6 VDDA VDDA sg13_hv_pmos w=0.5u l=2u
-XI6N SELB6 SEL6 VSSA VSSA sg13_hv_nmos w=4u l=0.45u
-
-XA7 SEL7 VSSA VDDA VDDA sg13_hv_pmos w=0.3u l=20u
-XA7A SEL7 X3 VSSA VSSA sg13_hv_nmos w=1u l=0.45u
-XA7B SEL7 XB2 VSSA VSSA sg13_hv_nmos w=1u l=0.45u
-XA7C SEL7 XB1 VSSA VSSA sg13_hv_nmos w=1u l=0.45u
-XA7D SEL7 XB0 VSSA VSSA sg13_hv_nmos w=1u l=0.45u
-XI7P SELB7 SEL7 VDDA VDDA sg13_hv_pmos w=0.5u l=2u
-XI7N SELB7 SEL7 VSSA VSSA sg13_hv_nmos w=4u l=0.45u
-
-XA8 SEL8 VSSA VDDA VDDA sg13_hv_pmos w=0.3u l=20u
-XA8A SEL8 XB3 VSSA VSSA sg13_hv_nmos w=1u l=0.45u
-XA8B SEL8 X2 VSSA VSSA sg13_hv_nmos w=1u l=0.45u
-XA8C SEL8 X1 VSSA VSSA sg13_hv_nmos w=1u l=0.45u
-XA8D SEL8 X0 VSSA VSSA sg13_hv_nmos w=1u l=0.45u
-XI8P SELB8 SEL8 VDDA VDDA sg13_hv_pmos w=0.5u l=2u
-XI8N SELB8 SEL8 VSSA VSSA sg13_hv_nmos w=4u l=0.45u
-
-XA9 SEL9 VSSA VDDA VDDA sg13_hv_pmos w=0.3u l=20u
-XA9A SEL9 XB3 VSSA VSSA sg13_hv_nmos w=1u l=0.45u
-XA9B SEL9 X2 VSSA VSSA sg13_hv_nmos w=1u l=0.45u
-XA9C SEL9 X1 VSSA VSSA sg13_hv_nmos w=1u l=0.45u
-XA9D SEL9 XB0 VSSA VSSA sg13_hv_nmos w=1u l=0.45u
-XI9P SELB9 SEL9 VDDA VDDA sg13_hv_pmos w=0.5u l=2u
-XI9N SELB9 SEL9 VSSA VSSA sg13_hv_nmos w=4u l=0.45u
-
-XA10 SEL10 VSSA VDDA VDDA sg13_hv_pmos w=0.3u l=20u
-XA10A SEL10 XB3 VSSA VSSA sg13_hv_nmos w=1u l=0.45u
-XA10B SEL10 X2 VSSA VSSA sg13_hv_nmos w=1u l=0.45u
-XA10C SEL10 XB1 VSSA VSSA sg13_hv_nmos w=1u l=0.45u
-XA10D SEL10 X0 VSSA VSSA sg13_hv_nmos w=1u l=0.45u
-XI10P SELB10 SEL10 VDDA VDDA sg13_hv_pmos w=0.5u l=2u
-XI10N SELB10 SEL10 VSSA VSSA sg13_hv_nmos w=4u l=0.45u
-
-XA11 SEL11 VSSA VDDA VDDA sg13_hv_pmos w=0.3u l=20u
-XA11A SEL11 XB3 VSSA VSSA sg13_hv_nmos w=1u l=0.45u
-XA11B SEL11 X2 VSSA VSSA sg13_hv_nmos w=1u l=0.45u
-XA11C SEL11 XB1 VSSA VSSA sg13_hv_nmos w=1u l=0.45u
-XA11D SEL11 XB0 VSSA VSSA sg13_hv_nmos w=1u l=0.45u
-XI11P SELB11 SEL11 VDDA VDDA sg13_hv_pmos w=0.5u l=2u
-XI11N SELB11 SEL11 VSSA VSSA sg13_hv_nmos w=4u l=0.45u
-
-XA12 SEL12 VSSA VDDA VDDA sg13_hv_pmos w=0.3u l=20u
-XA12A SEL12 XB3 VSSA VSSA sg13_hv_nmos w=1u l=0.45u
-XA12B SEL12 XB2 VSSA VSSA sg13_hv_nmos w=1u l=0.45u
-XA12C SEL12 X1 VSSA VSSA sg13_hv_nmos w=1u l=0.45u
-XA12D SEL12 X0 VSSA VSSA sg13_hv_nmos w=1u l=0.45u
-XI12P SELB12 SEL12 VDDA VDDA sg13_hv_pmos w=0.5u l=2u
-XI12N SELB12 SEL12 VSSA VSSA sg13_hv_nmos w=4u l=0.45u
-
-XA13 SEL13 VSSA VDDA VDDA sg13_hv_pmos w=0.3u l=20u
-XA13A SEL13 XB3 VSSA VSSA sg13_hv_nmos w=1u l=0.45u
-XA13B SEL13 XB2 VSSA VSSA sg13_hv_nmos w=1u l=0.45u
-XA13C SEL13 X1 VSSA VSSA sg13_hv_nmos w=1u l=0.45u
-XA13D SEL13 XB0 VSSA VSSA sg13_hv_nmos w=1u l=0.45u
-XI13P SELB13 SEL13 VDDA VDDA sg13_hv_pmos w=0.5u l=2u
-XI13N SELB13 SEL13 VSSA VSSA sg13_hv_nmos w=4u l=0.45u
-
-XA14 SEL14 VSSA VDDA VDDA sg13_hv_pmos w=0.3u l=20u
-XA14A SEL14 XB3 VSSA VSSA sg13_hv_nmos w=1u l=0.45u
-XA14B SEL14 XB2 VSSA VSSA sg13_hv_nmos w=1u l=0.45u
-XA14C SEL14 XB1 VSSA VSSA sg13_hv_nmos w=1u l=0.45u
-XA14D SEL14 X0 VSSA VSSA sg13_hv_nmos w=1u l=0.45u
-XI14P SELB14 SEL14 VDDA VDDA sg13_hv_pmos w=0.5u l=2u
-XI14N SELB14 SEL14 VSSA VSSA sg13_hv_nmos w=4u l=0.45u
-
-XA15 SEL15 VSSA VDDA VDDA sg13_hv_pmos w=0.3u l=20u
-XA15A SEL15 XB3 VSSA VSSA sg13_hv_nmos w=1u l=0.45u
-XA15B SEL15 XB2 VSSA VSSA sg13_hv_nmos w=1u l=0.45u
-XA15C SEL15 XB1 VSSA VSSA sg13_hv_nmos w=1u l=0.45u
-XA15D SEL15 XB0 VSSA VSSA sg13_hv_nmos w=1u l=0.45u
-XI15P SELB15 SEL15 VDDA VDDA sg13_hv_pmos w=0.5u l=2u
-XI15N SELB15 SEL15 VSSA VSSA sg13_hv_nmos w=4u l=0.45u
+XU0 SELB0 VSSA VDDA VDDA sg13_hv_pmos w=0.5u l=2u  ; weak: break in 0.3 to 0.7 us; tens of uA on the selected line only
+XI0P SEL0 SELB0 VDDA VDDA sg13_hv_pmos w=4u l=0.45u  ; strong: SEL's make follows SELB's within ns
+XI0N SEL0 SELB0 VSSA VSSA sg13_hv_nmos w=0.5u l=2u  ; weak: SEL's break follows SELB's
+XU1 SELB1 VSSA VDDA VDDA sg13_hv_pmos w=0.5u l=2u
+XI1P SEL1 SELB1 VDDA VDDA sg13_hv_pmos w=4u l=0.45u
+XI1N SEL1 SELB1 VSSA VSSA sg13_hv_nmos w=0.5u l=2u
+XU2 SELB2 VSSA VDDA VDDA sg13_hv_pmos w=0.5u l=2u
+XI2P SEL2 SELB2 VDDA VDDA sg13_hv_pmos w=4u l=0.45u
+XI2N SEL2 SELB2 VSSA VSSA sg13_hv_nmos w=0.5u l=2u
+XU3 SELB3 VSSA VDDA VDDA sg13_hv_pmos w=0.5u l=2u
+XI3P SEL3 SELB3 VDDA VDDA sg13_hv_pmos w=4u l=0.45u
+XI3N SEL3 SELB3 VSSA VSSA sg13_hv_nmos w=0.5u l=2u
+XU4 SELB4 VSSA VDDA VDDA sg13_hv_pmos w=0.5u l=2u
+XI4P SEL4 SELB4 VDDA VDDA sg13_hv_pmos w=4u l=0.45u
+XI4N SEL4 SELB4 VSSA VSSA sg13_hv_nmos w=0.5u l=2u
+XU5 SELB5 VSSA VDDA VDDA sg13_hv_pmos w=0.5u l=2u
+XI5P SEL5 SELB5 VDDA VDDA sg13_hv_pmos w=4u l=0.45u
+XI5N SEL5 SELB5 VSSA VSSA sg13_hv_nmos w=0.5u l=2u
+XU6 SELB6 VSSA VDDA VDDA sg13_hv_pmos w=0.5u l=2u
+XI6P SEL6 SELB6 VDDA VDDA sg13_hv_pmos w=4u l=0.45u
+XI6N SEL6 SELB6 VSSA VSSA sg13_hv_nmos w=0.5u l=2u
+XU7 SELB7 VSSA VDDA VDDA sg13_hv_pmos w=0.5u l=2u
+XI7P SEL7 SELB7 VDDA VDDA sg13_hv_pmos w=4u l=0.45u
+XI7N SEL7 SELB7 VSSA VSSA sg13_hv_nmos w=0.5u l=2u
+XU8 SELB8 VSSA VDDA VDDA sg13_hv_pmos w=0.5u l=2u
+XI8P SEL8 SELB8 VDDA VDDA sg13_hv_pmos w=4u l=0.45u
+XI8N SEL8 SELB8 VSSA VSSA sg13_hv_nmos w=0.5u l=2u
+XU9 SELB9 VSSA VDDA VDDA sg13_hv_pmos w=0.5u l=2u
+XI9P SEL9 SELB9 VDDA VDDA sg13_hv_pmos w=4u l=0.45u
+XI9N SEL9 SELB9 VSSA VSSA sg13_hv_nmos w=0.5u l=2u
+XU10 SELB10 VSSA VDDA VDDA sg13_hv_pmos w=0.5u l=2u
+XI10P SEL10 SELB10 VDDA VDDA sg13_hv_pmos w=4u l=0.45u
+XI10N SEL10 SELB10 VSSA VSSA sg13_hv_nmos w=0.5u l=2u
+XU11 SELB11 VSSA VDDA VDDA sg13_hv_pmos w=0.5u l=2u
+XI11P SEL11 SELB11 VDDA VDDA sg13_hv_pmos w=4u l=0.45u
+XI11N SEL11 SELB11 VSSA VSSA sg13_hv_nmos w=0.5u l=2u
+XU12 SELB12 VSSA VDDA VDDA sg13_hv_pmos w=0.5u l=2u
+XI12P SEL12 SELB12 VDDA VDDA sg13_hv_pmos w=4u l=0.45u
+XI12N SEL12 SELB12 VSSA VSSA sg13_hv_nmos w=0.5u l=2u
+XU13 SELB13 VSSA VDDA VDDA sg13_hv_pmos w=0.5u l=2u
+XI13P SEL13 SELB13 VDDA VDDA sg13_hv_pmos w=4u l=0.45u
+XI13N SEL13 SELB13 VSSA VSSA sg13_hv_nmos w=0.5u l=2u
+XU14 SELB14 VSSA VDDA VDDA sg13_hv_pmos w=0.5u l=2u
+XI14P SEL14 SELB14 VDDA VDDA sg13_hv_pmos w=4u l=0.45u
+XI14N SEL14 SELB14 VSSA VSSA sg13_hv_nmos w=0.5u l=2u
+XU15 SELB15 VSSA VDDA VDDA sg13_hv_pmos w=0.5u l=2u
+XI15P SEL15 SELB15 VDDA VDDA sg13_hv_pmos w=4u l=0.45u
+XI15N SEL15 SELB15 VSSA VSSA sg13_hv_nmos w=0.5u l=2u
 
 * Code-change timer. DXk and DXBk are X and XB through an RC of about 3.3 us. A bit that has just fallen has
 * XB high with DX still high; one that has just risen has X high with DXB still high. Either pair pulls CHGB low

@@ -166,6 +166,16 @@ XGC3 DC DC VSSA VSSA sg13_hv_nmos w=2u l=4u
 XGC4 WC DC VSSA VSSA sg13_hv_nmos w=2u l=4u
 XGC5 FC WC VSSA VSSA sg13_hv_nmos w=2u l=1u
 XGC6 FC PB VDDA VDDA sg13_hv_pmos w=2u l=4u
+* the comparators' high-gain nodes, about 5 fF of wire each. A decision during a slow supply ramp is slow, and
+* with only device capacitance there a Newton iterate diverged (PSP limits no step): the 100 us ramp stopped on a
+* NaN solution at tt as FAL fell through 1.1 V (VDDA 1.35 V) and at ff_cold as WAL rose through 0.3 V (1.27 V;
+* design notes, revision 8)
+CW_WAL WAL VSSA 5f
+CW_WAH WAH VSSA 5f
+CW_WC WC VSSA 5f
+CW_FAL FAL VSSA 5f
+CW_FAH FAH VSSA 5f
+CW_FC FC VSSA 5f
 * mirror output in saturation: one PMOS unit copy against a 1.15-unit NMOS tail on VBD1
 * NB stays low while the copy into VBD1 holds; it rises once that copy falls by more than about 13 %.
 XRB0 VDDA MBS VSSA rppd w=1u l=116u

@@ -382,7 +382,7 @@ Fifth round: the repaired loop and the drawn core
 Reviewers read the netlists and run logs of the repaired loop and made their own single-corner runs (G1 to
 G9); one more read the plan's revision 3 by hand (H1 to H5). The redesigned trim decoder then had a fresh
 reviewer of its own, who simulated its power-up, code-change and pin cases (J1 to J4). J5 was found while H4
-was built.
+was built, and K1 in a read of the README against the benches.
 
 .. list-table::
    :header-rows: 1
@@ -419,45 +419,56 @@ was built.
      - The DAC edge comes at 0.63 to 0.65 Ts; Rz Gm2 = 0.61 was chosen for 0.535 Ts.
      - medium
      - Rz Gm2 near 0.8 and a faster switch drive.
-     - make tone against the loop equations; mod_dc's loop-start rows at every corner
-     - partly met: Rz 8.2 kOhm, Rz Gm2 0.80 at code 8 (int2_dc, tt); at ff_cold the loop's bursts to
-       0.57 V (mod_start_v1 0.511 V in CI-17) are gone, 0.227 V (mod_dc, extracted core). The faster
-       drive and make tone are not built in this revision
+     - make tone against the loop equations; mod_dc's loop-start rows at every corner; rz_gm2_trim
+     - partly met: Rz Gm2 0.80 at every code (H1), kept at 0.8 over 0.7 for ff_cold's untrimmed bursts
+       (make ideal, design notes revision 6); the faster drive puts DAC1's current crossing 1.53 to
+       1.55 ns after CLKIN at tt (0.60 Ts) and 2.01 to 2.04 ns at ss_hot (dac_charge). make tone is not
+       run on these circuits
    * - G4
      - DAC2's gate lines step v2 by 3.5 mV towards each new bit.
      - medium
      - Neutralise, and a row on the step.
-     - a v2 step row
-     - open: not built in this revision
+     - v2_step (row dac2_v2_step)
+     - met: 84u dummies on DAC2's outputs, 0.046 to 0.314 % of Rz I_T2 at the four corners in CI-19,
+       against 3.8 to 4.7 % before (v2_step, schematic, code 8)
    * - G5
      - The loop loses 2.5 dB against its equations with a tone only; the resonator reads 0.027 in the loop
        against 0.0357 on int2_dc.
      - medium
      - Find the tone-only loss; check the resonator over 400 cycles.
      - make tone and the model's spectrum
-     - open: not built in this revision
+     - partly met: the resonator reads 0.0358 of Gm1 over mod_dc's 400 cycles once tools/loop_fit.py
+       carries DAC1's memory of the bit before last, and neither compresses nor rectifies; Gm2 leaves
+       saturation at the tone's peaks in the kick half (at most 0.5 dB in the equations, pending
+       review_G5_gm2_headroom); a 4096-bit run scatters by 1.2 dB against the equations' phases. make
+       tone is not run on these circuits
    * - G6
      - tt and ss_hot differ by their untrimmed coefficients, not their circuits.
      - medium
      - Judge the loop at the code the trim picks.
-     - tone runs and the model at the trimmed code
-     - open: not built in this revision
+     - make tone at tt and ss_cold's code 3; int2_dc at the trimmed code
+     - partly met: int2_dc prints Rz Gm2, w2 Ts and Gm_r at the trimmed code; make tone runs tt and
+       ss_cold at code 3 and is not run yet
    * - G7
      - With v2's common mode at 0.58 to 0.68 V the StrongARM did not resolve in 7 ns.
      - medium
      - Regeneration over the CM range start-up and ss_cold reach.
-     - a regeneration row
-     - open: not built in this revision
+     - comp_regen (rows comp_regen, comp_regen_bits, comp_regen_cm_low)
+     - open: the StrongARM is PMOS-input and decides within 4.54 ns at ss_cold from 0.04 to 1.78 V, but
+       at ff_cold and tt inputs near 1.5 mV at 0.47 to 1.09 V go undecided on the bench (DAC2's tails
+       off), pending with three attempts
    * - G8
      - A loop run is 1.6 s a clock cycle, 34 % of it trim_ls's 236 static MOS; the start-up record is 20
        us; .ci/run renices every ngspice process on the machine.
      - medium
-     - trim_ls in 166 MOS (ratioed NOR4 decoder, RC code-change timer); a 14 us start-up record; the late-
-       VDDD, ramp and dip cases on the bias-chain deck; .ci/run renices only runs under its own build
-       folder.
+     - trim_ls in 166 MOS (ratioed NOR4 decoder, RC code-change timer); an 11.5 us start-up record; the
+       late-VDDD, ramp and dip cases on the bias-chain deck; pivtol 1e-18 for the LU fill at -40 C;
+       .ci/run keeps one run a core going (tools/run_queue.py), touching only its own build folder.
      - CI wall time and CPU-minutes in the README
-     - open (pending ci_time): CI-18 took 5386 s and 622 CPU-minutes on 8 cores (CI-17: 5172 s,
-       619), against the 45-minute aim
+     - open (pending ci_time): CI-18 took 5386 s and 622 CPU-minutes on 8 cores; CI-21 (revision 6)
+       6528 s and 843 CPU-minutes, and revision 6's landing runs did not end within 7200 s; mod_dc now
+       runs at reltol 2e-3 (13 to 22 % fewer iterations) and comp_regen at 100 ps steps; with KLU in five
+       decks CI-24 took 6216 s and 775 CPU-minutes, against the 45-minute aim
    * - G9
      - The start-up benches drive CLK at the full supply while VDDA ramps.
      - low
@@ -468,14 +479,15 @@ was built.
      - Rz is fixed while R2 is on the trim code, so Rz Gm2 moves as 1.04^(8-k).
      - medium
      - Rz and Gm_r's resistor on the trim code.
-     - int2_dc at the trimmed codes
-     - open: not built in this revision
+     - int2_dc at the trimmed codes (rows rz_gm2_trim, gmr_track)
+     - met: Rz and Gm_r's resistor are ladders on the SEL lines; Rz Gm2 0.799 to 0.807 and Gm_r R2
+       within 1.1 % of code 8's at the trimmed codes (int2_dc, schematic, four corners)
    * - H2
      - A model checked only at DC can pass the sndr row while the transistors miss it.
      - high
      - The model's SNDR against make tone at two corners.
      - make tone beside the model
-     - open: the model is not built
+     - open: the model is not built; Gm_r under v2's in-loop waveform checked (G5)
    * - H3
      - The budgets do not hold as priced: cost without KLU and on the extraction unmeasured, slow ramps
        with the clock running would be thousands of cycles.
@@ -501,8 +513,10 @@ was built.
      - No record prints v2's lowest common mode in start-up; overload is a second route to a low CM.
      - medium
      - Print it; an overload row.
-     - regeneration and overload rows
-     - open: not built in this revision
+     - startup's v2cm_min; comp_regen; mod_overload (row overload_recovery)
+     - partly met: startup prints v2's lowest CM (0.138 V at ss_cold on the NMOS-input comparator);
+       overload recovery 10 cycles at tt (mod_overload); CI-19 at every corner; the regeneration rows
+       are pending (G7)
    * - J1
      - A trim bit that changes and changes back within 0.5 to 1 us ends the CHG pulse 30 to 50 ns after the
        second change, while VBD1 still moves: I_T1 held 9.4 % off at tt for milliseconds (2 to 15 to 2, 0.5
@@ -545,6 +559,13 @@ was built.
      - ref_ramp100u, ref_ramp1m, code_step
      - open with H4: the drift detector is in the third release attempt only (branch
        vtoi-release-drift), not in the circuits
+   * - K1
+     - Fast transistors at 85 C read -58.0 dBc HD3 (gm1_hd3, extracted, 3.0 and 3.6 V) against -67.97 dBc
+       printed unqualified, and the README gave no pin levels (a VDDD-level clock leaves CLK at 0 V).
+     - medium
+     - README pin table, HD3 scoped to the sign-off corners
+     - README
+     - met
 
 Departures from the revision plan
 ---------------------------------

@@ -12,13 +12,13 @@ VDD = 3.3
 STEPS = 64
 
 
-def synthetic_run(w1_ts, delay_ts, gmr_ratio=0.0, u=0.2, cycles=400, dac_sign=1, seed=3):
+def synthetic_run(w1_ts, delay_ts, gmr_ratio=0.0, u=0.2, cycles=400, dac_sign=1, seed=3, isi2=0.0):
     """v1 of an ideal first integrator in a first-order loop, with a random v2 held per period."""
     rng = np.random.default_rng(seed)
     v2_levels = 0.1 * rng.standard_normal(cycles)
     bits = np.zeros(cycles, int)
     time, v1_wave, v2_wave, dout = [], [], [], []
-    v1, y_old = 0.0, -1.0
+    v1, y_old, y_before = 0.0, -1.0, -1.0
     for k in range(cycles):
         bits[k] = 1 if v1 > 0 else 0
         y_new = 2.0 * bits[k] - 1
@@ -29,8 +29,8 @@ def synthetic_run(w1_ts, delay_ts, gmr_ratio=0.0, u=0.2, cycles=400, dac_sign=1,
             v2_wave.append(v2_levels[k])
             # DOUT follows the bit of edge k from the falling edge on
             dout.append(VDD * (bits[k] if phase >= 0.5 else bits[k - 1] if k else 0))
-            v1 += w1_ts / STEPS * (u - dac_sign * 0.8 * y - gmr_ratio * v2_levels[k])
-        y_old = y_new
+            v1 += w1_ts / STEPS * (u - dac_sign * 0.8 * (y + isi2 * y_before) - gmr_ratio * v2_levels[k])
+        y_before, y_old = y_old, y_new
     return np.array(time), np.array(dout), np.array(v1_wave), np.array(v2_wave)
 
 
@@ -40,6 +40,14 @@ def test_known_loop_is_recovered():
     assert fit["delay_ts"] == pytest.approx(0.62, abs=0.02)
     assert fit["gmr_ratio"] == pytest.approx(0.035, abs=0.005)
     assert fit["u_v"] == pytest.approx(0.2, abs=0.005)
+
+
+def test_memory_of_the_bit_before_last_is_seen():
+    fit = loop_fit.fit_first_integrator(*synthetic_run(0.2, 0.62, gmr_ratio=0.035, isi2=-0.01), VDD / 2)
+    assert fit["isi2"] == pytest.approx(-0.01, abs=0.001)
+    assert fit["gmr_ratio"] == pytest.approx(0.035, abs=0.005)
+    fit = loop_fit.fit_first_integrator(*synthetic_run(0.2, 0.62, isi2=0.02), VDD / 2)
+    assert fit["isi2"] == pytest.approx(0.02, abs=0.001)
 
 
 def test_twice_w1_and_a_shorter_delay_are_seen():

@@ -22,3 +22,15 @@ def test_a_cell_too_many_is_refused(tmp_path):
     table.write_text("| row | figure |\n|---|---|\n| a | 1 | 2 |\n")
     with pytest.raises(SystemExit):
         results_table.read_signoff_table(table)
+
+
+def test_scope_is_kept_per_row():
+    scopes = results_table.read_scopes(["hd3_gm1_stretch=at the four sign-off corners only"],
+                                       {"hd3_gm1", "hd3_gm1_stretch"})
+    assert scopes == {"hd3_gm1_stretch": "at the four sign-off corners only"}
+
+
+@pytest.mark.parametrize("pair", ["hd3_gm1_stretch", "hd3_gm1_stretch=", "hd3_gm3=at tt"])
+def test_a_bad_scope_is_refused(pair):
+    with pytest.raises(SystemExit):
+        results_table.read_scopes([pair], {"hd3_gm1", "hd3_gm1_stretch"})

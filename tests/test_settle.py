@@ -78,6 +78,8 @@ def test_supply_good_time_on_a_ramp_and_a_dip():
 
 
 def write_run(path, columns):
+    if len(columns) == len(settle.COLUMNS) - 1:
+        columns = list(columns) + [np.full_like(TIME, 1.2)]
     blocks = []
     for values in columns:
         blocks += [TIME, values]
@@ -169,3 +171,24 @@ def test_clock_ripple_without_drift_settles():
     settled_at, settled = settle.settle_time(TIME, it1, np.zeros_like(TIME), cm2, 0.9e-6)
     assert settled
     assert settled_at < 1e-6
+
+
+def test_lowest_v2_common_mode_counts_from_the_supply_end(tmp_path):
+    # a dip to 0.6 V during the ramp is left out, one to 0.7 V at 5 us is the figure
+    vdda = np.clip(TIME / 1e-6, 0, 1) * 3.3
+    it1 = exponential(160e-6, 0, 1e-6)
+    zero = np.zeros_like(TIME)
+    v2cm = np.full_like(TIME, 1.2)
+    v2cm[(TIME > 0.5e-6) & (TIME < 0.8e-6)] = 0.6
+    v2cm[(TIME > 5e-6) & (TIME < 5.2e-6)] = 0.7
+    figures = run_script(tmp_path, [vdda, it1, it1 / 4, zero, zero, zero, bypass_gate(vdda, 15e-6), v2cm])
+    assert float(figures["v2cm_min"]) == pytest.approx(0.7, abs=1e-6)
+    assert settle.lowest_after(TIME, v2cm, 0.4e-6) == pytest.approx(0.6, abs=1e-6)
+
+
+def test_wrdata_refuses_a_missing_column(tmp_path):
+    import wrdata
+    path = tmp_path / "short.dat"
+    np.savetxt(path, np.column_stack([np.arange(12.0), np.ones(12), np.arange(12.0)]))
+    with pytest.raises(ValueError):
+        wrdata.read_wrdata(path, ["a", "b"])

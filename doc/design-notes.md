@@ -865,3 +865,521 @@ on how far that transient ran. The detector also raised reference_noise at ss_ho
 at tt, 3.22 at ss_cold), most likely the unfiltered VBD1 coupling through the 160u/4u pair's gate capacitance onto
 VBDF, and left ref_ramp100u at ss_hot at 9.75 us against 10. The records are back at their lengths for the
 landed release (1.2 ms, 2.2 ms and 1.2 ms, startup_vddd 1 ms).
+
+## Loop delay at the trimmed code (revision 6)
+
+- **Rz and Gm_r's resistor on the trim code.** With a fixed Rz, Rz Gm2 moves as 1.04^(8-k) with the trimmed code,
+  so a delay that is fixed in nanoseconds was compensated differently at every corner. Each half of Rz is now a
+  ladder with the R2 ladder's ratios (4.10 kOhm at code 8, 3.00 at code 0, 5.40 at code 15), with sixteen 10u/0.45u
+  NMOS tap switches on the SEL lines. Their common side is on C2's plate, behind Rz, so their capacitance adds to C2
+  and not to v2. Gm_r's two 127.6 kOhm resistors became ladders as well, with 4u PMOS switches on the SELB lines to
+  the tail. These taps follow R2's ratios with 12 kOhm of the pair's 1/gm counted in.
+- **First cut of the Rz ladder.** On int2_dc at tt the first cut read 8.00 kOhm and 2.017 pF in place of 8.2 kOhm and
+  1.90 pF. The switch's on-resistance in the loop is about 0.13 kOhm, not the 0.23 kOhm of a lone 10u device at
+  0.36 VDDA. The sixteen switches put about 0.23 pF on each plate, which reads as 0.12 pF more C2. We lengthened
+  the first segment by 0.1 kOhm and shrank the two MIM halves from 25u to 24.2u. int2_dc (schematic, code 8 and the
+  trimmed code) now reads:
+
+  | Corner | Rz Gm2 at code 8 | Trimmed code | Rz Gm2 there | Gm_r R2 against code 8 | C2 |
+  |---|---|---|---|---|---|
+  | tt | 0.8008 | 8 | 0.8008 | 1 | 1.899 pF |
+  | ss_cold | 0.7962 | 3 | 0.7993 | 0.9976 | 2.075 pF |
+  | ss_hot | 0.7986 | 2 | 0.8069 | 0.9894 | 2.079 pF |
+  | ff_cold | 0.8035 | 13 | 0.7993 | 1.0059 | 1.719 pF |
+
+  The fixed Rz would have given about 1.01 at ss_hot's code 2 and 0.66 at ff_cold's code 13. The new rows
+  rz_gm2_trim (0.76 to 0.84) and gmr_track (0.97 to 1.03) hold both at every corner.
+- **Rz Gm2 from the loop's equations.** `make ideal` (design coefficients, 37 nV/rtHz at the input, four seeds,
+  2^16 bits) gives these SNDRs in dB for delays that cover the corners with the faster drive:
+
+  | Delay (Ts) | Rz Gm2 0.6 | 0.7 | 0.8 | 0.9 |
+  |---|---|---|---|---|
+  | 0.58 | 58.4 to 58.9 | 57.9 to 58.4 | 57.1 to 57.6 | 56.6 to 57.5 |
+  | 0.60 | 57.7 to 58.6 | 58.0 to 58.4 | 57.1 to 57.5 | 56.5 to 56.8 |
+  | 0.63 | 57.5 to 58.4 | 58.3 to 59.1 | 57.9 to 58.4 | 56.3 to 57.3 |
+  | 0.66 | 56.6 to 57.2 | 57.5 to 58.7 | 57.7 to 58.3 | 57.4 to 57.7 |
+
+  0.7 is about 0.5 dB better than 0.8 over the corners' delays. But the sign-off runs every corner at code 8, and
+  with ff_cold's untrimmed coefficients (w1 Ts 0.248, w2 Ts 0.502, +0.25 FS) the equations swing in bursts up to
+  0.570 V on v1 with 0.7 at 0.604 Ts, against 0.458 V with 0.8 and 0.367 V with 0.9. We keep 0.8.
+- **int2_dc's operating points at ss_cold.** With the Gm_r ladders in, the operating points with v2 held at
+  +-10 mV failed at ss_cold (gmin and source stepping both failed, and the transient operating point that followed
+  left the figures undefined). ngdebug showed a NaN on IBIAS during gmin stepping. A nodeset on IBIAS and IBN did
+  not help. With the ladder's off switches removed the points converged, so the off switches' floating tap nodes
+  changed the iteration path and are not a fault of the circuit. Gm2, Gm_r and the output conductance are now read
+  as small signal at 1 Hz on the zero-input operating point, which converges. At tt the figures agree with the
+  +-10 mV differences within 0.002 % (Gm2) and 0.05 dB (int2 gain), and the deck runs fewer operating points.
+
+## Faster switch drive and DAC2's gate coupling (revision 6)
+
+- **Faster drive landed.** The copy of D13 is now the circuit: the rail-to-rail inverters' PMOS is 16u (was 2u)
+  and DAC1's gate-line pull-downs are 2u/0.45u (were 1u/1u). The solver stops that held it back are gone with the
+  loop solver of revision 5. On dac_charge the DAC1 current now changes sides 1.53 to 1.55 ns after CLKIN falls at
+  tt (0.60 Ts after the sampling edge), 1.63 to 1.65 ns at ss_cold, 2.01 to 2.04 ns at ss_hot and 1.20 to 1.21 ns
+  at ff_cold, against 2.01 to 2.07 ns at tt and 2.83 to 2.93 ns at ss_hot before. The exchanged charge fell at
+  every corner (table below).
+- **DAC2's step on v2 (review G4).** A rising switch gate pushes its output up through the overlap capacitance
+  and the channel's drain share, and the falling one pulls the other output down. The charge lands on C2 and
+  stays there until the lines swap again, so v2 moves towards the bit just decided by 4 % of Rz I_T2 (6 mV at
+  tt, benches/v2_step.sp), a hysteresis. The faster drive alone left it where it was at tt, because it
+  depends on the lines' levels, not on their edges. Each output now carries a dummy switch whose gate is
+  on the opposite line and whose drain and source are both on the output, so it never conducts. It sees only
+  overlap, so it must be wider than the switch: 32u took half of the step away, 64u left 0.5 %, and 72u (2.25
+  times the switch) leaves about 0.1 %.
+- **Dummies slowed DAC2's lines.** With the dummies on DAC2's 5u and 0.3u/1.8u drivers, the DAC2 current crossed
+  2.31 ns after CLKIN at tt (1.80 ns without them, DAC1 1.51 ns) and dac2_charge read 1.087 % at ss_hot against
+  at most 1. DAC2's line is now about half of DAC1's, so its drivers are half of DAC1's (15u PMOS, 0.9u/0.45u
+  NMOS). Its lines now cross within 0.03 ns of DAC1's at every corner, and dac2_charge reads 0.26 % at ss_hot.
+- **CMFB2 railed in the v2 bench.** The first v2_step runs held v2 at VCM2 for the operating point, and CMFB2's
+  integrating node Z ran to 2.9 V at ff_cold (2.1 V at tt) against the outputs' hold. After the release v2's
+  common mode fell to 0.55 V, the DAC2 switches left saturation and the C2 voltage bent between edges, so the
+  straight-line fits read anything from -3.2 to -1.0 % edge by edge at ff_cold. The deck now starts Z at 1.05 V,
+  within 0.15 V of where it settles, and the edges agree within 0.2 %. The loop decks start from
+  initial conditions on v1, v2 and the latches instead, and mod_dc's operating point at ss_cold puts Z at 1.10 V.
+- **What the v2 figure depends on.** The straight lines start 8 ns after an edge. Fitted over only the first 8 ns
+  of each quiet stretch, they read about 0.2 % higher, because the gate lines are still settling onto VH and VL.
+  A fit that also carries a shared conductance across v2 reads 0.5 to 0.7 % where the lines read 0.1 %. The
+  proposed limit of 0.5 % is therefore about the resolution of the method, and the row is meant to catch a
+  missing or wrongly sized dummy.
+
+The figures with the faster drive, the dummies and DAC2's new drivers, at trim code 8 (schematic cells, the
+extracted int1_core). Crossings are from CLKIN's falling edge. DAC1's is its pin currents' on dac_charge, and
+DAC2's is its switches' channel currents' on v2_step, since the dummies' displacement current moves DAC2's pin
+crossing ahead of its lines. The v2 step before is on the landed circuits with the same deck.
+
+| Corner | DAC1 current crossing (ns) | DAC2 current crossing (ns) | dac1_charge (%) | dac2_charge (%) | dac_margin (mV) | dac2_margin (mV) | edge_spread (ps) | v2 step before (%) | v2 step (%) |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 1.53 to 1.55 | 1.35 to 1.36 | 0.195 | 0.216 | 31.3 | 44.0 | 3.34 | 4.32 | 0.066 |
+| ss_cold | 1.63 to 1.65 | 1.45 | 0.217 | 0.236 | 42.3 | 47.7 | 3.23 | 3.84 | 0.057 |
+| ss_hot | 2.01 to 2.04 | 1.84 | 0.249 | 0.259 | 14.3 | 25.8 | 3.99 | 3.99 | 0.086 |
+| ff_cold | 1.20 to 1.21 | 1.01 to 1.02 | 0.170 | 0.189 | 43.6 | 62.3 | 2.70 | 4.72 | 0.094 |
+
+## Tone loss and the resonator in the loop (revision 6)
+
+These runs are on the circuits of revision 5 (Rz 8.2 kOhm, extracted core) at tt. The tone figures that they are
+compared with (52.9 dB against the equations' 55.4 dB) were on revision 4's circuits, so they explain the kind of
+loss, not its exact size.
+
+- **Resonator read low by the loop fit.** tools/loop_fit.py read Gm_r/Gm1 as 0.022 over mod_dc's 400 counted cycles
+  (0.020 to 0.023 in 65-cycle windows) and 1/A1 as 0.028, against 0.0357 on int2_dc and a first-integrator gain of
+  50.5 dB on int1_ac (1/A1 = 0.003). The resonator is not at fault. Its drain currents, saved in a copy of mod_dc,
+  give 0.0358 of Gm1 on 8- and 16-cycle means, and their mean over the run is within 1 % of Gm_r times the mean of
+  v2, so it neither compresses nor rectifies under the Rz steps. At each step its current overshoots and settles
+  within about a third of a period, which is linear and averages out. A static sweep of int2 gives 0.2 % of
+  compression at 0.3 V. The fit was biased because DAC1's charge in a period also depends on the bit before last
+  (-0.13 % of I_T Ts, which the switch currents of a tone run show as well), and <v1> and <v2> follow that bit, so
+  a fit on two bits moved it into Gm_r and 1/A1. On waveforms of the loop's own equations the old fit was exact,
+  which is why this went unnoticed. The fit now carries the y[k-2] term (isi2) and reads 0.0358 over the 400
+  cycles, 0.035 to 0.037 in 65-cycle windows and 1/A1 0.006.
+- **Gm2 out of saturation at the tone's peaks.** In a 600-cycle copy of mod_tone (peaks 0.316 V on v1 and 0.320 V
+  on v2), Gm2's main devices leave saturation by up to 73 mV for about 1 % of the time, always in the comparator's
+  reset half, where the StrongARM lifts v2's common mode by about 80 mV on average and up to 1.32 V. The boost loop
+  then loses its hold on the sense current, and Gm2's transfer over a period compresses by 0.63 v1^2 (6 % at 0.3
+  V). A DC sweep of int2 with v2 = v1 stays within 0.5 % of linear up to 0.40 V and then drops to 0.80 of its gain
+  at 0.45 V, so revision 4's tone run, whose v1 reached 0.45 V, crossed that edge even without the kick. Referred
+  to the input through the first integrator, the error is 26 nV^2 in band, and the loop's equations with the
+  measured compression lose at most 0.5 dB on 2^16 bits, all of it near the band edge. Not fixed: the remedy is
+  headroom above v2P (a lower VCM2 or a smaller kick), and no circuit was changed here.
+- **What else the first integrator adds.** Other blocks stay linear at these peaks: the quad keeps 186 mV of
+  saturation margin and its HD3 is out of sight, DAC1's tail keeps 26 mV and its conducting switch 222 mV, and
+  either device of a CMFB pair carries 32 to 68 % of its tail. After the linear response to the tone is taken out,
+  what is left of v1's change per period refers to 11 nV^2 in band at the input, 69 dB under the tone, most of it
+  from DAC1's edge time (9.6 ps rms). The equations' own in-band noise at 55.4 dB is 232 nV^2, so everything
+  measured here accounts for about 0.7 dB.
+- **4096 bits cannot resolve 2.5 dB.** Over 32 tone phases and small offsets the loop's equations with revision 4's
+  coefficients give 55.4 dB on 4096 bits with a standard deviation of 1.2 dB (52.2 to 57.9 dB), and a change of 0.1
+  or 0.2 % in one coefficient moves a single run between 54.2 and 57.7 dB, because the bit pattern decorrelates. A
+  transistor run and a run of the equations are two such draws, so their difference scatters by about 1.7 dB. The
+  transistor run should be compared with the mean of the equations over phases, or run longer.
+- **The Rz ladder moved v2_step.** With Rz on the trim code, v2_step read 0.596 % at tt and 0.747 % at ss_hot with
+  the 72u dummies, against 0.066 % and 0.076 % with the fixed Rz on the same circuits. At each edge part of the Rz
+  step's charge goes into the capacitance of the ladder's tap nodes and switches instead of C2. Since that charge
+  follows the current through Rz, it acts like a slightly smaller Rz and int2_dc's AC Rz already contains it, but
+  the bench cannot tell it from gate coupling. Halving the tap switches to 5u made it worse (0.734 % at tt), so we
+  widened the dummies instead: 80u read 0.140 % (tt) and 0.343 % (ss_hot), and 84u reads 0.206, 0.203, 0.141 and
+  0.360 % at tt, ss_cold, ss_hot and ff_cold (v2_step, schematic, code 8, before the comparator change).
+
+## Comparator common-mode range and overload (revision 6)
+
+- **v2's CM in start-up.** The start-up deck now prints v2's lowest CM once VDDA is within 1 % of its final
+  value (`v2cm_min`). At ss_cold, on the NMOS-input comparator, it was 0.138 V at 2.86 us, in a dip from about
+  2.78 to 2.91 us (0.16 V at the CLK edges), after an earlier one to 0.25 V at 1.34 us; the CM settles near
+  1.05 V from about 3 us. The loop start of mod_dc and mod_overload (the mod_loop.inc initial state) dips as
+  well: 0.12 V within its first ten cycles at tt, on the PMOS-input comparator below.
+- **StrongARM slow at a low CM.** comp_regen drives the comparator from int2_core's own outputs (with C2, Rz,
+  DAC2 and the loads of the loop) and sweeps the CM. With the NMOS input pair on its tail the comparator had not
+  decided by the falling clock edge for any CM up to 0.69 V at ss_cold (1 mV and 100 mV, both signs), and needed
+  6.3 ns at 0.86 V and 1 mV, so the SR latch repeated the old bit. The pair's gate-source voltage is the CM
+  itself, below threshold at -40 C. The StrongARM is now PMOS-input (tail from VDDA, resets to VSSA, a NAND SR
+  latch on the inverted outputs), which gains overdrive as the CM falls.
+- **Offset of the PMOS pair.** With a 40u/0.5u tail and a 4u/0.5u pair the offset sigma rose to about 10 mV
+  (comp_offset at tt, and three of sixteen samples beyond the deck's 16 mV ramp), because the pair ran at about
+  1 V of overdrive and the latch's mismatch dominated. An 8u/1u pair alone gave about 9 mV over eight samples; with
+  a 10u/1u tail as well the integration lasts longer and the same eight samples read 5.8 mV.
+- **PMOS pair at the ends of the range.** On comp_regen the PMOS-input comparator held every decision by 1.4 ns
+  at CMs of 0.13 to 0.7 V and by 2.3 ns up to 1.31 V at ss_cold, slowing to 4.5 ns at 1.78 V where its
+  gate-source voltage is least. Below about 0.11 V it is not yet right. There int2_core's outputs sit at their
+  junction clamp, the clock edge's kick moves v2's differential by several mV, and inputs of 2 to 7 mV were
+  decided wrongly (0.036 V at ss_cold, 0.033 and 0.105 V at tt). The loop start of mod_loop.inc and the overload
+  recovery both reach this region for a few cycles (0.12 and 0.19 V at tt). Not fixed yet.
+- **Overload recovery.** mod_overload holds +1.2 FS for 100 cycles through the input source and removes it in
+  5 ns. At tt the loop was back within the zero-input bounds of v1 and v2, with no run of equal bits longer than
+  before the overload, 10 cycles after the removal. v2's CM fell to 0.336 V during the overload and to 0.194 V
+  in the first cycles after the removal, and rose to 1.63 V before it settled.
+
+## Sign-off cost of the trim ladders (revision 6)
+
+The Rz and Gm_r ladders add 64 rppd segments and 64 tap switches to every loop deck. mod_dc's deck at ff_cold
+cut to 1 us, one thread, plain ngspice: 265 s with the fixed Rz and the single Gm_r resistors, 307 s with the Rz
+ladders alone and 343 s with both, over the same 46.5k iterations and 14.2k timepoints. The ladders cost 30 % of
+a loop run, all of it device evaluation, since no timestep or iteration count moved. A ladder on one side of C2
+only would save a quarter of that, but the tap switches' capacitance would then sit on one plate and turn
+DAC2's differential steps into common-mode steps. Gm_r's two ladders could become one floating ladder between
+the pair's sources with a tail for each side, half the devices. Neither is built.
+
+## The loop's equations on revision 6's coefficients
+
+`make ideal` on the coefficients of revision 6 at tt and code 8: w1 Ts 0.1998 (int1_ac, f_u1 2.035 MHz), w2 Ts
+0.402, V_FS2/V_FS 0.2553, Rz Gm2 0.80 and Gm_r/Gm1 0.0347 (int2_dc), a DAC edge at 0.60 Ts (dac_charge), A1 50.5 dB
+and A2 48.9 dB, 37 nV/rtHz at the input. Over eight seeds the 4096-bit runs give 56.3 to 60.7 dB (mean 58.4 dB)
+and the 2^16-bit runs 57.8 to 59.0 dB (mean 58.5 dB), with a transition density of 0.63 to 0.64. The transistor
+tone run on these circuits has not been made, so the 3 dB aim is not judged, and a single 4096-bit run of it
+must be set against this spread.
+
+## Sign-off cost at -40 C: fill-in of the LU factors (revision 6)
+
+CI-19 (4701e5e) did not end within 120 minutes, and the landing run of the same circuits hit its 7200 s limit.
+mod_dc's deck cut to 0.3 us (19 cycles, one thread, plain ngspice, copies of CI-19's run folders) shows where a
+cold run's extra time goes:
+
+| corner | transient iterations | transient time | of it LU factor |
+|---|---|---|---|
+| tt | 16.8k | 67 s | 14 s |
+| ss_hot | 16.7k | 74 s | 14 s |
+| ff_cold | 17.4k | 110 s | 45 s |
+| ss_cold | 18.3k | 155 s | 83 s |
+| ss_cold, pivtol 1e-18 | 18.3k | 78 s | 15 s |
+| ff_cold, pivtol 1e-18 | 17.3k | 77 s | 15 s |
+
+The iteration counts agree within 10 %, so the cost is in each factorization. The same deck at ss and 27 C runs
+like tt, and at -40 C with flush-to-zero arithmetic it is as slow as before, so denormal numbers are not the
+cause. The LU factors hold 48.4k entries at tt and 62.7k at ss_cold. At -40 C the subthreshold conductances of
+the off devices fall below Sparse's absolute pivot threshold (pivtol, 1e-13 S), so the ordering passes over
+those diagonal entries and picks off-diagonal pivots, which fill the factors. A 0.1 pS shunt on every node
+(rshunt 1e13) restores tt's cost too, but it pulls VBDF 1.8 mV low through the GOhm pseudo-resistor at ss_hot.
+A pivtol of 1e-18 leaves the circuit as it is and the relative threshold (pivrel 1e-3) still guards each pivot,
+so it is set in the clocked decks (benches/loop_solver.inc). Set in every deck (CI-21), it moved the
+operating points of noise and int1_ac and the reference noise at ss_cold, and boost_pm at ff_cold. Raising pivrel or lowering it to 1e-4, and gmin 1e-11, did not
+help; KLU stopped at the operating point (a singular matrix at the V-to-I's delay node).
+
+The ladders' 30 % of the previous section was measured at ff_cold, where this fill is part of it. At tt the Rz
+ladders cost nothing measurable (67.4 s against 67.3 s with one fixed Rz and switch a side).
+
+Two records are shorter with no figure moved (CI-19's own files cut at the new ends and judged again):
+
+- start-up: 11.5 us in place of 14 us. The filter's release comes 0.1 to 0.7 ms after regulation, outside either
+  record, and the record still ends 10.6 us after VDDA reaches 90 %, so a run still moving at 10 us reads above
+  the limit. settle.py reads 3.375, 3.625, 3.75 and 2.875 us from both.
+- mod_overload: 100 cycles after the removal in place of 160. A recovery of up to 36 cycles is followed by the
+  64 held cycles that judge it. recovery.py reads 5, 20, 2 and 1 cycles from both.
+
+A larger trtol (12 against 7) takes 14 % off a loop cycle at tt, but it loosens the same step control that
+chgtol 0.05 fC holds for metastable decisions, so it is not used.
+
+Sharing the cores costs CPU time too. Sixteen copies of that deck cut to 0.15 us, run at once on the eight cores,
+took 76 to 86 s of CPU time each against 58 to 68 s for eight copies. CI-19 ran about sixty at once. .ci/run
+now starts every run of both configurations at the beginning and tools/run_queue.py holds all but one a core
+stopped (SIGSTOP), resuming the next as one ends: the planted fault's runs first, then start-up, mod_dc,
+mod_overload, comp_regen, core_hd3, v2_step and the rest in signoff's order. The priority of the old
+prioritiser (nice 10 for the short runs) is gone with it. A held run's time-out counts its held time. CI-20
+(98c8c7d, patience 3) ran the loop runs in 102 minutes with the figures of CI-19 (start-up 3.375, 3.625, 3.75
+and 2.875 us; density 0.6225; overload recovery 5, 20, 2 and 1 cycles), but signoff's time-out for a bench with
+no minutes of its own is 30 minutes, tripled to 90, and nearly every short run was still held at 90 minutes and
+gave no value. Both configurations now set patience 6 (180 minutes for those benches).
+
+## Sign-off cost: the loop decks' relative tolerance (revision 6)
+
+The landing run of 18053ac stopped at the project CI's 7200 s. CI-21 used 843 CPU-minutes, and about 580 of
+them went to the 17 loop runs (four start-up, nine mod_dc and four mod_overload runs), some 8500 clock cycles.
+mod_dc's deck cut to 0.3 us (19 cycles, tt, copies of CI-21's run folder, plain ngspice) shows where a cycle
+goes: device evaluation is 70 % of the transient time and the LU factorization 20 %; an evaluation of PSP
+costs 6.3 us against 0.8 us for an rppd (400 of each in a scratch deck). Replacing trim_ls by sources on its
+outputs, as an analysis only, takes 12 % off the evaluation time; the schematic int1_core in place of the
+extraction costs the same (same iterations, 102 s against 100 s).
+
+| solver settings (mod_dc's first 0.3 us, tt) | transient iterations | accepted points | rejected |
+|---|---|---|---|
+| reltol 1e-3, chgtol 0.05 fC (loop_solver.inc) | 16.9k | 3857 | 1243 |
+| chgtol 0.1 / 0.2 / 0.5 fC | 15.6k / 14.5k / 13.0k | 3555 / 3279 / 2877 | 1091 / 981 / 865 |
+| chgtol 1 / 2 fC | 11.9k / 10.5k | 2632 / 2290 | 741 / 615 |
+| chgtol 10 fC (ngspice's own) | 8.0k | 1721 | 373 |
+| vntol 10 uV; abstol 0.1 nA; maxstep 1 ns | 16.4k; 16.5k; 16.5k | 3866; 3813; 3723 | 1200; 1189; 1219 |
+| gear | 24.0k | 5546 | 1927 |
+| trtol 10 | 14.3k | 3274 | 956 |
+| reltol 2e-3, chgtol 0.025 fC (loop_convert.inc) | 13.3k | 3120 | 820 |
+| reltol 3e-3, chgtol 0.0167 fC | 11.7k | 2738 | 716 |
+| reltol 2e-3, chgtol 0.025 fC, trtol 10 | 11.7k | 2706 | 714 |
+
+Over mod_dc's first 1.5 us (96 cycles, beside the eight runs of a CI) reltol 2e-3 with chgtol 0.025 fC took
+68.3k iterations against 87.7k and 677 s against 775 s of transient time: 13 to 22 %, less than the first 0.3 us
+suggested.
+
+- **ngspice's own charge tolerance stops the loop.** At 10 fC a cycle costs half as much, but the start-up deck
+  at tt stopped at 0.97 us, during the ramp that holds v2 near balance, and mod_dc in mismatch sample 2 stopped
+  at 3.35 us, both on a collapsed timestep with node ibias named (the comparator divergence of revision 5).
+  10 fC is not used, and neither are 1 and 2 fC: on the stress deck 1 fC stopped at ss_hot too (3.25 us,
+  against 4.08 us at 10 fC; revision 5).
+- **The floor alone does not hold the start-up.** ngspice bounds a charge's truncation error by reltol x
+  max(|q|, chgtol) over the step, so reltol 2e-3 with chgtol 0.025 fC keeps loop_solver.inc's floor for a
+  charge near zero (5e-20 C) and doubles the bound for the rest. In CI-22 (65defc6, every loop deck on it) six
+  mod_dc runs ended with the figures of CI-21 (density 0.6225, 0.6200 in mismatch sample 1; loop-start shifts
+  within 4.3 mV), but the start-up deck stopped on a collapsed timestep at ss_hot (0.93 us, node ibias) and
+  ff_cold (0.86 us, node ibn), during the supply ramp; at tt and ss_cold it settled in 3.375 and 3.625 us as
+  before. So the larger relative bound also lets a step reach a slow regeneration's pole. Only mod_dc reads
+  `benches/loop_convert.inc`; the start-up deck, mod_overload (whose runs had not ended when CI-22 was stopped),
+  the comparator's decks and mod_tone keep loop_solver.inc's reltol 1e-3. reltol 5e-3 had left the comparator
+  deciding one way only (ci_time, attempt 5), so 3e-3 is not taken.
+- **Not used.** A clock without breakpoints (tanh of a sine, the same 200 ps edges) stopped at 42.8 ns on a
+  collapsed timestep at 0.05 fC: the order-one restarts at the clock's corners keep the steps small at the
+  decisions. Options changed between `stop` and `resume` do not take, since ngspice reads them when the
+  analysis starts. Sparse's pivtol 1e-18 in the non-loop transients at ss_cold takes 49 % off code_step
+  (392 against 201 s), 14 % off v2_step and 11 % off dac_charge; it is not set there in this revision.
+- **comp_regen** stepped at most 20 ps everywhere: of one combination's 16.8 s at tt the transient took 14.1 s
+  (2650 points for 49 ns) and the operating point, by gmin stepping, the rest. With 100 ps (`tran 10p 48.875n 0
+  100p`) the truncation-error control still sets the steps through each regeneration, and three CMs at tt
+  (-0.5, 0.3 and 1.75 V, all four inputs) read the same figures within 0.003 ns and 0.03 mV (regen_large 2.07
+  against 2.073 ns, wrong_bits 2, lowest CM 39.53 against 39.56 mV) in 108 s against 181 s. In CI-23 the whole
+  bench reads 4.521 ns at ss_cold and 5.033 ns at ss_hot (CI-21: 4.539 and 5.048), with the same wrong bits (2 at tt,
+  none at ss_cold and ss_hot) and lowest CMs within 0.03 mV.
+- **The other benches** (signoff sim, eight at once, CPU seconds at tt / ss_cold): comp_regen 813 (20 ps) / 505
+  (100 ps), comp_offset 808 (17 runs, tt only), gm1_hd3 467 (9 runs) / 66 a run, v2_step 342 / 340, code_step
+  188 / 344, dac_charge 162 / 304, int2_dc 131 / 298, int1_dc 129 / 216, ref_ramp1m 115 / 116, trim_dc 99 / 95,
+  noise 96 / 163, cmfb2_stb 87, boost_stb 72 / 152, ref_dip 72 / 106, ref_ramp100u 71 / 72, startup_vddd 70 / 73,
+  int1_ac 63 / 111, vtoi_dc 37 / 102, cmfb1_stb 30 / 56, comp_edge 29 / 32, dac_headroom 28 / 38, vtoi_stb 23 /
+  28, quad_stb 20 / 64: about 68 CPU-minutes at tt and 57 at ss_cold.
+- **A run's cost moves with the machine's load.** mod_dc at tt took 40 minutes in CI-21 and 45 in CI-22 with
+  20 % fewer time points (85.7k rows against 107.7k), and the 0.3 us deck took 67 s of transient time alone on
+  the machine in revision 6's earlier measurements against 114 s beside two others here. The figures above
+  compare only runs made side by side.
+
+CI-23 (`.ci/run` in a fresh clone of 97f2de4, empty HOME, 8 cores) had not ended when that stop ended, about 100
+minutes in, and the landing run of the same commit did not end within 7200 s.
+
+## Sign-off cost: KLU where it holds (revision 7)
+
+The landing machine ran CI-18 in 6666 s against 5386 s here, so the sign-off has to come down to well under
+6000 s here. KLU factors a loop matrix faster than Sparse: mod_dc's first 0.3 us at tt (plain ngspice, one
+thread) took 70.7 s with KLU against 92.6 s with Sparse, over the same 13.2k iterations and 3.1k accepted time
+points; the factorization fell from about 25 to 14 s and the matrix load from 66 to 56 s. Where each deck stands:
+
+| deck | KLU against Sparse | figures | taken |
+|---|---|---|---|
+| start-up, first 1.5 us at tt | 237 s against 291 s, 58.3k against 58.5k iterations | whole runs with KLU settle in 3.375, 3.625, 3.75 and 2.875 us (tt, ss_cold, ss_hot, ff_cold), as before | yes |
+| comp_regen at ss_cold | 335 s against 505 s | every figure the same at the four corners (lowest CM at tt 0.03954 against 0.03953 V) | yes |
+| v2_step at ss_cold | 148 s against 282 s | the same at the four corners | yes |
+| dac_charge at ss_cold | 203 s against 424 s | the same at the four corners (dac2_charge at ss_hot 0.2601 against 0.2602 %) | yes |
+| int2_dc at ss_cold | 115 s against 234 s | the same at the four corners | yes |
+| mod_dc, mod_overload | - | the operating point from the .ic state fails at ss_cold; mod_dc with KLU and reltol 2e-3 stopped at ss_hot at 3.49 us (node xint2.kp) | no |
+| noise, int1_ac at ss_cold | 57 against 86 s; 59 against 58 s | a different operating point: noise's cm1_err 28.3 against 6.3 mV, int1_ac's load margin -0.83 against 0.27 V | no |
+| code_step at ss_cold | 1 us of 180 us in 4 minutes, stopped by hand | - | no |
+| comp_offset, gm1_hd3, ref_ramp1m | 47 against 46 s, 52 against 50 s, 77 against 88 s | not compared | no |
+| boost_stb at ss_cold | 44 against 99 s | the same at ss_cold only | no (not run at the other corners) |
+
+- **The operating point of a converged loop.** At ss_cold KLU reports a singular matrix at the V-to-I's delay
+  node (xvtoi.dly) on the first Newton solve, and gmin stepping, source stepping and the transient operating
+  point then stop on it or on PSP's internal noise nodes (NOI) of off devices (a C2 tap switch, int1's xmb2,
+  int2's xsen_p). A nodeset on the delay node, on the supplies, rshunt 1e15 or 1e18, gmin 1e-10, noopiter and
+  gminsteps 0 only moved the singular node. Sparse with pivtol 1e-18 converges by dynamic gmin stepping. Revision
+  4 met the same two failures (the operating point with the extraction's capacitors, and a stop at ss_hot), so
+  mod_dc and mod_overload keep Sparse.
+- **The start-up deck** begins at zero supply (uic), so it has no such operating point. Revision 5 took KLU out
+  of it with the other workarounds once chgtol had fixed the comparator's divergence; it comes back for its cost
+  alone, on today's whole runs at the four corners, and the stops of revision 5 stay the reference for its
+  solver.
+- **Where KLU moved the operating point** (noise, int1_ac), the deck keeps Sparse. Each deck that takes KLU gave
+  the same figures at all four corners, so its operating point is Sparse's.
+- **Sparse's pivtol in code_step** took ss_cold from 456 to 165 s but moved step_0_13_err from 0.0798 to 0.1015 %
+  and the toggle from 0.0854 to 0.1564 %: the deck reads steps of a few parts in 10^4, where the pivot order
+  shows. It is not set.
+- **Where the points of a loop cycle go.** mod_dc's first 0.3 us at tt (KLU): 168 accepted points a cycle, 72 of
+  them in the 2.5 ns after the clock's rise (the StrongARM's regeneration and the SR latch) and 73 in the 2.5 ns
+  after its fall (the reset and the DAC switches); the rest of the cycle runs at the 0.5 ns step bound. A step
+  bound of 1 ns would save about 11 points a cycle, 2.4 % of the iterations measured in revision 6.
+
+
+### CI-24 and the rows it failed
+
+CI-24 (`.ci/run` in a fresh clone of 3866cda, empty HOME, 8 cores, 12:59 to 14:44) printed "sign-off: 6216 s wall
+time, 775 CPU-minutes" and exit 1: the drawn core's configuration SIGNOFF PASS, its planted fault caught; the
+loop's SIGNOFF FAIL on three rows outside `signoff/pending`. A start-up run took 51 to 55 CPU-minutes under the
+full load (CI-21: 54 to 61 with Sparse), a mod_dc run 37 to 39 and an overload run about 17, so KLU's 19 % on
+an idle pair of cores shrank to a few per cent beside seven other runs. The loop configuration is still some 600
+CPU-minutes of loop runs (8485 clock cycles at about 4.3 s) and 200 of short runs.
+
+- **cmfb2_stb at ss_cold**: the operating point failed (dynamic and true gmin stepping, source stepping, then
+  the transient operating point), so cmfb2_pm and cmfb2_sign had no value there. The deck now takes
+  dac_charge's starting guess for the V-to-I and the bias diode (VCMI in place of dac_charge's IQ node): the
+  operating point converges by dynamic gmin stepping and reads 75.63 deg; tt, ss_hot and ff_cold read 72.553,
+  73.871 and 72.078 deg, as in CI-24 without the guess.
+- **boost_pm at ff_cold**: 58.918 deg against at least 60 (63.2, 60.1 and 66.4 deg at tt, ss_cold, ss_hot). Sparse,
+  Sparse with pivtol 1e-18 and KLU give the same 58.918 deg, with the held outputs' CM at 1.277 V (VCM2 1.296 V),
+  so it is the circuit's figure, not the solver's; CI-18 read 62.0 deg on revision 5's int2 (the ladders of
+  revision 6 came after). The GP and GN compensation capacitors go from 73 to 96 fF (8u x 8u MIM): 65.5, 62.8,
+  68.7 and 61.4 deg at tt, ss_cold, ss_hot and ff_cold (84 fF gave 60.1 at ff_cold). Gm2's lag at 32 MHz rises
+  from 21.7 to 30.2 deg to 23.7 to 33.2 deg, about 0.01 Ts of extra loop delay.
+- **After the capacitor change** (`signoff sim`, schematic cells, extracted core): cmfb2_pm 72.06 to 75.56 deg;
+  int2_dc's figures unchanged; noise 25.1 to 37.2 uVrms; dac2_v2_step at most 0.3179 % (ss_hot; 0.3137 before);
+  comp_regen as before (4.521 and 5.033 ns at ss_cold and ss_hot, 2 and 22 wrong bits at tt and ff_cold); mod_dc at
+  tt and ff_cold a density of 0.6225, 2.911 mW at tt, loop-start shifts within 1.33 mV and |v1| within 0.255 V;
+  the start-up settled in 3.375, 3.625, 3.75 and 2.875 us, as before; overload recovery took 5, 20, 2 and 1
+  cycles, as before; dac_charge read as before. mod_dc at ss_cold, ss_hot and in the mismatch samples was not run
+  again.
+- **code_step at ff_cold** stopped on a collapsed timestep at 25.2 us, 5 us after the 15 to 2 step (trouble with
+  node ibias), with the trapezoidal rule at signoff's reltol 1e-4. Gear integration runs it through: 0.0112,
+  0.0569 and 0.0569 % (15 to 2, 0 to 13, toggle) at ff_cold; reltol 1e-3 with vntol 10 uV ran too but read 0.337 %
+  for 15 to 2, a numerical error larger than the figure, so it is not used.
+- **Noted, not failed**: signoff's notes name gm1_hd3, int1_dc, trim_dc, vtoi_dc, quad_stb and code_step as
+  benches with an operating point that converged only by ngspice's transient fallback. Their figures met their
+  rows; the operating points were not examined.
+- **mod_dc on KLU with dac_charge's starting guess** for the V-to-I (which sets the delay node, KLU's first
+  singular node) still found no operating point at ss_cold: the singular nodes were then PSP's noise nodes of a
+  C2 tap switch (xc2.xszn_0) and of int2's xk_p, through gmin and source stepping.
+- **Not tried yet, for the sign-off's cost**: the start-up at reltol 2e-3 under KLU (it stopped under Sparse in
+  CI-22); a trim decoder with fewer devices (trim_ls is 166 of the loop's 585 MOS); the overload case run on
+  after mod_dc's counted cycles at each corner, which would save its 40 starting cycles.
+
+### CI-25: gm1_hd3's mismatch sample 3 and the V-to-I's starting guess
+
+The landing run of bc69f92 ended in 6207 s and 789 CPU-minutes with the loop's configuration at SIGNOFF FAIL
+("failed: spec"); the part of its output on record starts after the rows, so it does not name the row. CI-25
+(`.ci/run` in a fresh clone of bc69f92, empty HOME, 8 cores, from 18:13) ran on a machine where a start-up run
+took about 100 CPU-minutes (51 to 55 in CI-24) and a mod_dc mismatch sample over 70; it was stopped after about
+3 h 20 min, with mod_dc's sample 5 and mod_overload at ss_cold still running and the short runs still held. The
+short benches were then run by `signoff sim` (schematic cells, extracted core, every corner and sample):
+
+- **gm1_hd3, mismatch sample 3 at tt**: no operating point. The matrix was singular at the V-to-I's gate node
+  (xvtoi.xgc1) and then at nodes of the extracted core; dynamic and true gmin stepping, source stepping and the
+  transient operating point all failed, so hd3_gm1_mismatch had no value and the configuration failed. It failed
+  the same way in CI-25 and in the `signoff sim` run. CI-24 ran this sample; the only change to its netlist since
+  is the boost loop's capacitors in int2, which the deck attaches as the next stage. Every other row of the short
+  benches read as in the runs after the capacitor change, and mod_dc's samples 1 to 4 read a density of 0.6225.
+- **Fix**: gm1_hd3 takes the V-to-I's starting guess that dac_charge, v2_step and cmfb2_stb had each carried as
+  the same 23 lines; the guess is now one include, benches/vtoi_guess.inc, with each deck setting its own IQ node.
+  Sample 3 then converges by dynamic gmin stepping and reads -72.09 dBc; the corners read -72.11, -79.74, -67.97
+  and -75.74 dBc and the samples -72.02 to -72.25 dBc, as before within 0.01 dB. dac_charge, v2_step and
+  cmfb2_stb read the same figures from the include at their four corners.
+- **Not taken**: the same guess in int1_dc, quad_stb, vtoi_dc and code_step, whose operating points at tt or
+  ss_cold converge only by the transient fallback. The V-to-I's bypass latch is bistable at DC, and the guess
+  moved it: vtoi_dc and code_step at ss_cold then read a released filter (bypb 3 V) where the zero guess gives
+  the bypassed one, vtoi_dc's filter pole went from 3.23 to 3.91 Hz and int1_dc's gm1_r1 at tt from 0.985 to
+  0.995. In gm1_hd3 the latch's DC state also differs from run to run (ff_cold and samples 1 and 8), with no
+  effect on HD3. Which state a DC operating point should hold, and a bench of the latch's start, are left open
+  (pending fragile_op).
+
+## Sign-off cost: the trim decoder as a tree (revision 8)
+
+The landing run of 833b037 did not end within the project CI's 7200 s; the landing run of bc69f92, with the same
+circuits and benches, had taken 6207 s and 789 CPU-minutes. The loop runs (four start-up, nine mod_dc and four
+mod_overload runs) are about 600 of those CPU-minutes. mod_dc's first 0.3 us at tt (19 cycles; plain ngspice, one
+thread, Sparse, copies of a signoff run folder, the runs of each group side by side on this machine) shows where
+a loop cycle goes. The variants marked *analysis* replace circuit parts by ideal sources and are not designs:
+
+| variant (group) | transient time | of it load, LU factor | iterations |
+|---|---|---|---|
+| as landed (1) | 76.9 s | 54.6, 15.2 s | 13.1k |
+| *analysis*: trim_ls as 0 V sources on SEL, SELB and CHG (1) | 49.4 s | 37.3, 6.8 s | 13.3k |
+| *analysis*: the same, and the 150 unselected tap switches removed (1) | 32.7 s | 24.2, 4.8 s | 13.5k |
+| as landed (2) | 82.4 s | 55.3, 18.5 s | 13.1k |
+| *analysis*: the decoder (112 MOS) as sources, level shifters and timer kept (2) | 52.2 s | 39.0, 7.6 s | 13.1k |
+| *analysis*: the code-change timer removed (2) | 70.4 s | 49.9, 13.5 s | 13.2k |
+| as landed, two copies (3) | 108.2, 108.1 s | 74.6, 23.8 s | 13.1k |
+| tree decoder, two copies (3) | 97.0, 94.5 s | 66.3, 21.4 s | 13.1k |
+
+The machine's speed moved between the groups, so only rows of one group compare. The trim is over half of a loop
+cycle's solver time: trim_ls about 36 % and the unselected tap switches another 22 %. The decoder costs more than
+its share of devices (112 of the loop's 585 MOS, 37 % of the time), because it halves the LU factor time: every
+SEL and SELB line ties the four bit lines to the tap switches of every ladder. A PSP evaluation costs the same in
+every region (a scratch deck of 200 devices each: 6.3 to 7.0 us on, off, in saturation and as a 0.3u/20u load).
+
+**Tree decoder.** The ratioed NOR4 a line and its inverter (112 MOS) are now a tree of 30 NMOS from VSSA, one
+level a bit with bit 3 at the root, which pulls the applied code's SELB low; each SELB has its own 0.5u/2u PMOS
+pull-up (the old inverter's PMOS, so the break takes as long as before), and SEL is SELB inverted by a strong PMOS
+and a weak NMOS. The make is fast and the break slow on both kinds of line, so a code change still makes the new
+tap before it breaks the old one. At every level one of the two gates is on, so every tree node reaches a held
+SELB through an on device; the NAND4 of revision 5 had stack nodes with no DC path. Only the selected line draws
+its pull-up current. trim_ls holds 132 MOS devices and the loop 551. The tree takes 11 % off the loop's first
+0.3 us at tt (group 3 above); the factor time stays high, so the coupling of the SEL lines, not the gate count,
+is the larger part of the decoder's cost.
+
+**Solver stops on the way.** On the tree the reference chain's slow ramps stopped on a NaN Newton solution
+(timestep too small, "trouble with node ibias", the first unknown in netlist order): ref_ramp100u at ff_cold (VDDA
+1.27 V) and ref_ramp1m at tt (1.34 V). With 2 fF on each tree node the first ran and the second still stopped;
+with 5 fF the second ran and ref_ramp100u stopped at tt (40.9 us, VDDA 1.35 V). The node voltages up to that stop
+show the supply-good comparator's output FAL falling through 1.1 V at 9 V/us in its last 40 ns, with nothing on
+FAL but device capacitance: a slow decision at a high-gain node, the divergence that "Kit and tool notes for
+saffron-loop" describes for latch nodes. With 5 fF on FAL, FAH and FC the run at tt went through and the one at
+ff_cold stopped again at 35.4 us, now with the comparator's first-stage output WAL rising through 0.3 V. The
+first-stage outputs WAL, WAH and WC carry 5 fF too, and the tree nodes keep theirs. Then every ramp, the dip and
+the late VDDD ran at the four corners:
+
+| bench (trim_ls tree, V-to-I wires; `signoff sim`) | tt | ss_cold | ss_hot | ff_cold |
+|---|---|---|---|---|
+| trim_dc sel_errors, vddd_absent_errors | 0, 0 | 0, 0 | 0, 0 | 0, 0 |
+| trim_dc sel_low_max_v | 0.0341 | 0.0266 | 0.0292 | 0.0394 |
+| trim_dc sel_on_us, sel_off_us | 0.05, 0.43 | 0.05, 0.40 | 0.07, 0.59 | 0.04, 0.31 |
+| code_step 15 to 2, 0 to 13, toggle (%) | | 0.0486, 0.0820, 0.0458 | | 0.0112, 0.0569, 0.0569 |
+| code_step trim current (uA, at code 2) | | 22.95 | | 41.08 |
+| ref_ramp100u release_us, release_step_pct | 508.5, 0.0263 | 471.7, 0.0398 | 579.7, 0.0287 | 424.9, 0.0264 |
+| ref_ramp1m release_us, release_step_pct | 221.7, 0.0264 | 245.7, 0.0400 | 323.8, 0.0290 | 116.9, 0.0263 |
+| ref_dip settled, release_us | 1, -35.3 | 1, 455.7 | 1, -32.5 | 1, -36.4 |
+| startup_vddd settle_us | | 3.5 | | 3.0 |
+
+code_step reads the figures of revision 7 at ff_cold and within 0.002 % at ss_cold, and the ramps' release times
+are those of the NOR4 decoder (ref_ramp100u at ff_cold and ref_ramp1m at tt, run on both, read 424.9 and 221.7 us).
+The dip at ss_cold now bypasses the filter again and releases 455.7 us later (release step 0.040 %), where the
+NOR4 circuits' run released before the dip and stayed released; the row (ref_dip settle_us) reads 0 either way.
+The selected SEL and SELB lines make within 0.07 us, faster than the NOR4's 0.10 to 0.14 us, and break as before.
+
+**vtoi_dc.** On the tree its operating point at tt failed with every method, the transient one included (singular
+at the V-to-I's xgc1 gate, as gm1_hd3's sample 3 in CI-25), and at ss_cold it converged to the released filter
+(bypb 3 V, filter pole 3.91 Hz) where the NOR4 gave the bypassed one (3.22 Hz). The deck now takes the V-to-I's
+starting guess (benches/vtoi_guess.inc), which converges at all four corners, with the released filter at each.
+The bypass latch's DC state stays open (pending fragile_op).
+
+**Also in this revision.** mod_overload reads loop_convert.inc (reltol 2e-3, chgtol 0.025 fC), as mod_dc does:
+on the NOR4 decoder it read recoveries of 5, 20, 2 and 1 cycles at tt, ss_cold, ss_hot and ff_cold, the figures
+of loop_solver.inc's settings, with every other figure of recovery.py within 0.015 V.
+
+**Not taken.**
+- The start-up under KLU at reltol 2e-3 and chgtol 0.025 fC stopped at tt (0.83 us, "trouble with node
+  xbias.nd29") and ff_cold (0.89 us, node ibias) during the supply ramp, as under Sparse in CI-22.
+- mod_dc's 100 settling cycles. From mod_dc's first 110 cycles at each corner and sample, v2's CM falls to about
+  0.25 V in the first two cycles (the .ic holds both v2 pins, so the operating point leaves the CM loop's
+  amplifier away from where the released loop needs it) and is back within a few mV after 50 to 70 cycles: against
+  its mean over cycles 70 to 110, the last 8 cycles before cycle 50 read up to 12.3 mV (mismatch sample 3) and
+  before cycle 60 up to 4.5 mV (ss_hot), where the row allows 10 mV and the signal alone moves that window by up
+  to 7.9 mV. 70 cycles would save 3 % of the loop cycles against the margin of a met row.
+- KLU in mod_dc and mod_overload (16 % of a run beside seven others here) still fails their operating point at
+  ss_cold and stopped mod_dc at ss_hot (revision 7).
+- itl4 20 and 40: the same 13.1k iterations and timepoints; no step was cut for want of convergence.
+
+**What would cut the cost by half.** The tap-select trim itself: 16 taps on each of ten ladders and their
+decoder. A trim whose four bits switch binary-weighted segments or capacitors directly needs no decoder and four
+switches a ladder; its cost is the switches' resistance in the current path and a redraw of int1_core. It is not
+built; it stands in pending ci_time.
+
+### CI-26 on the tree decoder
+
+CI-26 (`.ci/run` in a fresh clone of 97b00ea, empty HOME, 8 cores, from 03:12) ran the loop's configuration to
+SIGNOFF OPEN: the spec section took 8217 s and every failed item is a row of `signoff/pending`; the planted fault
+was caught. `.ci/run` printed "sign-off: 9007 s wall time, 1102 CPU-minutes" and exited 0 (152 minutes in all); the
+drawn core's configuration ended SIGNOFF PASS. The loop read a density of 0.6225 at the four corners and 0.6225 to
+0.6250 in the five mismatch samples, 2.916 mW at tt (2.911 on the NOR4), loop-start shifts within 0.25 and 2.0 mV
+and |v1| within 0.26 V, start-up settling in 3.375, 3.625, 3.75 and 2.875 us and overload recoveries of 5, 20, 2 and
+1 cycles, the figures of the NOR4 circuits. On this machine under the full load a mod_dc run took about 55
+CPU-minutes and a start-up run about 70 (CI-24: 37 to 39 and 51 to 55), so the run's wall time measures the machine
+more than the change; the 11 % of a loop cycle is the side-by-side figure above. The drawn core's core_hd3 at
+ss_cold was the last run, still going after more than 32 CPU-minutes when the loop's configuration had ended (903 s
+in revision 4): Sparse's fill at -40 C, which pivtol 1e-18 removed from the clocked decks, is the first suspect and
+is not examined. signoff noted transient-fallback operating points in int1_dc, trim_dc, dac_headroom, boost_stb and
+ref_dip (pending fragile_op).
