@@ -55,6 +55,11 @@ Xint2 vdda 0 outp outn v2p v2n hold hold vcm2 ibn
 Lh2 v2p v2n 1e6
 Ch2 v2p v2n 10u
 
+* starting guess of the V-to-I and the bias diode, as in gm1_hd3: from the zero guess the operating point at
+* ss_cold failed every method but the transient one, which took about half an hour on Magic's extraction
+.include benches/vtoi_guess.inc
+.nodeset v(vcmi)=0.800
+
 .option method=gear
 .control
 set num_threads=1

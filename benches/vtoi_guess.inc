@@ -5,8 +5,8 @@
 * sample 3 (CI-25), with every method, the transient operating point included (design notes, revisions 5 and 7).
 * The guess can move the V-to-I's bistable bypass latch: in vtoi_dc and code_step at ss_cold it gave the released
 * filter where the zero guess gave the bypassed one, so only decks whose figures read the same with it take it
-* (dac_charge, v2_step, cmfb2_stb and gm1_hd3, each at its corners and samples; design notes, revision 7), and
-* vtoi_dc, whose operating point failed at tt without it once trim_ls had its tree decoder (revision 8).
+* (dac_charge, v2_step, cmfb2_stb, gm1_hd3 and core_hd3, each at its corners and samples; design notes, revisions
+* 7 and 9), and vtoi_dc, whose operating point failed at tt without it once trim_ls had its tree decoder (revision 8).
 .nodeset v(ibias)=1.117 v(ibn)=1.117 v(repb)=0.000 v(rept)=0.800 v(vbc)=1.238 v(vbd1)=1.020
 + v(vbd2)=1.020 v(vbdf)=1.020 v(vbh)={vdd-0.804} v(xvtoi.bypb)={vdd} v(xvtoi.byps)={vdd} v(xvtoi.dah)=0.836
 + v(xvtoi.dal)=0.836 v(xvtoi.dc)=0.837 v(xvtoi.dly)={vdd} v(xvtoi.dlyb)=0.000 v(xvtoi.f1)=0.736

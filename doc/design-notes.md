@@ -1383,3 +1383,30 @@ ss_cold was the last run, still going after more than 32 CPU-minutes when the lo
 in revision 4): Sparse's fill at -40 C, which pivtol 1e-18 removed from the clocked decks, is the first suspect and
 is not examined. signoff noted transient-fallback operating points in int1_dc, trim_dc, dac_headroom, boost_stb and
 ref_dip (pending fragile_op).
+
+## Sign-off cost: core_hd3's operating point (revision 9)
+
+The landing run of 856bba9, the tree decoder of revision 8, did not end within the project CI's 7200 s either.
+In CI-26 the drawn core's core_hd3 at ss_cold was the last run of the sign-off. The cause is its operating point,
+not the LU fill suspected there: from the zero guess, dynamic gmin stepping, true gmin stepping and source
+stepping all fail on Magic's extraction at -40 C (singular matrices at xint1.net_* nodes), and the transient
+operating point that follows takes most of the run. core_hd3 now takes the V-to-I's starting guess, as gm1_hd3
+has since revision 7, and dynamic gmin stepping converges at every corner:
+
+| core_hd3 (`signoff sim signoff/int1_core.toml`, Magic's extraction, one thread) | tt | ss_cold | ss_hot | ff_cold |
+|---|---|---|---|---|
+| hd3_dbc, zero guess | -72.11 | -79.74 | -67.97 | -75.74 |
+| hd3_dbc, with the guess | -72.11 | -79.74 | -67.97 | -75.74 |
+| run time, zero guess / with the guess | 430 / 430 s | 2657 / 539 s | | |
+
+The two runs of each corner ran side by side, with up to seven other ngspice runs on the machine.
+
+**Where the sign-off's floor lies.** A loop cycle's cost is the kit's MOS model. Each sg13_hv device of the
+non-RF card carries seven internal nodes (gate, bulk, well and junction resistances, and the correlated-noise node),
+so the loop's 551 MOS make 6489 circuit equations, and matrix load is 72 % of a cycle's solver time (mod_dc's
+first 0.3 us at tt: 62.7 s of 87.3 s, 13.2k iterations, 3.1k accepted points). The number of loop runs and their
+lengths follow from the locked rows (nine mod_dc runs of 509 cycles, four start-up records of 736 cycles) and the
+overload row (four runs of 240 cycles). The binary-weighted trim named in revision 8 as the lever that would halve
+a cycle does not fit the specification, which has the trim code select taps of the degeneration ladders and the
+replica, so it is not pursued. On this machine, lightly loaded, mod_dc at tt took 50 minutes of CPU time beside
+seven other runs, and the short benches at ss_cold took about 53 CPU-minutes.
