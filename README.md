@@ -96,58 +96,58 @@ ss_cold, and so do the decks where KLU found another operating point (noise, int
 
 ## Results
 
-The figures below are from **CI-26**, `.ci/run` in a fresh clone of commit 97b00ea (the tree decoder of revision 8)
-with an empty HOME on 8 cores (2026-12-28, from 03:12). The loop's configuration ended SIGNOFF OPEN: its spec
-section took 8217 s, its planted fault was caught (235 s), and every failed item is a row of `signoff/pending` (the
-model, the trim procedure, the trim register logic, release_step, comp_regen, comp_regen_bits, comp_regen_cm_low and
-code_step_released). `.ci/run` printed "sign-off: 9007 s wall time, 1102 CPU-minutes (tests, layout and extraction
-included)" and exited 0 after 152 minutes; the drawn core's configuration ended SIGNOFF PASS. It is not signed off:
-only SIGNOFF PASS is. This machine was slow under the full load: a mod_dc run took about 55 CPU-minutes and a
-start-up run about 70, against 37 to 39 and 51 to 55 in CI-24 (2026-12-27, 6216 s and 775 CPU-minutes on 3866cda),
-so CI-26's wall time is not the landing machine's (`signoff/pending`, ci_time). The loop read a density of 0.6225 at
-the four corners and 0.6225 to 0.6250 in the five mismatch samples, 2.916 mW at tt, start-up settling in 3.375,
-3.625, 3.75 and 2.875 us, and overload recoveries of 5, 20, 2 and 1 cycles (tt, ss_cold, ss_hot, ff_cold), as before
-the change.
+The figures below are from **CI-27**, `.ci/run` in a fresh clone of commit 2f55c96 (core_hd3 with the V-to-I's
+starting guess, revision 9) with an empty HOME on 8 cores (2026-12-28, from 09:02). The loop's configuration ended
+SIGNOFF OPEN: its spec section took 6566 s, its planted fault was caught (152 s), and every failed item is a row of
+`signoff/pending` (the model, the trim procedure, the trim register logic, release_step, comp_regen,
+comp_regen_bits, comp_regen_cm_low and code_step_released). `.ci/run` printed "sign-off: 6719 s wall time, 869
+CPU-minutes (tests, layout and extraction included)" and exited 0 after 113 minutes; the drawn core's configuration
+ended SIGNOFF PASS, with core_hd3 reading -72.11, -79.74, -67.97 and -75.74 dBc at tt, ss_cold, ss_hot and ff_cold.
+It is not signed off: only SIGNOFF PASS is. The loop read a density of 0.6225 at the four corners and 0.6225 to
+0.6250 in the five mismatch samples, 2.916 mW at tt, start-up settling in 3.375, 3.625, 3.75 and 2.875 us, and
+overload recoveries of 5, 20, 2 and 1 cycles (tt, ss_cold, ss_hot, ff_cold), the figures of CI-26 (97b00ea, 9007 s
+and 1102 CPU-minutes on a slower machine). A sign-off this long leaves little margin on the project CI's 7200 s
+(`signoff/pending`, ci_time).
 
 CI-18 (9144216, 2026-12-25) was the last fresh-clone run to pass before it (5386 s, 622 CPU-minutes). CI-24 failed
 on cmfb2_stb's operating point at ss_cold, boost_pm at ff_cold and code_step at ff_cold, each mended in revision
 7; the landing run of bc69f92 failed on gm1_hd3's mismatch sample 3 (no operating point, mended by the V-to-I's
-starting guess), and the landing run of 833b037 did not end within the project CI's 7200 s, which revision 8's
-tree decoder answers in part (design notes, revisions 7 and 8).
+starting guess), and the landing runs of 833b037 and 856bba9 did not end within the project CI's 7200 s (design
+notes, revisions 7 to 9).
 
 Every bench that holds int1_core ran on its extraction (`make extract`); signoff's netlist column reads
 "schematic" for them because every other cell is its schematic. The figure is the worst over the four corners
 (tt; ss_cold and ss_hot at 3.0 V; ff_cold at 3.6 V) or over the mismatch samples, as the row asks. The table is
-written by `tools/results_table.py` from CI-26's own table, with hd3_gm1_stretch scoped to the four sign-off
+written by `tools/results_table.py` from CI-27's own table, with hd3_gm1_stretch scoped to the four sign-off
 corners.
 
 | Row | Limit | Figure | Unit | Corner | Netlist | Status | Run |
 |---|---|---|---|---|---|---|---|
-| hd3_gm1 | at most -58 | -67.97 | dBc | ss_hot | schematic | met on the schematic | CI-26 |
-| hd3_gm1_mismatch | at most -58 | -72.04 | dBc | tt sample 1 | schematic | met on the schematic | CI-26 |
-| hd3_gm1_stretch | at most -66 | -67.97 | dBc | ss_hot | schematic | met on the schematic (stretch), at the four sign-off corners only | CI-26 |
-| density_tt | at least 0.61, at most 0.64 | 0.6225 |  | tt | schematic | met on the schematic | CI-26 |
-| density | at least 0.61, at most 0.64 | 0.6225 |  | tt | schematic | met on the schematic | CI-26 |
-| density_mismatch | at least 0.61, at most 0.64 | 0.6225 |  | tt sample 2 | schematic | met on the schematic | CI-26 |
-| power | at most 5 | 2.916 | mW | tt | schematic | met on the schematic | CI-26 |
-| ugf_trimmed | at most 5 | - | % | - | - | not measured | CI-26 |
-| ugf_untrimmed | no limit | - | % | - | - | not measured (stretch) | CI-26 |
-| sndr | at least 55 | - | dB | - | - | not measured | CI-26 |
-| sndr_stretch | at least 60 | - | dB | - | - | not measured (stretch) | CI-26 |
-| model_agree | at most 0.01 | - |  | - | - | not measured | CI-26 |
-| noise | at most 50 | 37.2 | uVrms | ss_hot | schematic | met on the schematic | CI-26 |
-| cmfb1_pm | at least 55 | 94.134 | deg | ss_cold | schematic | met on the schematic | CI-26 |
-| cmfb2_pm | at least 55 | 71.262 | deg | ff_cold | schematic | met on the schematic | CI-26 |
-| vtoi_pm | at least 55 | 82.262 | deg | ff_cold | schematic | met on the schematic | CI-26 |
-| startup | at most 10 | 3.75 | us | ss_hot | schematic | met on the schematic | CI-26 |
-| comp_offset | no limit | 5.8669 | mV | tt, sigma of 16 samples | schematic | measured on the schematic (stretch) | CI-26 |
-| logic_bench | at most 0 | - |  | - | - | not measured | CI-26 |
-| logic_reset | at most 0 | - |  | - | - | not measured | CI-26 |
-| logic_route | at most 0 | - |  | - | - | not measured | CI-26 |
-| logic_setup_slow | at least 0 | - | ns | - | - | not measured | CI-26 |
-| logic_hold_slow | at least 0 | - | ns | - | - | not measured | CI-26 |
-| logic_setup_fast | at least 0 | - | ns | - | - | not measured | CI-26 |
-| logic_hold_fast | at least 0 | - | ns | - | - | not measured | CI-26 |
+| hd3_gm1 | at most -58 | -67.97 | dBc | ss_hot | schematic | met on the schematic | CI-27 |
+| hd3_gm1_mismatch | at most -58 | -72.04 | dBc | tt sample 1 | schematic | met on the schematic | CI-27 |
+| hd3_gm1_stretch | at most -66 | -67.97 | dBc | ss_hot | schematic | met on the schematic (stretch), at the four sign-off corners only | CI-27 |
+| density_tt | at least 0.61, at most 0.64 | 0.6225 |  | tt | schematic | met on the schematic | CI-27 |
+| density | at least 0.61, at most 0.64 | 0.6225 |  | tt | schematic | met on the schematic | CI-27 |
+| density_mismatch | at least 0.61, at most 0.64 | 0.6225 |  | tt sample 2 | schematic | met on the schematic | CI-27 |
+| power | at most 5 | 2.916 | mW | tt | schematic | met on the schematic | CI-27 |
+| ugf_trimmed | at most 5 | - | % | - | - | not measured | CI-27 |
+| ugf_untrimmed | no limit | - | % | - | - | not measured (stretch) | CI-27 |
+| sndr | at least 55 | - | dB | - | - | not measured | CI-27 |
+| sndr_stretch | at least 60 | - | dB | - | - | not measured (stretch) | CI-27 |
+| model_agree | at most 0.01 | - |  | - | - | not measured | CI-27 |
+| noise | at most 50 | 37.2 | uVrms | ss_hot | schematic | met on the schematic | CI-27 |
+| cmfb1_pm | at least 55 | 94.134 | deg | ss_cold | schematic | met on the schematic | CI-27 |
+| cmfb2_pm | at least 55 | 71.262 | deg | ff_cold | schematic | met on the schematic | CI-27 |
+| vtoi_pm | at least 55 | 82.262 | deg | ff_cold | schematic | met on the schematic | CI-27 |
+| startup | at most 10 | 3.75 | us | ss_hot | schematic | met on the schematic | CI-27 |
+| comp_offset | no limit | 5.8669 | mV | tt, sigma of 16 samples | schematic | measured on the schematic (stretch) | CI-27 |
+| logic_bench | at most 0 | - |  | - | - | not measured | CI-27 |
+| logic_reset | at most 0 | - |  | - | - | not measured | CI-27 |
+| logic_route | at most 0 | - |  | - | - | not measured | CI-27 |
+| logic_setup_slow | at least 0 | - | ns | - | - | not measured | CI-27 |
+| logic_hold_slow | at least 0 | - | ns | - | - | not measured | CI-27 |
+| logic_setup_fast | at least 0 | - | ns | - | - | not measured | CI-27 |
+| logic_hold_fast | at least 0 | - | ns | - | - | not measured | CI-27 |
 
 The HD3 figures hold at the four sign-off corners. With fast transistors at 85 C (3.0 and 3.6 V), HD3 sits at the
 -58 dBc limit and the -66 dBc stretch row fails.
@@ -172,7 +172,7 @@ and 2.875 us (tt, ss_cold, ss_hot, ff_cold) with v2's lowest common mode 0.24 to
 2.91 mW at tt and loop-start shifts within 0.64 and 2.81 mV and |v1| within 0.28 V; overload recovery in 5, 20, 2
 and 1 cycles (tt, ss_cold, ss_hot, ff_cold; at most 32). The regeneration rows miss and
 are pending (comp_regen_bits: 22 undecided or wrong decisions at ff_cold and 2 at tt, on a bench that runs DAC2
-with its tails off). The table above is CI-26's; in CI-26 the loop-start CM shifts are within 0.25 and 2.0 mV
+with its tails off). The table above is CI-27's; in CI-27 the loop-start CM shifts are within 0.25 and 2.0 mV
 and |v1| within 0.26 V (corners and samples).
 
 The whole loop converts a -6 dBFS tone too, on earlier circuits (revision 4, schematic core, not in CI; the

@@ -1410,3 +1410,12 @@ overload row (four runs of 240 cycles). The binary-weighted trim named in revisi
 a cycle does not fit the specification, which has the trim code select taps of the degeneration ladders and the
 replica, so it is not pursued. On this machine, lightly loaded, mod_dc at tt took 50 minutes of CPU time beside
 seven other runs, and the short benches at ss_cold took about 53 CPU-minutes.
+
+**CI-27.** `.ci/run` in a fresh clone of 2f55c96 (empty HOME, 8 cores, from 09:02) printed "sign-off: 6719 s wall
+time, 869 CPU-minutes" and exited 0 after 113 minutes. The drawn core ended SIGNOFF PASS, with core_hd3 at the
+figures above; the loop ended SIGNOFF OPEN, every failed item a row of `signoff/pending`, and its planted fault
+was caught (152 s). A mod_dc run took about 47 CPU-minutes and a start-up run about 63 under the full load. The
+loop's figures are CI-26's: density 0.6225 at the corners and 0.6225 to 0.6250 in the samples, 2.916 mW, loop-start
+shifts within 0.25 and 2.0 mV and |v1| within 0.26 V, start-up settling in 3.375 to 3.75 us and overload
+recoveries of 5, 20, 2 and 1 cycles. The 6719 s leave about 400 s of the project CI's 7200 s on a machine as fast
+as this one was, and the landing machine has run the same tree up to 1.2 times slower.
